@@ -1,0 +1,44 @@
+integ: dc current gain of the int3 integrator at both ends of the control range
+.include circuits/lpf.spice
+.options method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+iref vdd iref 5u
+vctl vctl 0 0.1
+rctl vctl vctrl 1k
+xbias vdd 0 iref vctrl vref vcas vcas2 vbp vbpc bias
+
+* int3 with its neighbours' nodes held at vref, as in the ladder
+x3 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas vbp integ_c3 scale=0.704 cw=45.7u cl=45.7u
+eneighbour hold 0 vref 0 1
+vo1p hold o1p 0
+vo1n hold o1n 0
+vo2p hold o2p 0
+vo2n hold o2n 0
+
+* bench-only dc servo: holds the near-lossless node pair at vref, open at every ac frequency used
+lservop ap hold 1e15
+lservon an hold 1e15
+iinp 0 ap dc 0 ac 0.5
+iinn 0 an dc 0 ac -0.5
+
+.control
+set num_threads=1
+foreach vc 0.1 1.0
+  alter vctl dc=$vc
+  ac dec 5 1 10
+  let gain = db(i(vo2p) - i(vo2n))
+  let dc = -1000
+  meas ac dc find gain at=1
+  if dc < -999
+    echo "no gain measured at vctrl = $vc"
+    quit 1
+  end
+  if $vc < 0.5
+    echo "gain_lo_db = $&dc"
+  else
+    echo "gain_hi_db = $&dc"
+  end
+end
+.endc
+.end

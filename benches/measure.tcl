@@ -1,0 +1,158 @@
+# frequency-response and spectrum figures from ngspice wrdata tables
+namespace eval measure {}
+
+# wrdata writes x y pairs, one pair per saved vector
+proc measure::read_table {path} {
+    if {![file exists $path]} {
+        error "missing data file $path"
+    }
+    set channel [open $path]
+    set rows {}
+    while {[gets $channel line] >= 0} {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        foreach word $line {
+            if {![string is double -strict $word]} {
+                close $channel
+                error "unparsed line in $path: $line"
+            }
+        }
+        lappend rows $line
+    }
+    close $channel
+    if {[llength $rows] < 2} {
+        error "too few rows in $path"
+    }
+    return $rows
+}
+
+proc measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        if {$index >= [llength $row]} {
+            error "short row: $row"
+        }
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# linear interpolation of y at x, on a rising x grid
+proc measure::interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "x = $x lies outside the data"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x1 >= $x} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            if {$x1 == $x0} {return $y1}
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# -3 db point below the gain at the first frequency, first falling crossing
+proc measure::cutoff {freqs gains} {
+    set reference [expr {[lindex $gains 0] - 3.0}]
+    set count [llength $freqs]
+    for {set i 1} {$i < $count} {incr i} {
+        set g0 [lindex $gains [expr {$i - 1}]]
+        set g1 [lindex $gains $i]
+        if {$g0 >= $reference && $g1 < $reference} {
+            set f0 [lindex $freqs [expr {$i - 1}]]
+            set f1 [lindex $freqs $i]
+            set share [expr {($g0 - $reference) / ($g0 - $g1)}]
+            return [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+        }
+    }
+    error "the response never falls 3 db below its low-frequency gain"
+}
+
+# peak-to-peak gain between two frequencies, both ends included by interpolation
+proc measure::ripple {freqs gains low high} {
+    set top [measure::interpolate $freqs $gains $low]
+    set bottom $top
+    foreach value [list $low $high] {
+        set gain [measure::interpolate $freqs $gains $value]
+        set top [expr {max($top, $gain)}]
+        set bottom [expr {min($bottom, $gain)}]
+    }
+    foreach f $freqs g $gains {
+        if {$f > $low && $f < $high} {
+            set top [expr {max($top, $g)}]
+            set bottom [expr {min($bottom, $g)}]
+        }
+    }
+    return [expr {$top - $bottom}]
+}
+
+# loss at a frequency below the gain at the first frequency
+proc measure::attenuation {freqs gains frequency} {
+    return [expr {[lindex $gains 0] - [measure::interpolate $freqs $gains $frequency]}]
+}
+
+# harmonic amplitudes by correlation over whole periods of a uniform record
+proc measure::harmonic {times values frequency} {
+    set count [llength $times]
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1)}]
+    set periods [expr {floor(($count - 1) * $step * $frequency + 1e-6)}]
+    if {$periods < 1} {
+        error "record shorter than one period of $frequency Hz"
+    }
+    set samples [expr {int(round($periods / ($frequency * $step)))}]
+    set real 0.0
+    set imaginary 0.0
+    set start [lindex $times 0]
+    for {set i 0} {$i < $samples} {incr i} {
+        set phase [expr {2.0 * acos(-1) * $frequency * ([lindex $times $i] - $start)}]
+        set value [lindex $values $i]
+        set real [expr {$real + $value * cos($phase)}]
+        set imaginary [expr {$imaginary + $value * sin($phase)}]
+    }
+    return [expr {2.0 * hypot($real, $imaginary) / $samples}]
+}
+
+proc measure::thd {times values frequency {harmonics 7}} {
+    set fundamental [measure::harmonic $times $values $frequency]
+    if {$fundamental <= 0} {
+        error "no fundamental at $frequency Hz"
+    }
+    set power 0.0
+    for {set k 2} {$k <= $harmonics} {incr k} {
+        set amplitude [measure::harmonic $times $values [expr {$k * $frequency}]]
+        set power [expr {$power + $amplitude * $amplitude}]
+    }
+    return [expr {sqrt($power) / $fundamental}]
+}
+
+# rms of a noise density (per root hertz) between two frequencies, trapezoids on the grid
+proc measure::noise_rms {freqs densities low high} {
+    set points [list $low [measure::interpolate $freqs $densities $low]]
+    foreach f $freqs d $densities {
+        if {$f > $low && $f < $high} {
+            lappend points $f $d
+        }
+    }
+    lappend points $high [measure::interpolate $freqs $densities $high]
+    set total 0.0
+    foreach {f0 d0} [lrange $points 0 end-2] {f1 d1} [lrange $points 2 end] {
+        set total [expr {$total + 0.5 * ($d0 * $d0 + $d1 * $d1) * ($f1 - $f0)}]
+    }
+    return [expr {sqrt($total)}]
+}
+
+# the lowest of several figures and the highest of several
+proc measure::worst_max {values} {
+    if {[llength $values] == 0} {error "no values"}
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc measure::worst_min {values} {
+    if {[llength $values] == 0} {error "no values"}
+    return [tcl::mathfunc::min {*}$values]
+}

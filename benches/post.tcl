@@ -1,0 +1,99 @@
+# figures from the data files that a bench deck writes into its run folder
+source [file join [file dirname [info script]] measure.tcl]
+
+set channels {bt 0.51e6 dect 0.87e6 wcdma 2.5e6}
+set cases {2e-6_0.45 2e-6_0.70 -2e-6_0.45 -2e-6_0.70}
+
+proc response {path} {
+    set rows [measure::read_table $path]
+    return [list [measure::column $rows 0] [measure::column $rows 1]]
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc tune {folder} {
+    lassign [response [file join $folder tune_low.dat]] freqs gains
+    figure fc_min_mhz [expr {[measure::cutoff $freqs $gains] / 1e6}]
+    lassign [response [file join $folder tune_high.dat]] freqs gains
+    figure fc_max_mhz [expr {[measure::cutoff $freqs $gains] / 1e6}]
+}
+
+# each setting at both signs of the common-mode input current and both ends of the load window
+proc channels {folder} {
+    foreach {name target} $::channels {
+        set ripples {}
+        set losses {}
+        set cutoff ""
+        foreach case $::cases {
+            lassign [response [file join $folder ch_${name}_$case.dat]] freqs gains
+            set fc [measure::cutoff $freqs $gains]
+            lappend ripples [measure::ripple $freqs $gains 10e3 [expr {0.9 * $fc}]]
+            lappend losses [measure::attenuation $freqs $gains [expr {2.0 * $fc}]]
+            if {$case eq "2e-6_0.45"} {
+                set cutoff $fc
+                if {abs($fc / $target - 1.0) > 0.01} {
+                    error "setting $name: cutoff [format %.4g $fc] Hz is not within 1% of $target Hz"
+                }
+            }
+        }
+        figure fc_${name}_mhz [expr {$cutoff / 1e6}]
+        figure ripple_${name}_db [measure::worst_max $ripples]
+        figure att_${name}_db [measure::worst_min $losses]
+    }
+}
+
+# full scale where the output thd crosses 1%, against the output noise up to the cutoff
+proc dr {folder} {
+    set records [glob -nocomplain -directory $folder dr_tran_*.dat]
+    if {[llength $records] < 2} {
+        error "fewer than two transient records in $folder"
+    }
+    set measured {}
+    foreach path $records {
+        set rows [measure::read_table $path]
+        set times [measure::column $rows 0]
+        set values [measure::column $rows 1]
+        lappend measured [list [measure::harmonic $times $values 500e3] [measure::thd $times $values 500e3]]
+    }
+    set fundamentals {}
+    set distortions {}
+    foreach pair [lsort -real -index 0 $measured] {
+        lappend fundamentals [lindex $pair 0]
+        lappend distortions [lindex $pair 1]
+    }
+    set full_scale ""
+    foreach d0 [lrange $distortions 0 end-1] d1 [lrange $distortions 1 end] \
+            o0 [lrange $fundamentals 0 end-1] o1 [lrange $fundamentals 1 end] {
+        if {$d0 < 0.01 && $d1 >= 0.01} {
+            set share [expr {(log(0.01) - log($d0)) / (log($d1) - log($d0))}]
+            set full_scale [expr {exp(log($o0) + $share * (log($o1) - log($o0)))}]
+            break
+        }
+    }
+    if {$full_scale eq ""} {
+        error "thd does not cross 1% within the amplitudes run: $distortions"
+    }
+    lassign [response [file join $folder dr_ac.dat]] freqs gains
+    set fc [measure::cutoff $freqs $gains]
+    lassign [response [file join $folder dr_noise.dat]] freqs densities
+    set noise [measure::noise_rms $freqs $densities 10e3 $fc]
+    figure full_scale_ua [expr {$full_scale / sqrt(2.0) * 1e6}]
+    figure noise_na [expr {$noise * 1e9}]
+    figure dr_db [expr {20.0 * log10($full_scale / sqrt(2.0) / $noise)}]
+}
+
+set bench [lindex $argv 0]
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+if {[llength $argv] > 1} {
+    set folder [lindex $argv 1]
+}
+if {$bench ni {tune channels dr}} {
+    puts stderr "usage: post.tcl tune|channels|dr ?folder?"
+    exit 2
+}
+if {[catch {$bench $folder} message]} {
+    puts stderr "post $bench: $message"
+    exit 1
+}

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below gives the failing case, its severity, the fix taken into the design, and the bench or run that covers it. The last column says whether that bench exists in this revision. Figures quoted come from ``signoff sim signoff/lpf.toml BENCH --corner tt`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 1
+     - A single cascode on a triode device gives a branch gain of A_c VDS/(Vov - VDS), so int3 has 6 to 18 dB of DC gain at vctrl = 0.1 V, and the losses spoil ripple, attenuation and the test code at the 0.51 MHz setting.
+     - high
+     - Two stacked saturated cascodes on every NMOS branch. The measured intrinsic gain of the sg13_lv cascodes in weak inversion is 23 to 30, not 50, so integ_gain_lo is still 22 dB and stays on the pending list (see the note on integrator gain).
+     - integ bench (gain_lo_db, gain_hi_db); channels bench at the 0.51 MHz setting
+     - yes
+   * - 2
+     - With separate cascodes a 1 mV cascode offset is 5% of g at the 0.51 MHz setting, and eight mismatch samples fail ripple with high probability.
+     - high
+     - Diode and cross devices of each half share one cascode stack, so the loss cancels to beta matching.
+     - channels bench, eight fixed seeds (ripple_*_mc, att_*_mc)
+     - yes
+   * - 3
+     - Dynamic range at 2.5 MHz counted from every noise source is 54 to 57 dB.
+     - high
+     - Equal node swings by scaling, the 2.5 MHz setting near VDS = 0.6 Vov, long PMOS sources. The first cut reaches 50.1 dB at tt and is pending.
+     - dr bench
+     - yes
+   * - 4
+     - g = beta VDS ignores the cascode's degeneration, so capacitors sized at g miss the top of the range.
+     - medium
+     - Capacitors sized from g_eff measured on the ladder at the 2.5 MHz setting.
+     - tune bench (fc_max at every corner); power bench
+     - yes
+   * - 5
+     - Headroom at 1.08 V, -40 C, ss: vref = 0.70 V leaves 30 mV of upward swing, and a five-transistor bias OTA cannot reach vcas.
+     - high
+     - Long triode devices (vref 0.59 V at ss_cold) and a PMOS-input folded-cascode OTA in the bias block.
+     - dr bench at ss_cold; startup and loop benches
+     - dr yes; startup and loops no
+   * - 6
+     - The test oscillator at the 0.51 MHz setting needs 0.54 to 0.8 g of negative conductance, grows from round-off for 0.4 ms, and a counter without timeout hangs the bench.
+     - high
+     - negres of at least twice the worst loss with a fixed part, one half enabled late as a kick, a counter with a timeout.
+     - testcode bench; osc bench under mismatch
+     - testcode yes; osc no
+   * - 7
+     - The oscillation amplitude grows until a2 compresses, which moves the frequency by 7 to 15% over corners.
+     - high
+     - Defined test-mode loss (test cross device at 0.85) and a tail-limited negres that holds a2 within 0.1 V.
+     - testcode bench at ff_cold
+     - yes
+   * - 8
+     - The source's 0.5 pF lowers the oscillation by 2.8% against 0.5% for the AC cutoff.
+     - medium
+     - Source capacitance and comparator input are counted in C1 and C2.
+     - testcode bench fed from the specified source
+     - yes
+   * - 9
+     - The ladder's common mode has the null (1, -1, 1, -1, 1), so the smallest common-mode conductance is 0.12 g.
+     - medium
+     - Common-mode load at 0.5 g on int5.
+     - loop benches; startup bench
+     - no
+   * - 10
+     - A large common-mode input current lifts a1 and pushes its sources out of saturation.
+     - high
+     - The interface allows 2 uA per side, and the trim range comes from iref.
+     - tune and channels benches with 2 uA of common-mode current
+     - yes
+   * - 11
+     - The input common-mode loop has its worst phase margin at vctrl = 0.1 V.
+     - medium
+     - The loop is judged at both ends of the control range with the whole ladder.
+     - loops bench (cmfb_pm_lo, cmfb_pm_hi)
+     - no
+   * - 12
+     - Outputs at 0.85 V with vdd = 1.08 V leave the output PMOS sources 0.23 V.
+     - medium
+     - Load window 0.45 to 0.70 V.
+     - channels bench at both ends of the load window
+     - yes
+   * - 13
+     - A mixer that pushes 2 uA into a1 finds a trim with no range left, because the mirrored sources already supply the branches, and a bench that only pulls current misses it.
+     - high
+     - The port allows -2 to +2 uA. The trim has a standing current above 2 uA per side, balanced by a fixed sink derived from iref.
+     - channels bench at both signs of the common-mode current
+     - yes
+   * - 14
+     - A source of more than 500 kohm lowers the loss on a1, so the oscillation grows until the integrators compress and the code moves.
+     - high
+     - The defined loss dominates the source's, and negres is tail-limited so a2 stays within 0.1 V with the source open.
+     - testcode bench with 500 kohm and with the source open
+     - see the testcode bench
+   * - 15
+     - An undefined start and done handshake lets a controller read an old code or miss a one-cycle done.
+     - medium
+     - start acts on its rising edge, synchronous to clk, clears done on the next clock and is ignored during a run. done and code hold until the next start.
+     - counter unit testbench (repeated measurement with start held high)
+     - yes

@@ -1,0 +1,119 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches measure.tcl]
+
+# first-order low-pass, gain in db, on a log grid
+proc first_order {fc offset} {
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {1e3 * pow(10.0, $i / 100.0)}]
+        lappend freqs $f
+        lappend gains [expr {$offset - 10.0 * log10(1.0 + ($f / $fc) ** 2)}]
+    }
+    return [list $freqs $gains]
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value / $expected - 1.0) < $tolerance}]
+}
+
+test cutoff-known {the -3 db point of a first-order response} -body {
+    lassign [first_order 1e6 0.0] freqs gains
+    near [measure::cutoff $freqs $gains] 1e6 0.005
+} -result 1
+
+test cutoff-offset {the cutoff is taken from the low-frequency gain, not from 0 db} -body {
+    lassign [first_order 2.5e5 -12.0] freqs gains
+    near [measure::cutoff $freqs $gains] 2.5e5 0.005
+} -result 1
+
+test cutoff-rising {a response that only rises has no cutoff} -body {
+    lassign [first_order 1e6 0.0] freqs gains
+    set rising {}
+    foreach g $gains {lappend rising [expr {-$g}]}
+    measure::cutoff $freqs $rising
+} -returnCodes error -match glob -result "*never falls*"
+
+test ripple-known {peak-to-peak gain inside the band only} -body {
+    set freqs {1e3 1e4 2e4 3e4 4e4 5e4 1e5}
+    set gains {0.0 0.0 0.4 -0.6 0.1 -5.0 -9.0}
+    format %.3f [measure::ripple $freqs $gains 1e4 4e4]
+} -result 1.000
+
+test attenuation-known {loss at twice the cutoff of a first-order response} -body {
+    lassign [first_order 1e6 -3.0] freqs gains
+    format %.2f [measure::attenuation $freqs $gains 2e6]
+} -result 6.99
+
+test attenuation-outside {a frequency past the data fails} -body {
+    lassign [first_order 1e6 0.0] freqs gains
+    measure::attenuation $freqs $gains 1e8
+} -returnCodes error -match glob -result "*outside the data*"
+
+# 500 khz sine of amplitude 2 with a third harmonic of 1%, 400 samples a period
+proc distorted {amplitude third} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1600} {incr i} {
+        set t [expr {$i * 5e-9}]
+        lappend times $t
+        set phase [expr {2.0 * acos(-1) * 500e3 * $t}]
+        lappend values [expr {$amplitude * sin($phase) + $third * $amplitude * sin(3.0 * $phase)}]
+    }
+    return [list $times $values]
+}
+
+test harmonic-amplitude {the fundamental's peak amplitude} -body {
+    lassign [distorted 2.0 0.01] times values
+    format %.4f [measure::harmonic $times $values 500e3]
+} -result 2.0000
+
+test thd-known {one percent of third harmonic} -body {
+    lassign [distorted 2.0 0.01] times values
+    format %.4f [measure::thd $times $values 500e3]
+} -result 0.0100
+
+test thd-pure {a pure sine has no distortion} -body {
+    lassign [distorted 1e-6 0.0] times values
+    expr {[measure::thd $times $values 500e3] < 1e-6}
+} -result 1
+
+test noise-flat {a flat density integrates to density times root bandwidth} -body {
+    set freqs {1e3 1e4 1e5 1e6 1e7}
+    set densities {2e-12 2e-12 2e-12 2e-12 2e-12}
+    near [measure::noise_rms $freqs $densities 1e4 1e6] [expr {2e-12 * sqrt(1e6 - 1e4)}] 1e-9
+} -result 1
+
+test noise-band {only the band counts} -body {
+    set freqs {1e3 1e4 1e5 1e6 1e7}
+    set densities {1e-9 0.0 0.0 0.0 1e-9}
+    expr {[measure::noise_rms $freqs $densities 1e4 1e6] == 0.0}
+} -result 1
+
+test worst-both-orders {the worst is found whatever the order} -body {
+    list [measure::worst_max {1.2 0.7}] [measure::worst_max {0.7 1.2}] \
+        [measure::worst_min {41.0 39.5}] [measure::worst_min {39.5 41.0}]
+} -result {1.2 1.2 39.5 39.5}
+
+test read-missing {a missing file fails} -body {
+    measure::read_table [file join [temporaryDirectory] no_such_file.dat]
+} -returnCodes error -match glob -result "missing data file*"
+
+test read-garbled {an unparsed line fails} -setup {
+    set path [makeFile "1e3 0.0\n1e4 nan-ish\n" garbled.dat]
+} -body {
+    measure::read_table $path
+} -cleanup {
+    removeFile garbled.dat
+} -returnCodes error -match glob -result "unparsed line*"
+
+test read-short {a single row fails} -setup {
+    set path [makeFile "1e3 0.0\n" short.dat]
+} -body {
+    measure::read_table $path
+} -cleanup {
+    removeFile short.dat
+} -returnCodes error -match glob -result "too few rows*"
+
+cleanupTests
