@@ -1,16 +1,16 @@
 .subckt negres vdd vss a1p a1n test_en vbp vbpc vref
 
 * enables
-xm1 enable_n test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2 enable_n test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm3 enable enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm4 enable enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1 enable_n test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, near minimum
+xm2 enable_n test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic, twice the nmos
+xm3 enable enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, near minimum
+xm4 enable enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic, twice the nmos
 
 * delayed enable for the a1n tracking feed
 * the late feed steps the differential mode, which a transient would otherwise leave at rest
-* only the small tracking part is delayed, so the step stays near 20 mv on a1
+* only the small tracking part is delayed, so the first excursion stays below the final amplitude
 xr1 enable ramp vss rppd w=0.5u l=960u $ about 500 kohm
-xc1 ramp vss cap_cmim w=40u l=40u $ about 2.4 pf, rc near 1.2 us
+xc1 ramp vss cap_cmim w=48u l=48u $ about 3.5 pf, rc near 1.7 us
 xm5 ramp enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears the ramp at once when disabled
 xm6 late_n ramp vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to limit crowbar current on the slow ramp
 xm7 late_n ramp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long to limit crowbar current on the slow ramp
@@ -28,32 +28,35 @@ xm34 mid_p enable_n mid_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p p
 
 * fixed tail from iref
 xm10 common vref fixed_switch vss sg13_lv_nmos w=0.6u l=8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 0.3 iref
-xm11 fixed_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm11 fixed_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, drop well under 1 mv
 xm12 fixed_ref vref fixed_ref_switch vss sg13_lv_nmos w=0.6u l=8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches m10
-xm13 fixed_ref_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm13 fixed_ref_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches m11
 xm14 fixed_ref fixed_ref fixed_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for matching
-xm15 fixed_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm15 fixed_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, drop well under 1 mv
+* mirror gates are parked when disabled, because floating gates stall the operating point at cold corners
+xm35 fixed_ref enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
 
 * tracking tail, 1/10 of the unit branch
 xm16 track_cascode vbp track_supply vdd sg13_lv_pmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ unit pmos source at w/l scaled by 1/10
-xm17 track_ref vbpc track_cascode vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xm18 track_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm17 track_ref vbpc track_cascode vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ unit pmos cascode scaled by 1/5, same l
+xm18 track_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, drop well under 1 mv
 xm19 track_ref track_ref track_ref_switch vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching
-xm20 track_ref_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm20 track_ref_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches m22
+xm36 track_ref enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
 xm21 common track_ref track_switch vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m19
-xm22 track_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm22 track_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, drop well under 1 mv
 
 * feed to a1p, on with the tail
 xm23 a1p fixed_ref feed_fixed_p vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m14
-xm24 feed_fixed_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm24 feed_fixed_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
 xm25 feed_track_p vbp feed_supply_p vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m16
 xm26 a1p vbpc feed_track_p vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m17
-xm27 feed_supply_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm27 feed_supply_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m18
 
 * feed to a1n, tracking part on after the ramp
 xm28 a1n fixed_ref feed_fixed_n vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m14
-xm29 feed_fixed_n enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm29 feed_fixed_n enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
 xm30 feed_track_n vbp feed_supply_n vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m16
 xm31 a1n vbpc feed_track_n vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m17
-xm32 feed_supply_n late_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm32 feed_supply_n late_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m18
 .ends negres

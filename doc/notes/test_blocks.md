@@ -8,7 +8,7 @@ A device drawn as one wide finger carries a few percent less current per width t
 
 ## Output conductance of iref copies on a1
 
-An iref copy (NMOS W=1u L=4u, gate on vref) draining into a1 has an output conductance of about 0.7 uS. The two copies that balance the trim on each a1 node added 1.35 uS per side, which is comparable with the defined loss of 0.15 g at the 0.51 MHz setting. The sinks are now cascoded by an NMOS of W=32u L=2u with its gate on vref, and the trims by PMOS cascodes on vbpc. The differential conductance that cmfb_in adds to a1 fell to 0.10 to 0.36 uS per side over the corners.
+An iref copy (NMOS W=1u L=4u, gate on vref) draining into a1 has an output conductance of about 0.7 uS. The two copies that balance the trim on each a1 node added 1.35 uS per side, which is comparable with the defined loss of 0.15 g at the 0.51 MHz setting. The sinks are now cascoded by an NMOS of W=32u L=2u with its gate on vref, and the trims by PMOS cascodes on vbpc. The differential conductance that cmfb_in adds to a1 fell to 0.10 to 0.13 uS per side over the four corners.
 
 ## Amplitude of a tail-limited pair
 
@@ -16,7 +16,11 @@ The large-signal conductance of a cross-coupled pair falls with amplitude only a
 
 ## Size of the start-up kick
 
-When the whole a1n feed was enabled 1 us after the tail, the unbalanced tail current (about 1 uA for 1 us) drove a2 to 0.17 V differential in the first cycles. Only the small tracking part of the a1n feed is now delayed, so the step on a1 stays near 20 mV.
+When the whole a1n feed was enabled 1 us after the tail, the unbalanced tail current (about 1 uA for 1 us) drove a2 to 0.17 V differential in the first cycles. Only the small tracking part of the a1n feed is now delayed. The first excursion on a1 is then about 40 mV differential at tt, below the final amplitude.
+
+## Floating mirror gates when disabled
+
+With negres disabled, the gates of the fixed-feed mirror and of the tracking tail were left floating between switched-off devices. At ss_cold with reltol=1e-4 the operating point then failed and ngspice fell back to a transient operating point. Both gates are now parked (the PMOS mirror gate to vdd, the NMOS mirror gate to vss) while test_en is low, and the operating point converges at every corner.
 
 ## Bias loops in the testbench
 
@@ -28,4 +32,4 @@ The ladder has about 0.17 pF per side on a1 and on a2 from its own devices. At t
 
 ## Open issue
 
-The pair transconductance is that of weak inversion and falls as the temperature rises, while the linear loss does not. The amplitude is therefore highest at ss_cold and the start-up margin is smallest at ss_hot. A tail current that tracks the thermal voltage over a resistor would remove most of this spread.
+The pair transconductance is that of weak inversion and falls as the temperature rises, while the linear loss does not. The amplitude is therefore highest at ss_cold (0.10 V peak on a2 with the source open) and the start-up margin is smallest at ss_hot, where the small-signal conductance at the 0.51 MHz setting is only 1.5 times the loss. A tail current that tracks the thermal voltage over a resistor would remove most of this spread.
