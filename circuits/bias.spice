@@ -67,11 +67,11 @@ xccomp vcas vss cap_cmim w=45u l=45u $ 3 pf keeps the phase margin above 60 degr
 xmlm1 leg leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ simple mirror, one device of headroom at the top
 xmlm2 vcas2 leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* replica branch
-xmrs source vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmrc vbp vbpc source vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmru vbp vcas2 middle vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrl middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmrt drain vref vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* replica branch, the integrators' unit of five fingers
+xmrs source vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=5
+xmrc vbp vbpc source vdd sg13_lv_pmos w=8u l=0.5u ng=5
+xmru vbp vcas2 middle vss sg13_lv_nmos w=4u l=1u ng=5
+xmrl middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
+xmrt drain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
 
 .ends bias

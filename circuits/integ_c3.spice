@@ -1,53 +1,55 @@
 * lossless integrator int3, the drawn core
-.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas_n vbp_n scale=1 cw=40u cl=40u
-* unit branch scaled by the node weight; the bias replica uses the same unit
-* wp: pmos source 8u/2u, long for low gm and noise, vsd,sat about 0.25 v
-* wu: upper cascode 4u/1u, intrinsic gain above 50
-* wl: lower cascode 10u/1u, wide so its gm degenerates the triode device little
-* wtr: triode device 2u/2u, long so vref sits near 0.56 v; g = 62 us at vds 0.16 v (tt)
-.param wp={8u*scale} wu={4u*scale} wl={10u*scale} wtr={2u*scale}
+.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas_n vbp_n fingers=5 cw=40u cl=40u
+* unit branch of five fingers; a node's weight is its finger count over five
+* every finger copies the bias replica's, so weighted branches keep its current density
+* pmos source 1.6u/2u a finger, long for low gm and noise
+* pmos cascode 1.6u/0.5u a finger
+* upper cascode 0.8u/1u a finger
+* lower cascode 2u/1u a finger, wide so it degenerates the triode device little
+* triode device 0.4u/2u a finger, long so vref sits near 0.56 v; g = 62 us at vds 0.16 v (tt)
+* junction areas come from the kit's finger formula
 
 * integrating capacitor across the pair, sized net of node parasitics
 xc ap an cap_cmim w={cw} l={cl}
 
 * diode and cross devices under one shared cascode stack
-xpsdp  hdp  vbp    vdd  vdd sg13_lv_pmos w={2*wp} l=2u as={2*wp*0.34u} ad={2*wp*0.34u} ps={2*(2*wp+0.34u)} pd={2*(2*wp+0.34u)}
-xpcdp  ap   vbpc   hdp  vdd sg13_lv_pmos w={2*wp} l=0.5u as={2*wp*0.34u} ad={2*wp*0.34u} ps={2*(2*wp+0.34u)} pd={2*(2*wp+0.34u)}
-xnudp  ap   vcas2  tdp  vss sg13_lv_nmos w={2*wu} l=1u as={2*wu*0.34u} ad={2*wu*0.34u} ps={2*(2*wu+0.34u)} pd={2*(2*wu+0.34u)}
-xnldp  tdp  vcas   sdp  vss sg13_lv_nmos w={2*wl} l=1u as={2*wl*0.34u} ad={2*wl*0.34u} ps={2*(2*wl+0.34u)} pd={2*(2*wl+0.34u)}
-xtddp  sdp  ap     vss  vss sg13_lv_nmos w={wtr} l=2u as={wtr*0.34u} ad={wtr*0.34u} ps={2*(wtr+0.34u)} pd={2*(wtr+0.34u)}
-xtxdp  sdp  an     vss  vss sg13_lv_nmos w={wtr} l=2u as={wtr*0.34u} ad={wtr*0.34u} ps={2*(wtr+0.34u)} pd={2*(wtr+0.34u)}
+xpsdp  hdp  vbp    vdd  vdd sg13_lv_pmos w={2*fingers*1.6u} l=2u ng={2*fingers}
+xpcdp  ap   vbpc   hdp  vdd sg13_lv_pmos w={2*fingers*1.6u} l=0.5u ng={2*fingers}
+xnudp  ap   vcas2  tdp  vss sg13_lv_nmos w={2*fingers*0.8u} l=1u ng={2*fingers}
+xnldp  tdp  vcas   sdp  vss sg13_lv_nmos w={2*fingers*2u} l=1u ng={2*fingers}
+xtddp  sdp  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
+xtxdp  sdp  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
-xpsdn  hdn  vbp    vdd  vdd sg13_lv_pmos w={2*wp} l=2u as={2*wp*0.34u} ad={2*wp*0.34u} ps={2*(2*wp+0.34u)} pd={2*(2*wp+0.34u)}
-xpcdn  an   vbpc   hdn  vdd sg13_lv_pmos w={2*wp} l=0.5u as={2*wp*0.34u} ad={2*wp*0.34u} ps={2*(2*wp+0.34u)} pd={2*(2*wp+0.34u)}
-xnudn  an   vcas2  tdn  vss sg13_lv_nmos w={2*wu} l=1u as={2*wu*0.34u} ad={2*wu*0.34u} ps={2*(2*wu+0.34u)} pd={2*(2*wu+0.34u)}
-xnldn  tdn  vcas   sdn  vss sg13_lv_nmos w={2*wl} l=1u as={2*wl*0.34u} ad={2*wl*0.34u} ps={2*(2*wl+0.34u)} pd={2*(2*wl+0.34u)}
-xtddn  sdn  an     vss  vss sg13_lv_nmos w={wtr} l=2u as={wtr*0.34u} ad={wtr*0.34u} ps={2*(wtr+0.34u)} pd={2*(wtr+0.34u)}
-xtxdn  sdn  ap     vss  vss sg13_lv_nmos w={wtr} l=2u as={wtr*0.34u} ad={wtr*0.34u} ps={2*(wtr+0.34u)} pd={2*(wtr+0.34u)}
+xpsdn  hdn  vbp    vdd  vdd sg13_lv_pmos w={2*fingers*1.6u} l=2u ng={2*fingers}
+xpcdn  an   vbpc   hdn  vdd sg13_lv_pmos w={2*fingers*1.6u} l=0.5u ng={2*fingers}
+xnudn  an   vcas2  tdn  vss sg13_lv_nmos w={2*fingers*0.8u} l=1u ng={2*fingers}
+xnldn  tdn  vcas   sdn  vss sg13_lv_nmos w={2*fingers*2u} l=1u ng={2*fingers}
+xtddn  sdn  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
+xtxdn  sdn  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * output branch 1 into int2, off in test mode through its own gates
-xps1p  h1p  vbp_n  vdd  vdd sg13_lv_pmos w={wp} l=2u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xpc1p  o1p  vbpc   h1p  vdd sg13_lv_pmos w={wp} l=0.5u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xnu1p  o1p  vcas2  t1p  vss sg13_lv_nmos w={wu} l=1u as={wu*0.34u} ad={wu*0.34u} ps={2*(wu+0.34u)} pd={2*(wu+0.34u)}
-xnl1p  t1p  vcas_n s1p  vss sg13_lv_nmos w={wl} l=1u as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
-xtr1p  s1p  ap     vss  vss sg13_lv_nmos w={wtr} l=2u as={wtr*0.34u} ad={wtr*0.34u} ps={2*(wtr+0.34u)} pd={2*(wtr+0.34u)}
-xps1n  h1n  vbp_n  vdd  vdd sg13_lv_pmos w={wp} l=2u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xpc1n  o1n  vbpc   h1n  vdd sg13_lv_pmos w={wp} l=0.5u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xnu1n  o1n  vcas2  t1n  vss sg13_lv_nmos w={wu} l=1u as={wu*0.34u} ad={wu*0.34u} ps={2*(wu+0.34u)} pd={2*(wu+0.34u)}
-xnl1n  t1n  vcas_n s1n  vss sg13_lv_nmos w={wl} l=1u as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
-xtr1n  s1n  an     vss  vss sg13_lv_nmos w={wtr} l=2u as={wtr*0.34u} ad={wtr*0.34u} ps={2*(wtr+0.34u)} pd={2*(wtr+0.34u)}
+xps1p  h1p  vbp_n  vdd  vdd sg13_lv_pmos w={fingers*1.6u} l=2u ng={fingers}
+xpc1p  o1p  vbpc   h1p  vdd sg13_lv_pmos w={fingers*1.6u} l=0.5u ng={fingers}
+xnu1p  o1p  vcas2  t1p  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
+xnl1p  t1p  vcas_n s1p  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
+xtr1p  s1p  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
+xps1n  h1n  vbp_n  vdd  vdd sg13_lv_pmos w={fingers*1.6u} l=2u ng={fingers}
+xpc1n  o1n  vbpc   h1n  vdd sg13_lv_pmos w={fingers*1.6u} l=0.5u ng={fingers}
+xnu1n  o1n  vcas2  t1n  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
+xnl1n  t1n  vcas_n s1n  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
+xtr1n  s1n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * output branch 2
-xps2p  h2p  vbp    vdd  vdd sg13_lv_pmos w={wp} l=2u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xpc2p  o2p  vbpc   h2p  vdd sg13_lv_pmos w={wp} l=0.5u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xnu2p  o2p  vcas2  t2p  vss sg13_lv_nmos w={wu} l=1u as={wu*0.34u} ad={wu*0.34u} ps={2*(wu+0.34u)} pd={2*(wu+0.34u)}
-xnl2p  t2p  vcas   s2p  vss sg13_lv_nmos w={wl} l=1u as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
-xtr2p  s2p  ap     vss  vss sg13_lv_nmos w={wtr} l=2u as={wtr*0.34u} ad={wtr*0.34u} ps={2*(wtr+0.34u)} pd={2*(wtr+0.34u)}
-xps2n  h2n  vbp    vdd  vdd sg13_lv_pmos w={wp} l=2u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xpc2n  o2n  vbpc   h2n  vdd sg13_lv_pmos w={wp} l=0.5u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xnu2n  o2n  vcas2  t2n  vss sg13_lv_nmos w={wu} l=1u as={wu*0.34u} ad={wu*0.34u} ps={2*(wu+0.34u)} pd={2*(wu+0.34u)}
-xnl2n  t2n  vcas   s2n  vss sg13_lv_nmos w={wl} l=1u as={wl*0.34u} ad={wl*0.34u} ps={2*(wl+0.34u)} pd={2*(wl+0.34u)}
-xtr2n  s2n  an     vss  vss sg13_lv_nmos w={wtr} l=2u as={wtr*0.34u} ad={wtr*0.34u} ps={2*(wtr+0.34u)} pd={2*(wtr+0.34u)}
+xps2p  h2p  vbp    vdd  vdd sg13_lv_pmos w={fingers*1.6u} l=2u ng={fingers}
+xpc2p  o2p  vbpc   h2p  vdd sg13_lv_pmos w={fingers*1.6u} l=0.5u ng={fingers}
+xnu2p  o2p  vcas2  t2p  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
+xnl2p  t2p  vcas   s2p  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
+xtr2p  s2p  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
+xps2n  h2n  vbp    vdd  vdd sg13_lv_pmos w={fingers*1.6u} l=2u ng={fingers}
+xpc2n  o2n  vbpc   h2n  vdd sg13_lv_pmos w={fingers*1.6u} l=0.5u ng={fingers}
+xnu2n  o2n  vcas2  t2n  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
+xnl2n  t2n  vcas   s2n  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
+xtr2n  s2n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * estimated wire loads
 xwp ap vss cparasitic c=30f
