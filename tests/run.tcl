@@ -14,5 +14,16 @@ foreach path [lsort [glob -directory $here *.test]] {
     incr passed $pass
     incr failed [expr {$fail + $skip}]
 }
+# the counter's testbench has its own runner and count line
+catch {exec tclsh [file join $here rtl run.tcl] 2>@1} output
+puts $output
+if {[regexp {(\d+) passed, (\d+) failed} $output -> pass fail]} {
+    incr passed $pass
+    incr failed $fail
+} else {
+    puts "rtl: no count line"
+    incr failed
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,21 @@
+# Ladder and benches: design failures
+
+## Integrator gain at the bottom of the control range
+
+The int3 integrator had a DC current gain of only 21 dB at vctrl = 0.1 V (VDS near 14 mV) with single-finger cascodes of L = 1 um. The sg13_lv cascodes carry about 2 uA there, in weak inversion, and their intrinsic gain is 23 to 27 rather than the 50 the plan assumed. Lengthening both cascodes to 2 um raised it only to 27 to 32 and cost range at the top, so it was not kept. The five-finger unit (below) raised the gain to 25 dB at the bottom and 46 dB at the top at tt. The row integ_gain_lo stays on the pending list. A regulated cascode or a raised bottom of the VDS map are the remaining options.
+
+## Wide devices against the replica
+
+The first ladder drew each weighted device as one finger of scaled width. A single finger of twice the unit width carries a few percent less current per width, so the PMOS sources of the shared stacks under-fed their nodes. The int2 and int4 nodes sat 70 to 80 mV below vref and int5 120 mV above it at the 0.51 MHz setting. Every device is now a whole number of fingers of the replica's own finger, and node weights are rounded to fifths (0.6, 1.0, 0.8, 0.8, 0.8). All node pairs then sit within 10 mV of vref, and a1 within 17 mV with 2 uA of common-mode current of either sign.
+
+## Capacitors sized without the node parasitics
+
+Sizing the MIM capacitors from g_eff alone left the source's 0.5 pF and about 0.25 pF of device and wire capacitance per side in every node. The inductor nodes (int2, int4), with the smallest capacitors, were 8 to 10% too large and a1 about 20% too large, and the passband ripple at the 2.5 MHz setting was 1.54 dB. The capacitors are now sized net of those estimates, and the ripple at tt is 0.87, 0.83 and 1.36 dB at the three settings.
+
+## Control-voltage search
+
+Plain false position on ln(fc) kept one end of the bracket fixed and needed more than twelve steps at the 0.87 MHz setting. The Illinois variant halves the retained end's value when the same end is kept twice, and converges in four to six AC runs.
+
+## Dynamic range
+
+The first cut reaches 50.1 dB at the 2.5 MHz setting at tt (full scale 7.4 uA rms at 1% THD, 22.9 nA rms of output noise from 10 kHz to the cutoff). About 14 nA of that noise is flicker noise below 100 kHz. The row dr_wcdma stays on the pending list.
