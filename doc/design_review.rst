@@ -52,8 +52,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 7
      - The oscillation amplitude grows until a2 compresses, which moves the frequency by 7 to 15% over corners.
      - high
-     - Defined test-mode loss (test cross device at 0.85) and a tail-limited negres that holds a2 within 0.1 V.
-     - testcode bench at ff_cold
+     - Defined test-mode loss (test cross device at 0.85) and a tail-limited negres that holds a2 within 0.1 V. The test code still runs 5 to 9% slow at the cold corners, and code_* stay pending.
+     - testcode bench at ff_cold and ss_cold
      - yes
    * - 8
      - The source's 0.5 pF lowers the oscillation by 2.8% against 0.5% for the AC cutoff.
@@ -96,10 +96,10 @@ The plan was reviewed before design work by readers who had only the specificati
      - high
      - The defined loss dominates the source's, and negres is tail-limited so a2 stays within 0.1 V with the source open.
      - testcode bench with 500 kohm and with the source open
-     - see the testcode bench
+     - 500 kohm only; the open-source run is on the pending list
    * - 15
      - An undefined start and done handshake lets a controller read an old code or miss a one-cycle done.
      - medium
      - start acts on its rising edge, synchronous to clk, clears done on the next clock and is ignored during a run. done and code hold until the next start.
-     - counter unit testbench (repeated measurement with start held high)
+     - counter testbench in tests/rtl (repeated measurement with start held high, done cleared one clock after a new start)
      - yes
