@@ -126,7 +126,7 @@ end
 alterparam cosim=1
 reset
 save v(vdd) v(done_a) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
-* the oscillation period needs far less than the ac searches' tolerance
+* looser tolerance for the 280 us transient only, to bound its run time
 option reltol=1e-3
 tran 5n $&stop
 let half = v(vdd)[0] / 2

@@ -1,5 +1,7 @@
 # Bias block design notes
 
+The figures below come from DC and loop-gain runs of the bias block alone, with the gate load of 40 branches and one unit branch held at vref, at the four corners. Those runs were made before the replica was split into five fingers and are not kept as a bench in the repository.
+
 ## Map offset
 The map needs a negative offset (12 mV at vctrl = 0.1 V). A current sink on the divider tap cannot work, because the tap sits near 30 mV and no sink stays saturated there. The offset is made inside the bias OTA instead. The two input devices have separate tails (three units on the target side, one on the sense side), and their sources are joined by an rppd resistor. The 1.25 uA difference crosses that resistor and sets about 15 mV between the inputs, independent of the input gm.
 

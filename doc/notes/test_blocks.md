@@ -1,6 +1,6 @@
 # Test-mode blocks: design failures
 
-The input common-mode loop (cmfb_in), the negative conductance (negres) and the oscillation comparator (osc_comp) were checked on a stand-in of the test oscillator. The stand-in has int1 and int2 built from unit branches, the source impedance on a1 and bias nets taken from an operating point at each corner. The failures below were met on the way to the first cut.
+The input common-mode loop (cmfb_in), the negative conductance (negres) and the oscillation comparator (osc_comp) were checked on a stand-in of the test oscillator. The stand-in has int1 and int2 built from unit branches, the source impedance on a1 and bias nets taken from an operating point at each corner. The failures below were met on the way to the first cut, and their figures come from those stand-in runs, which are not kept as benches in the repository.
 
 ## Wide devices against unit devices
 
