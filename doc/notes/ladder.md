@@ -19,3 +19,7 @@ Plain false position on ln(fc) kept one end of the bracket fixed and needed more
 ## Dynamic range
 
 The first cut reaches 50.6 dB at the 2.5 MHz setting at tt (full scale 7.6 uA rms at 1% THD, 22.5 nA rms of output noise from 10 kHz to the cutoff), and 48.5 dB at ss_hot. The white floor is about 11.5 pA per root hertz at the output, and flicker noise below 100 kHz adds about 14 nA rms. At 0.56 mW there is power for about 2 dB more by impedance scaling, so the 60 dB row needs a lower-noise branch, not only more current. The row dr_wcdma stays on the pending list.
+
+## Operating point in the control-voltage search
+
+At ss_cold, one operating point of the bt search (an intermediate vctrl near 0.19 V) converged only through ngspice's transient fallback, after gmin and source stepping failed, and signoff notes it for the channels bench. The final responses at that corner converged normally. The cause is not found yet, so a node that floats during that step cannot be ruled out.
