@@ -156,3 +156,124 @@ proc measure::worst_min {values} {
     if {[llength $values] == 0} {error "no values"}
     return [tcl::mathfunc::min {*}$values]
 }
+
+# one-point ascii raw file (ngspice 'write' with filetype=ascii) as a list of name and value;
+# names may repeat, because ngspice gives some noise sources the same name
+proc measure::read_raw_point {path} {
+    if {![file exists $path]} {
+        error "missing raw file $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set count ""
+    set names {}
+    set values {}
+    set section header
+    foreach line $lines {
+        switch $section {
+            header {
+                if {[regexp {^No\. Points:\s*(\d+)} $line -> points] && $points != 1} {
+                    error "$path holds $points points, not one"
+                }
+                regexp {^No\. Variables:\s*(\d+)} $line -> count
+                if {$line eq "Variables:"} {set section variables}
+            }
+            variables {
+                if {$line eq "Values:"} {
+                    set section values
+                } elseif {[regexp {^\s*\d+\s+(\S+)\s+\S+} $line -> name]} {
+                    regsub {^[vi]\((.*)\)$} $name {\1} name
+                    lappend names $name
+                } else {
+                    error "unparsed line in $path: $line"
+                }
+            }
+            values {
+                set line [string trim $line]
+                if {$line eq ""} continue
+                set value [lindex $line end]
+                if {[llength $line] > 2 || ![string is double -strict $value]} {
+                    error "unparsed line in $path: $line"
+                }
+                lappend values $value
+            }
+        }
+    }
+    if {$count eq "" || [llength $names] != $count || [llength $values] != $count} {
+        error "$path is incomplete: [llength $names] names and [llength $values] values of '$count'"
+    }
+    set result {}
+    foreach name $names value $values {
+        lappend result $name $value
+    }
+    return $result
+}
+
+# integrated output noise by device class, from the totals of a noise summary.
+# a device's own line does not equal the sum of its source lines (_flicker, _idid, ...)
+# for the kit's compiled mos models, so a device's sources are summed where it has any
+proc measure::noise_classes {totals} {
+    set total ""
+    set lines {}
+    foreach {name value} $totals {
+        if {$name eq "onoise_total"} {
+            set total $value
+        } elseif {[string match onoise_total_* $name]} {
+            lappend lines [string range $name 13 end] $value
+        }
+    }
+    if {$total eq ""} {
+        error "no onoise_total in the noise summary"
+    }
+    set devices {}
+    foreach {key value} $lines {
+        dict set devices $key {}
+    }
+    set sources {}
+    set own {}
+    foreach {key value} $lines {
+        set parts [split $key _]
+        set parent ""
+        for {set i 1} {$i < [llength $parts]} {incr i} {
+            set prefix [join [lrange $parts 0 [expr {$i - 1}]] _]
+            if {[dict exists $devices $prefix]} {
+                set parent $prefix
+                break
+            }
+        }
+        if {$parent eq ""} {
+            dict set own $key $value
+        } else {
+            dict lappend sources $parent [expr {$value * $value}]
+        }
+    }
+
+    set classes [dict create pmos_source 0.0 triode 0.0 cascode 0.0 rest 0.0]
+    dict for {key value} $own {
+        if {[dict exists $sources $key]} {
+            set power [tcl::mathop::+ {*}[dict get $sources $key]]
+        } else {
+            set power [expr {$value * $value}]
+        }
+        set class rest
+        set path [split $key .]
+        set at [lsearch -regexp $path {^x(int\d|out)$}]
+        if {$at >= 0 && $at + 1 < [llength $path]} {
+            set leaf [lindex $path [expr {$at + 1}]]
+            if {[string match xps* $leaf]} {
+                set class pmos_source
+            } elseif {[regexp {^x(pc|nu|nl)} $leaf]} {
+                set class cascode
+            } elseif {[string match xt* $leaf]} {
+                set class triode
+            }
+        }
+        dict set classes $class [expr {[dict get $classes $class] + $power}]
+    }
+    set sum [tcl::mathop::+ {*}[dict values $classes]]
+    if {$total <= 0 || abs(sqrt($sum) / $total - 1.0) > 0.02} {
+        error "device noise adds up to [format %.4g [expr {sqrt($sum)}]], not to the total $total"
+    }
+    return [dict create total $total powers $classes]
+}

@@ -55,7 +55,11 @@ proc dr {folder} {
         set rows [measure::read_table $path]
         set times [measure::column $rows 0]
         set values [measure::column $rows 1]
-        lappend measured [list [measure::harmonic $times $values 500e3] [measure::thd $times $values 500e3]]
+        set fundamental [measure::harmonic $times $values 500e3]
+        set distortion [measure::thd $times $values 500e3]
+        lappend measured [list $fundamental $distortion]
+        regexp {dr_tran_(.+)\.dat$} [file tail $path] -> amplitude
+        figure thd_${amplitude}_pct [expr {$distortion * 100.0}]
     }
     set fundamentals {}
     set distortions {}
@@ -82,6 +86,13 @@ proc dr {folder} {
     figure full_scale_ua [expr {$full_scale / sqrt(2.0) * 1e6}]
     figure noise_na [expr {$noise * 1e9}]
     figure dr_db [expr {20.0 * log10($full_scale / sqrt(2.0) / $noise)}]
+
+    set breakdown [measure::noise_classes [measure::read_raw_point [file join $folder dr_noise_devices.raw]]]
+    set total [dict get $breakdown total]
+    figure noise_devices_na [expr {$total * 1e9}]
+    dict for {class power} [dict get $breakdown powers] {
+        figure noise_${class}_pct [expr {100.0 * $power / ($total * $total)}]
+    }
 }
 
 set bench [lindex $argv 0]

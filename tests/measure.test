@@ -116,4 +116,94 @@ test read-short {a single row fails} -setup {
     removeFile short.dat
 } -returnCodes error -match glob -result "too few rows*"
 
+# one-point noise summary in ngspice's ascii raw form
+proc noise_raw {file pairs} {
+    set text "Title: * case\nPlotname: Integrated Noise\nFlags: real\nNo. Variables: [expr {[llength $pairs] / 2}]\nNo. Points: 1\nVariables:\n"
+    set index 0
+    foreach {name value} $pairs {
+        append text "\t$index\tv($name)\tvoltage\n"
+        incr index
+    }
+    append text "Values:\n"
+    set prefix " 0"
+    foreach {name value} $pairs {
+        append text "$prefix\t$value\n"
+        set prefix ""
+    }
+    return [makeFile $text $file]
+}
+
+proc shares {pairs} {
+    set breakdown [measure::noise_classes [measure::read_raw_point [noise_raw noise.raw $pairs]]]
+    set total [dict get $breakdown total]
+    set result {}
+    dict for {class power} [dict get $breakdown powers] {
+        lappend result $class [format %.1f [expr {100.0 * $power / ($total * $total)}]]
+    }
+    return $result
+}
+
+# pmos source 5 (from sources 3 and 4, its own line is off), triode 2, cascode 1, bias 1 twice
+set case_lines {
+    onoise_total 5.656854
+    onoise_total_n.xlpf.xint2.xpsdp.nsg13_lv_pmos 6.5
+    onoise_total_n.xlpf.xint2.xpsdp.nsg13_lv_pmos_flicker 3
+    onoise_total_n.xlpf.xint2.xpsdp.nsg13_lv_pmos_idid 4
+    onoise_total_n.xlpf.xint3.xtddp.nsg13_lv_nmos 2
+    onoise_total_n.xlpf.xint1.xnudp.nsg13_lv_nmos 1
+    onoise_total_n.xlpf.xbias.xmref.nsg13_lv_nmos 1.3
+    onoise_total_n.xlpf.xbias.xmref.nsg13_lv_nmos_flicker 1
+    onoise_total_n.xlpf.xbias.xmref.nsg13_lv_nmos_flicker 1
+}
+
+test noise-classes-known {each device's sources summed by power, into its class} -body {
+    shares $case_lines
+} -cleanup {
+    removeFile noise.raw
+} -result {pmos_source 78.1 triode 12.5 cascode 3.1 rest 6.3}
+
+test noise-classes-swapped {the class follows the device name, not the order or size} -body {
+    shares {
+        onoise_total 5.656854
+        onoise_total_n.xlpf.xint3.xtddp.nsg13_lv_nmos 5
+        onoise_total_n.xlpf.xint2.xpsdp.nsg13_lv_pmos 2
+        onoise_total_n.xlpf.xbias.xmref.nsg13_lv_nmos 1.414214
+        onoise_total_n.xlpf.xint1.xnudp.nsg13_lv_nmos 1
+    }
+} -cleanup {
+    removeFile noise.raw
+} -result {pmos_source 12.5 triode 78.1 cascode 3.1 rest 6.3}
+
+test noise-classes-total {device lines that miss the total fail} -body {
+    shares [lreplace $case_lines 1 1 4.0]
+} -cleanup {
+    removeFile noise.raw
+} -returnCodes error -match glob -result "device noise adds up to*"
+
+test noise-classes-no-total {a summary without onoise_total fails} -body {
+    shares [lrange $case_lines 2 end]
+} -cleanup {
+    removeFile noise.raw
+} -returnCodes error -match glob -result "no onoise_total*"
+
+test raw-missing {a missing raw file fails} -body {
+    measure::read_raw_point [file join [temporaryDirectory] no_such_file.raw]
+} -returnCodes error -match glob -result "missing raw file*"
+
+test raw-garbled {a garbled value fails} -setup {
+    set path [noise_raw garbled.raw {onoise_total 1.0 onoise_total_a 0.5x}]
+} -body {
+    measure::read_raw_point $path
+} -cleanup {
+    removeFile garbled.raw
+} -returnCodes error -match glob -result "unparsed line*"
+
+test raw-short {a raw file with fewer values than variables fails} -setup {
+    set path [makeFile "No. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\nValues:\n 0\t1.0\n" short.raw]
+} -body {
+    measure::read_raw_point $path
+} -cleanup {
+    removeFile short.raw
+} -returnCodes error -match glob -result "*incomplete*"
+
 cleanupTests
