@@ -31,7 +31,7 @@ setplot previous
 wrdata dr_noise.dat onoise_spectrum
 
 * every device's noise integrated from 10 khz to the cutoff, for the breakdown by class
-noise v(senp,senn) iinp dec 20 10k $&const.fcut 1
+noise v(senp,senn) iinp lin 1000 10k $&const.fcut 1
 set filetype=ascii
 write dr_noise_devices.raw
 
