@@ -277,3 +277,20 @@ proc measure::noise_classes {totals} {
     }
     return [dict create total $total powers $classes]
 }
+
+# time after start at which a record last leaves a band around its final value; the
+# record must stay inside the band over its last fifth, or it has not settled
+proc measure::settle_time {times values band start} {
+    set final [lindex $values end]
+    set stop [lindex $times end]
+    set last $start
+    foreach t $times v $values {
+        if {$t >= $start && abs($v - $final) > $band} {
+            set last $t
+        }
+    }
+    if {$last > $stop - 0.2 * ($stop - $start)} {
+        error "no settling within the record: last outside the band at $last s"
+    }
+    return [expr {$last - $start}]
+}

@@ -95,13 +95,34 @@ proc dr {folder} {
     }
 }
 
+# start-up from a 10 us supply ramp, the slowest of the node pairs' common modes and vcas
+proc startup {folder} {
+    set records [glob -nocomplain -directory $folder startup_*.dat]
+    if {[llength $records] != 2} {
+        error "expected two start-up records in $folder, found [llength $records]"
+    }
+    set worst 0.0
+    foreach path $records {
+        set rows [measure::read_table $path]
+        if {[llength [lindex $rows 0]] != 12} {
+            error "$path has [llength [lindex $rows 0]] columns, not twelve"
+        }
+        set times [measure::column $rows 0]
+        foreach index {1 3 5 7 9 11} {
+            set settle [measure::settle_time $times [measure::column $rows $index] 0.01 10e-6]
+            set worst [expr {max($worst, $settle)}]
+        }
+    }
+    figure settle_us [expr {$worst * 1e6}]
+}
+
 set bench [lindex $argv 0]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {[llength $argv] > 1} {
     set folder [lindex $argv 1]
 }
-if {$bench ni {tune channels dr}} {
-    puts stderr "usage: post.tcl tune|channels|dr ?folder?"
+if {$bench ni {tune channels dr startup}} {
+    puts stderr "usage: post.tcl tune|channels|dr|startup ?folder?"
     exit 2
 }
 if {[catch {$bench $folder} message]} {

@@ -206,4 +206,37 @@ test raw-short {a raw file with fewer values than variables fails} -setup {
     removeFile short.raw
 } -returnCodes error -match glob -result "*incomplete*"
 
+# first-order settling towards 1 v with a time constant tau, starting at t0
+proc exponential {t0 tau {sign 1.0}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 600} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        lappend times $t
+        set x [expr {$t < $t0 ? 0.0 : 1.0 - exp(-($t - $t0) / $tau)}]
+        lappend values [expr {1.0 - $sign + $sign * $x}]
+    }
+    return [list $times $values]
+}
+
+test settle-known {a 2 us time constant enters a 1% band 9.2 us after its start} -body {
+    lassign [exponential 10e-6 2e-6] times values
+    format %.1f [expr {1e6 * [measure::settle_time $times $values 0.01 10e-6]}]
+} -result 9.2
+
+test settle-falling {a record that settles from above gives the same time} -body {
+    lassign [exponential 10e-6 2e-6 -1.0] times values
+    format %.1f [expr {1e6 * [measure::settle_time $times $values 0.01 10e-6]}]
+} -result 9.2
+
+test settle-after-start {time counts from the given start, not from the record's} -body {
+    lassign [exponential 4e-6 1e-6] times values
+    format %.1f [expr {1e6 * [measure::settle_time $times $values 0.01 6e-6]}]
+} -result 2.6
+
+test settle-never {a record still moving in its last fifth fails} -body {
+    lassign [exponential 10e-6 20e-6] times values
+    measure::settle_time $times $values 0.01 10e-6
+} -returnCodes error -match glob -result "no settling*"
+
 cleanupTests

@@ -67,4 +67,42 @@ test usage {an unknown bench name fails} -body {
     exec tclsh [file join $root benches post.tcl] nobench
 } -returnCodes error -match glob -result "*usage*"
 
+# start-up records: time, then six signals, each a first-order settle after the ramp
+proc startup_folder {taus} {
+    set folder [file join [temporaryDirectory] startup_case]
+    file delete -force $folder
+    file mkdir $folder
+    foreach vc {0.1 1.0} tau $taus {
+        set channel [open [file join $folder startup_$vc.dat] w]
+        for {set i 0} {$i <= 600} {incr i} {
+            set t [expr {$i * 0.1e-6}]
+            set x [expr {$t < 10e-6 ? 0.0 : 0.5 * (1.0 - exp(-($t - 10e-6) / $tau))}]
+            set row {}
+            foreach signal {1 2 3 4 5 6} {
+                lappend row $t [expr {$signal == 4 ? $x : 0.5}]
+            }
+            puts $channel $row
+        }
+        close $channel
+    }
+    return $folder
+}
+
+test startup-worst {the slower of the two records sets the figure, in either order} -body {
+    set first [figures [exec tclsh [file join $root benches post.tcl] startup [startup_folder {1e-6 2e-6}]]]
+    set second [figures [exec tclsh [file join $root benches post.tcl] startup [startup_folder {2e-6 1e-6}]]]
+    # 2 us time constant, 0.5 v step, 10 mv band: 2 us times ln(50)
+    list [format %.1f [dict get $first settle_us]] [format %.1f [dict get $second settle_us]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -result {7.8 7.8}
+
+test startup-missing {a missing record fails the bench} -body {
+    set folder [startup_folder {1e-6 1e-6}]
+    file delete [file join $folder startup_1.0.dat]
+    exec tclsh [file join $root benches post.tcl] startup $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -returnCodes error -match glob -result "*expected two start-up records*"
+
 cleanupTests
