@@ -1,5 +1,5 @@
 * lossless integrator int3, the drawn core
-.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas_n vbp_n fingers=5 cw=40u cl=40u
+.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas_n vbp_n fingers=4 cw=47.8u cl=47.8u
 * unit branch of five fingers; a node's weight is its finger count over five
 * every finger copies the bias replica's, so weighted branches keep its current density
 * pmos source 1.6u/2u a finger, long for low gm and noise
@@ -9,8 +9,12 @@
 * triode device 0.4u/2u a finger, long so vref sits near 0.56 v; g = 62 us at vds 0.16 v (tt)
 * junction areas come from the kit's finger formula
 
-* integrating capacitor across the pair, sized net of node parasitics
-xc ap an cap_cmim w={cw} l={cl}
+* integrating capacitor across the pair, sized net of node parasitics, as cw by cl
+* drawn as four quarters, two with the top plate on each node, so both nodes see the same bottom-plate load
+xc1 ap an cap_cmim w={cw/2} l={cl/2}
+xc2 an ap cap_cmim w={cw/2} l={cl/2}
+xc3 an ap cap_cmim w={cw/2} l={cl/2}
+xc4 ap an cap_cmim w={cw/2} l={cl/2}
 
 * diode and cross devices under one shared cascode stack
 xpsdp  hdp  vbp    vdd  vdd sg13_lv_pmos w={2*fingers*1.6u} l=2u ng={2*fingers}
@@ -50,8 +54,4 @@ xpc2n  o2n  vbpc   h2n  vdd sg13_lv_pmos w={fingers*1.6u} l=0.5u ng={fingers}
 xnu2n  o2n  vcas2  t2n  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xnl2n  t2n  vcas   s2n  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr2n  s2n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
-
-* estimated wire loads
-xwp ap vss cparasitic c=30f
-xwn an vss cparasitic c=30f
 .ends integ_c3
