@@ -187,8 +187,11 @@ dict for {k nets} $bus_y {
     }
 }
 
+# a stub that lands next to another on the same bus joins it in metal1, since two vias would be too close
+set landings [dict create]
+
 proc stub {x y0 y1} {
-    global stub_w via
+    global stub_w via landings
     set x [snap $x]
     set lo [expr {min($y0, $y1)}]
     set hi [expr {max($y0, $y1)}]
@@ -197,7 +200,18 @@ proc stub {x y0 y1} {
     } else {
         set hi [expr {$y1 + $via / 2.0 + 0.05}]
     }
-    rect metal1 [expr {$x - $stub_w / 2.0}] $lo [expr {$x + $stub_w / 2.0}] $hi
+    set half [expr {$stub_w / 2.0}]
+    rect metal1 [expr {$x - $half}] $lo [expr {$x + $half}] $hi
+    if {[dict exists $landings $y1]} {
+        foreach other [dict get $landings $y1] {
+            if {abs($other - $x) < 0.6} {
+                rect metal1 [expr {min($x, $other) - $half}] [expr {$y1 - $half}] \
+                    [expr {max($x, $other) + $half}] [expr {$y1 + $half}]
+                return
+            }
+        }
+    }
+    dict lappend landings $y1 $x
     square via1 $x $y1 $via
 }
 
@@ -258,7 +272,7 @@ foreach {row device size gate_side rail} $rows {
 # nwell over both pmos rows
 set pmos_bottom [expr {[dict get $row_y pcas] + [lindex [dict get $cells pcas bbox] 1]}]
 set pmos_top [expr {[dict get $row_y psrc] + [lindex [dict get $cells psrc bbox] 3]}]
-rect nwell 0 $pmos_bottom $width $pmos_top
+rect nwell 0 [expr {$pmos_bottom - 0.4}] $width [expr {$pmos_top + 0.4}]
 
 # risers for nets in more than one channel, and the capacitor nodes
 set riser_nets {ap an vss vdd}
