@@ -11,9 +11,9 @@ set pcas_l 0.5
 set psrc_w 1.6
 set psrc_l 2.0
 set cap_side 47.8
-set tap_every 8
 
-# drawing rules
+# floorplan rules
+set tap_every 8
 set column_space 0.5
 set stub_w 0.3
 set bus_w 0.3
@@ -21,9 +21,15 @@ set bus_pitch 0.7
 set riser_w 0.3
 set channel_margin 0.5
 set via 0.2
+set plate_edge 0.6
+set cap_gap 2.0
 
 if {$fingers % 2} {
     error "fingers must be even for a mirrored row"
+}
+set unit [expr {$cap_side / 2.0}]
+if {$unit > 30.0} {
+    error "capacitor quarter of $unit um is over the generator's 30 um"
 }
 
 file mkdir build/layout
@@ -38,6 +44,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# vias are centred on the grid, so that their cut fits
 proc square {layer x y side} {
     set x [snap $x]
     set y [snap $y]
@@ -45,19 +52,44 @@ proc square {layer x y side} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# device cells, one per row, with their terminals
+# a stub that lands next to another on the same bus joins it in metal1, as two vias would be too close
+set landings [dict create]
+
+proc stub {x y0 y1} {
+    global stub_w via landings
+    set x [snap $x]
+    set half [expr {$stub_w / 2.0}]
+    set end [expr {$via / 2.0 + 0.05}]
+    if {$y1 < $y0} {
+        rect metal1 [expr {$x - $half}] [expr {$y1 - $end}] [expr {$x + $half}] $y0
+    } else {
+        rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] [expr {$y1 + $end}]
+    }
+    if {[dict exists $landings $y1]} {
+        foreach other [dict get $landings $y1] {
+            if {abs($other - $x) < 0.6} {
+                rect metal1 [expr {min($x, $other) - $half}] [expr {$y1 - $half}] \
+                    [expr {max($x, $other) + $half}] [expr {$y1 + $half}]
+                return
+            }
+        }
+    }
+    dict lappend landings $y1 $x
+    square via1 $x $y1 $via
+}
+
+# one single-finger cell a row, with its bounding box and terminal centres
 proc make_device {device w l gate_side} {
     if {$gate_side eq "up"} {
-        set contacts "topc 1 botc 0"
+        set contacts {topc 1 botc 0}
     } else {
-        set contacts "topc 0 botc 1"
+        set contacts {topc 0 botc 1}
     }
     set name [magic::gencell_makecell sg13g2::$device w $w l $l nf 1 guard 0 \
-        {*}$contacts viasrc 0 viadrn 0 viagate 0 polycov 100]
+        {*}$contacts viasrc 0 viadrn 0 viagate 0]
     load $name
     select top cell
-    set bbox [box values]
-    set info [dict create name $name bbox $bbox gate_side $gate_side]
+    set info [dict create name $name bbox [box values]]
     foreach terminal {D G S} {
         findlabel $terminal
         set b [box values]
@@ -67,15 +99,16 @@ proc make_device {device w l gate_side} {
     return $info
 }
 
-# rows from the bottom; each finger of a column carries {drain gate source}
+# rows from the bottom: name, device, size, gate contact side, rail
 set rows {
-    triode sg13_lv_nmos tri  down vss
-    lower  sg13_lv_nmos low  up   vss
-    upper  sg13_lv_nmos up   down vss
-    pcas   sg13_lv_pmos pcas up   vdd
-    psrc   sg13_lv_pmos psrc down vdd
+    {triode sg13_lv_nmos tri  down vss}
+    {lower  sg13_lv_nmos low  up   vss}
+    {upper  sg13_lv_nmos up   down vss}
+    {pcas   sg13_lv_pmos pcas up   vdd}
+    {psrc   sg13_lv_pmos psrc down vdd}
 }
 
+# every column is one finger of a whole branch, triode device to pmos source
 proc column_nets {branch gate} {
     set out [dict get {dp ap dn an 1p o1p 1n o1n 2p o2p 2n o2n} $branch]
     set cas vcas
@@ -92,7 +125,24 @@ proc column_nets {branch gate} {
         psrc   [list h$branch $bp vdd]]
 }
 
-# column order: triode devices in common centroid
+# drain, gate and source of a row's finger; a tap has no gate
+proc finger_nets {row rail column} {
+    switch -- $column {
+        tap {return [list $rail {} $rail]}
+        dummy {return [list $rail $rail $rail]}
+        default {return [dict get [column_nets {*}$column] $row]}
+    }
+}
+
+# channel k lies under row k
+proc channels {index gate_side} {
+    if {$gate_side eq "down"} {
+        return [list $index [expr {$index + 1}]]
+    }
+    return [list [expr {$index + 1}] $index]
+}
+
+# column order: the triode devices of both halves in common centroid
 set kinds {{dp ap} {dn an} {1p ap} {2n an} {dp an} {dn ap} {1n an} {2p ap}}
 set left {}
 for {set i 0} {$i < $fingers / 2} {incr i} {
@@ -109,55 +159,102 @@ foreach kind $left {
 }
 set columns [concat tap dummy $half tap [lreverse $half] dummy tap]
 
-# device cells
+# generated cells
 set cells [dict create]
 set pitch 0
-foreach {row device size gate_side rail} $rows {
+foreach row $rows {
+    lassign $row name device size gate_side rail
     set info [make_device $device [set ${size}_w] [set ${size}_l] $gate_side]
-    dict set cells $row $info
+    dict set cells $name $info
     set bbox [dict get $info bbox]
     set pitch [expr {max($pitch, [lindex $bbox 2] - [lindex $bbox 0] + $column_space)}]
 }
 set pitch [snap $pitch]
-set unit [expr {$cap_side / 2.0}]
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit]
 
 load integ_c3
 
-# nets of every channel; channel k lies under row k
-set channel_nets [dict create]
+# stubs: channel, side of the channel they come from, x, net, row and height in the row's cell
+set stubs {}
 set index 0
-foreach {row device size gate_side rail} $rows {
+foreach row $rows {
+    lassign $row name device size gate_side rail
+    lassign [channels $index $gate_side] gate_channel pin_channel
+    set side [expr {$gate_side eq "down" ? "above" : "below"}]
+    set pin_side [expr {$side eq "above" ? "below" : "above"}]
+    set info [dict get $cells $name]
+    set column_index 0
     foreach column $columns {
+        set xc [snap [expr {($column_index + 0.5) * $pitch}]]
+        incr column_index
         if {$column eq "tap"} {
-            set nets [list $rail {} $rail]
-        } elseif {$column eq "dummy"} {
-            set nets [list $rail $rail $rail]
-        } else {
-            set nets [dict get [column_nets {*}$column] $row]
+            lappend stubs [list $pin_channel $pin_side $xc $rail $name 0.0]
+            continue
         }
-        if {$gate_side eq "down"} {
-            set gate_channel $index
-            set pin_channel [expr {$index + 1}]
-        } else {
-            set gate_channel [expr {$index + 1}]
-            set pin_channel $index
-        }
-        foreach net [list [lindex $nets 0] [lindex $nets 2]] {
-            if {$net ni [dict get [dict merge [dict create $pin_channel {}] $channel_nets] $pin_channel]} {
-                dict lappend channel_nets $pin_channel $net
+        foreach terminal {D G S} net [finger_nets $name $rail $column] {
+            lassign [dict get $info $terminal] x y
+            if {$terminal eq "G"} {
+                lappend stubs [list $gate_channel $side [expr {$xc + $x}] $net $name $y]
+            } else {
+                lappend stubs [list $pin_channel $pin_side [expr {$xc + $x}] $net $name $y]
             }
-        }
-        set gate [lindex $nets 1]
-        if {$gate ne "" && $gate ni [dict get [dict merge [dict create $gate_channel {}] $channel_nets] $gate_channel]} {
-            dict lappend channel_nets $gate_channel $gate
         }
     }
     incr index
 }
 
-# vertical floorplan: channel, row, channel, ...
-set row_count [expr {[llength $rows] / 5}]
+# bus order of a channel: where a stub from below meets one of another net from above,
+# the lower stub's bus goes first, so that the two never overlap
+proc bus_order {channel stubs clear} {
+    set mine [lsearch -all -inline -index 0 $stubs $channel]
+    set nets [lsort -unique [lmap stub $mine {lindex $stub 3}]]
+    set before [dict create]
+    foreach net $nets {
+        dict set before $net {}
+    }
+    foreach lower [lsearch -all -inline -index 1 $mine below] {
+        foreach upper [lsearch -all -inline -index 1 $mine above] {
+            set net [lindex $lower 3]
+            set other [lindex $upper 3]
+            if {$net ne $other && abs([lindex $lower 2] - [lindex $upper 2]) < $clear} {
+                dict lappend before $other $net
+            }
+        }
+    }
+    set order {}
+    while {[llength $order] < [llength $nets]} {
+        set next ""
+        foreach net $nets {
+            if {$net in $order} {
+                continue
+            }
+            set ready 1
+            foreach earlier [dict get $before $net] {
+                if {$earlier ni $order} {
+                    set ready 0
+                    break
+                }
+            }
+            if {$ready} {
+                set next $net
+                break
+            }
+        }
+        if {$next eq ""} {
+            error "channel $channel: stubs of [join $nets {, }] cross whatever the bus order"
+        }
+        lappend order $next
+    }
+    return $order
+}
+
+set row_count [llength $rows]
+set channel_nets [dict create]
+for {set k 0} {$k <= $row_count} {incr k} {
+    dict set channel_nets $k [bus_order $k $stubs 0.6]
+}
+
+# vertical floorplan: channel, row, channel and so on
 set y 0.0
 set bus_y [dict create]
 set row_y [dict create]
@@ -169,15 +266,14 @@ for {set k 0} {$k <= $row_count} {incr k} {
     }
     set y [expr {$y + $channel_margin - ($bus_pitch - $bus_w)}]
     if {$k < $row_count} {
-        set row [lindex $rows [expr {$k * 5}]]
-        set bbox [dict get $cells $row bbox]
+        set name [lindex $rows $k 0]
+        set bbox [dict get $cells $name bbox]
         set center [snap [expr {$y - [lindex $bbox 1]}]]
-        dict set row_y $row $center
+        dict set row_y $name $center
         set y [expr {$center + [lindex $bbox 3]}]
     }
 }
 set top_y $y
-
 set width [expr {[llength $columns] * $pitch}]
 
 # buses
@@ -187,108 +283,48 @@ dict for {k nets} $bus_y {
     }
 }
 
-# a stub that lands next to another on the same bus joins it in metal1, since two vias would be too close
-set landings [dict create]
-
-proc stub {x y0 y1} {
-    global stub_w via landings
-    set x [snap $x]
-    set lo [expr {min($y0, $y1)}]
-    set hi [expr {max($y0, $y1)}]
-    if {$y1 < $y0} {
-        set lo [expr {$y1 - $via / 2.0 - 0.05}]
-    } else {
-        set hi [expr {$y1 + $via / 2.0 + 0.05}]
-    }
-    set half [expr {$stub_w / 2.0}]
-    rect metal1 [expr {$x - $half}] $lo [expr {$x + $half}] $hi
-    if {[dict exists $landings $y1]} {
-        foreach other [dict get $landings $y1] {
-            if {abs($other - $x) < 0.6} {
-                rect metal1 [expr {min($x, $other) - $half}] [expr {$y1 - $half}] \
-                    [expr {max($x, $other) + $half}] [expr {$y1 + $half}]
-                return
-            }
-        }
-    }
-    dict lappend landings $y1 $x
-    square via1 $x $y1 $via
-}
-
-# devices, taps and their stubs
-set index 0
-foreach {row device size gate_side rail} $rows {
-    set info [dict get $cells $row]
-    set yc [dict get $row_y $row]
+# devices and taps
+foreach row $rows {
+    lassign $row name device size gate_side rail
+    set info [dict get $cells $name]
     set bbox [dict get $info bbox]
-    if {$gate_side eq "down"} {
-        set gate_channel $index
-        set pin_channel [expr {$index + 1}]
-    } else {
-        set gate_channel [expr {$index + 1}]
-        set pin_channel $index
-    }
+    set yc [dict get $row_y $name]
     set column_index 0
     foreach column $columns {
         set xc [snap [expr {($column_index + 0.5) * $pitch}]]
         incr column_index
-        if {$column eq "tap"} {
-            if {$rail eq "vss"} {
-                set diff psd
-                set cont psc
-            } else {
-                set diff nsd
-                set cont nsc
-            }
-            set y0 [expr {$yc + [lindex $bbox 1] + 0.1}]
-            set y1 [expr {$yc + [lindex $bbox 3] - 0.1}]
-            rect $diff [expr {$xc - 0.5}] $y0 [expr {$xc + 0.5}] $y1
-            rect $cont [expr {$xc - 0.08}] [expr {$y0 + 0.07}] [expr {$xc + 0.08}] [expr {$y1 - 0.07}]
-            rect metal1 [expr {$xc - $stub_w / 2.0}] [expr {$y0 + 0.02}] [expr {$xc + $stub_w / 2.0}] [expr {$y1 - 0.02}]
-            stub $xc $yc [dict get $bus_y $pin_channel $rail]
+        if {$column ne "tap"} {
+            box position $xc $yc
+            getcell [dict get $info name] child 0 0
             continue
         }
-        if {$column eq "dummy"} {
-            set nets [list $rail $rail $rail]
+        if {$rail eq "vss"} {
+            set diff psd
+            set cont psc
         } else {
-            set nets [dict get [column_nets {*}$column] $row]
+            set diff nsd
+            set cont nsc
         }
-        box position $xc $yc
-        getcell [dict get $info name] child 0 0
-        foreach terminal {D G S} net $nets {
-            set point [dict get $info $terminal]
-            set x [expr {$xc + [lindex $point 0]}]
-            set yt [expr {$yc + [lindex $point 1]}]
-            if {$terminal eq "G"} {
-                stub $x $yt [dict get $bus_y $gate_channel $net]
-            } else {
-                stub $x $yt [dict get $bus_y $pin_channel $net]
-            }
-        }
+        set y0 [expr {$yc + [lindex $bbox 1] + 0.1}]
+        set y1 [expr {$yc + [lindex $bbox 3] - 0.1}]
+        rect $diff [expr {$xc - 0.5}] $y0 [expr {$xc + 0.5}] $y1
+        rect $cont [expr {$xc - 0.08}] [expr {$y0 + 0.07}] [expr {$xc + 0.08}] [expr {$y1 - 0.07}]
+        rect metal1 [expr {$xc - $stub_w / 2.0}] [expr {$y0 + 0.02}] [expr {$xc + $stub_w / 2.0}] [expr {$y1 - 0.02}]
     }
-    incr index
 }
 
-# nwell over both pmos rows
-set pmos_bottom [expr {[dict get $row_y pcas] + [lindex [dict get $cells pcas bbox] 1]}]
-set pmos_top [expr {[dict get $row_y psrc] + [lindex [dict get $cells psrc bbox] 3]}]
-rect nwell 0 [expr {$pmos_bottom - 0.4}] $width [expr {$pmos_top + 0.4}]
-
-# risers for nets in more than one channel, and the capacitor nodes
-set riser_nets {ap an vss vdd}
-foreach branch {dp dn 1p 1n 2p 2n} {
-    lappend riser_nets t$branch h$branch
-}
-set riser_x [dict create]
-set slot 1
-foreach net $riser_nets {
-    dict set riser_x $net [snap [expr {($slot + 0.5) * $pitch}]]
-    incr slot 2
+# stubs
+foreach stub $stubs {
+    lassign $stub channel side x net name y
+    stub $x [expr {[dict get $row_y $name] + $y}] [dict get $bus_y $channel $net]
 }
 
-# capacitor: four units, top plates on ap, an, an, ap
-set plate_edge 0.6
-set cap_gap 2.0
+# one well over both pmos rows
+set pmos_bottom [expr {[dict get $row_y pcas] + [lindex [dict get $cells pcas bbox] 1] - 0.4}]
+set pmos_top [expr {[dict get $row_y psrc] + [lindex [dict get $cells psrc bbox] 3] + 0.4}]
+rect nwell 0 $pmos_bottom $width $pmos_top
+
+# capacitor: four quarters in a row, top plates on ap, an, an, ap
 set line_ap [snap [expr {$top_y + 1.5}]]
 set line_an [snap [expr {$line_ap + 1.0}]]
 set pad_y [snap [expr {$line_an + 1.5}]]
@@ -306,10 +342,14 @@ foreach top {ap an an ap} position {0 1 2 3} {
     set xc [snap [expr {$cap_x0 + $position * $cap_pitch}]]
     box position $xc $cap_y
     getcell $cap_cell child 0 0
+
+    # bottom plate tab
     set xb [expr {$xc - $unit / 4.0}]
     set yb [set line_$bottom]
     rect metal5 [expr {$xb - 1.0}] [expr {$yb - 0.3}] [expr {$xb + 1.0}] [expr {$cap_y - $unit / 2.0}]
     square via4 $xb $yb $via
+
+    # top plate tab, down through a pad clear of the bottom plate
     set xt [expr {$xc + $unit / 4.0}]
     set yt [set line_$top]
     rect metal6 [expr {$xt - 1.0}] [expr {$pad_y - 1.0}] [expr {$xt + 1.0}] [expr {$cap_y - $unit / 2.0 + 1.0}]
@@ -318,13 +358,31 @@ foreach top {ap an an ap} position {0 1 2 3} {
     square via4 $xt $yt $via
 }
 
-# risers
+# risers for nets on more than one channel, and for the capacitor nodes
+set count [dict create]
+dict for {k nets} $channel_nets {
+    foreach net $nets {
+        dict incr count $net
+    }
+}
+set riser_nets {ap an}
+dict for {net n} $count {
+    if {$n > 1 && $net ni $riser_nets} {
+        lappend riser_nets $net
+    }
+}
+if {2 * [llength $riser_nets] > [llength $columns]} {
+    error "more risers than columns"
+}
+set slot 1
 foreach net $riser_nets {
-    set x [dict get $riser_x $net]
+    set x [snap [expr {($slot + 0.5) * $pitch}]]
+    incr slot 2
     set ys {}
     dict for {k nets} $bus_y {
         if {[dict exists $nets $net]} {
             lappend ys [dict get $nets $net]
+            square via2 $x [dict get $nets $net] $via
         }
     }
     if {$net in {ap an}} {
@@ -334,22 +392,21 @@ foreach net $riser_nets {
     set ys [lsort -real $ys]
     rect metal3 [expr {$x - $riser_w / 2.0}] [expr {[lindex $ys 0] - 0.15}] \
         [expr {$x + $riser_w / 2.0}] [expr {[lindex $ys end] + 0.15}]
-    dict for {k nets} $bus_y {
-        if {[dict exists $nets $net]} {
-            square via2 $x [dict get $nets $net] $via
-        }
-    }
 }
 
-# ports, in the schematic's order, on their buses
+# ports, in the schematic's order, at the left end of their lowest bus
 set ports {vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas_n vbp_n}
 set number 1
 foreach port $ports {
-    foreach k [lsort -integer [dict keys $bus_y]] {
+    set yb ""
+    for {set k 0} {$k <= $row_count} {incr k} {
         if {[dict exists $bus_y $k $port]} {
             set yb [dict get $bus_y $k $port]
             break
         }
+    }
+    if {$yb eq ""} {
+        error "port $port has no bus"
     }
     box values 0 [snap [expr {$yb - $bus_w / 2.0}]] 0.3 [snap [expr {$yb + $bus_w / 2.0}]]
     label $port c metal2
