@@ -203,6 +203,41 @@ foreach row $rows {
     incr index
 }
 
+proc complement {net} {
+    if {[regexp {^(.*)p$} $net -> stem]} {
+        return ${stem}n
+    }
+    if {[regexp {^(.*)n$} $net -> stem]} {
+        return ${stem}p
+    }
+    return ""
+}
+
+# the integrating nodes go side by side between a net and its complement, or around a net with none,
+# so that each couples to the mirror image of what the other couples to
+proc balance {order} {
+    if {"ap" ni $order || "an" ni $order} {
+        return $order
+    }
+    set rest [lsearch -all -inline -not -regexp $order {^a[pn]$}]
+    for {set i 0} {$i + 1 < [llength $rest]} {incr i} {
+        if {[complement [lindex $rest $i]] eq [lindex $rest [expr {$i + 1}]]} {
+            return [linsert $rest [expr {$i + 1}] ap an]
+        }
+    }
+    foreach net $rest {
+        if {[complement $net] ni $rest} {
+            set i [lsearch $rest $net]
+            set left [lindex $rest [expr {$i - 1}]]
+            set right [lindex $rest [expr {$i + 1}]]
+            if {$i == 0 || $i == [llength $rest] - 1 || [complement $left] eq $right} {
+                return [lreplace $rest $i $i ap $net an]
+            }
+        }
+    }
+    return $order
+}
+
 # bus order of a channel: where a stub from below meets one of another net from above,
 # the lower stub's bus goes first, so that the two never overlap
 proc bus_order {channel stubs clear} {
@@ -245,7 +280,16 @@ proc bus_order {channel stubs clear} {
         }
         lappend order $next
     }
-    return $order
+
+    set balanced [balance $order]
+    foreach net $balanced {
+        foreach earlier [dict get $before $net] {
+            if {[lsearch $balanced $earlier] > [lsearch $balanced $net]} {
+                return $order
+            }
+        }
+    }
+    return $balanced
 }
 
 set row_count [llength $rows]
