@@ -39,6 +39,8 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 Every figure is from the transistor schematic with estimated wire loads, made by `signoff run signoff/lpf.toml` on the revision that carries this table (2026-12-22), each bench at the corner named (ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, with the matching MIM and resistor corners). The test-code figures are from the whole filter and the counter co-simulated in ngspice. The control voltages found at tt are 0.214, 0.288 and 0.580 V for the three settings.
 
+Since that run, int3 is drawn, and every bench of the filter simulates its extracted netlist in place of its schematic and estimated wire loads. Its layout, its sign-off run and the ladder's cutoffs at tt with it are in the note on the int3 core layout.
+
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
 ## Ports
@@ -68,13 +70,18 @@ The cutoff is predicted as fc = 630.9 MHz / code.
 
 ## Using it
 
-The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Tcl 8.6, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` is needed to run the benches against the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. `PDK_ROOT` must point at the kit (default /opt/pdk).
+The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Tcl 8.6, Magic 8.3 with the kit's Magic set-up, KLayout 0.30, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` is needed to run the benches against the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. `PDK_ROOT` must point at the kit (default /opt/pdk).
 
 The typical-corner response at the three channel settings, with the cutoffs and the control voltages found:
 
     make response
 
-The tests (unit tests of the measurement scripts and of the counter, then `signoff run` on every configuration in signoff/):
+The layout of the int3 core, from its script into build/layout/, and its picture in doc/:
+
+    make layout
+    make layout-png
+
+The tests (unit tests of the measurement scripts and of the counter, the layout, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -86,7 +93,8 @@ The tests (unit tests of the measurement scripts and of the counter, then `signo
 |---|---|
 | circuits/ | one SPICE subcircuit a block: integ_term, integ_l, integ_c3, out_stage, bias, testsw, cmfb_in, negres, osc_comp, and the top level lpf |
 | benches/ | ngspice decks, one a figure group (tune, channels, integ, testcode, dr, power), their shared fixture, and the Tcl measurement scripts |
+| layout/ | the Magic script that draws the int3 core (integ_c3 with its capacitor) |
 | rtl/ | the counter and its co-simulation wrapper, with their build rules |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | unit tests of the measurement scripts and of the counter |
-| doc/ | design review table and design-failure notes |
+| signoff/ | the sign-off configurations (the filter, and the drawn int3 core alone), the copies of the locked limits, and the pending list |
+| tests/ | unit tests of the measurement scripts and of the counter, and the planted faults |
+| doc/ | design review table, design-failure notes, the layout note and the layout picture with its script |
