@@ -1,5 +1,6 @@
 integ: dc current gain of the int3 integrator at both ends of the control range
 .include circuits/lpf.spice
+.include circuits/bias.spice
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -9,7 +10,7 @@ rctl vctl vctrl 1k
 xbias vdd 0 iref vctrl vref vcas vcas2 vbp vbpc bias
 
 * int3 with its neighbours' nodes held at vref, as in the ladder
-x3 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas vbp integ_c3 fingers=4 cw=48.7u cl=48.7u
+x3 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas vbp integ_c3
 eneighbour hold 0 vref 0 1
 vo1p hold o1p 0
 vo1n hold o1n 0
