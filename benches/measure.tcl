@@ -294,3 +294,34 @@ proc measure::settle_time {times values band start} {
     }
     return [expr {$last - $start}]
 }
+
+# phase margin of a loop gain given in db and degrees over a rising frequency grid: the least
+# angle between the loop gain and -1 at any crossing of 0 db, up or down. an opened loop with
+# right-half-plane poles crosses more than once and its phase rises, and the angle to -1 is
+# still the margin there; its closed-loop stability must be shown by a transient
+proc measure::phase_margin {freqs gains phases} {
+    if {[lindex $gains 0] <= 0} {
+        error "loop gain below 0 db at the lowest frequency"
+    }
+    if {abs([lindex $phases 0]) > 90} {
+        error "loop phase [lindex $phases 0] deg at the lowest frequency, not negative feedback"
+    }
+    set margins {}
+    set count [llength $freqs]
+    for {set i 1} {$i < $count} {incr i} {
+        set g0 [lindex $gains [expr {$i - 1}]]
+        set g1 [lindex $gains $i]
+        if {($g0 > 0) != ($g1 > 0)} {
+            set share [expr {double($g0) / ($g0 - $g1)}]
+            set p0 [lindex $phases [expr {$i - 1}]]
+            set p1 [lindex $phases $i]
+            set phase [expr {$p0 + $share * ($p1 - $p0)}]
+            set wrapped [expr {$phase - 360.0 * round($phase / 360.0)}]
+            lappend margins [expr {180.0 - abs($wrapped)}]
+        }
+    }
+    if {[llength $margins] == 0} {
+        error "loop gain never falls below 0 db"
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}

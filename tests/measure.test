@@ -239,4 +239,55 @@ test settle-never {a record still moving in its last fifth fails} -body {
     measure::settle_time $times $values 0.01 10e-6
 } -returnCodes error -match glob -result "no settling*"
 
+# loop gain a0 / ((1 + s/p1)(1 + s/p2)) in db and degrees on a log grid
+proc two_pole {a0 p1 p2} {
+    set freqs {}
+    set gains {}
+    set phases {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {10.0 * pow(10.0, $i / 50.0)}]
+        lappend freqs $f
+        lappend gains [expr {20.0 * log10($a0) - 10.0 * log10(1.0 + ($f / $p1) ** 2) - 10.0 * log10(1.0 + ($f / $p2) ** 2)}]
+        lappend phases [expr {-180.0 / acos(-1) * (atan($f / $p1) + atan($f / $p2))}]
+    }
+    return [list $freqs $gains $phases]
+}
+
+test margin-known {a 60 db loop with poles at 1 khz and 1 mhz crosses at 0.79 mhz with 52 deg of margin} -body {
+    format %.0f [measure::phase_margin {*}[two_pole 1000.0 1e3 1e6]]
+} -result 52
+
+test margin-second-pole {the margin follows the second pole, not the first} -body {
+    list [format %.0f [measure::phase_margin {*}[two_pole 1000.0 1e3 10e6]]] \
+        [format %.0f [measure::phase_margin {*}[two_pole 1000.0 1e3 0.3e6]]]
+} -result {84 31}
+
+test margin-positive-feedback {a loop with 180 deg at the lowest frequency fails} -body {
+    lassign [two_pole 1000.0 1e3 1e6] freqs gains phases
+    set shifted {}
+    foreach phase $phases {lappend shifted [expr {$phase + 180.0}]}
+    measure::phase_margin $freqs $gains $shifted
+} -returnCodes error -match glob -result "*not negative feedback*"
+
+test margin-rising-phase {a phase that rises, as with a right-half-plane pole, is measured from -1 all the same} -body {
+    lassign [two_pole 1000.0 1e3 1e6] freqs gains phases
+    set mirrored {}
+    foreach phase $phases {lappend mirrored [expr {-$phase}]}
+    format %.0f [measure::phase_margin $freqs $gains $mirrored]
+} -result 52
+
+test margin-worst-crossing {the least margin of several crossings, in either order} -body {
+    set freqs {10 100 1000 10000 100000}
+    list [format %.0f [measure::phase_margin $freqs {20 -10 10 -10 -20} {0 -100 -120 -160 -170}]] \
+        [format %.0f [measure::phase_margin $freqs {20 -10 10 -10 -20} {0 -150 -100 -90 -80}]]
+} -result {40 55}
+
+test margin-no-crossing {a loop gain that stays above 0 db fails} -body {
+    measure::phase_margin {*}[two_pole 1e12 1e3 1e6]
+} -returnCodes error -match glob -result "*never falls*"
+
+test margin-low-gain {a loop gain under 0 db at the lowest frequency fails} -body {
+    measure::phase_margin {*}[two_pole 0.5 1e3 1e6]
+} -returnCodes error -match glob -result "*below 0 db*"
+
 cleanupTests

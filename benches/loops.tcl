@@ -1,0 +1,124 @@
+# loop gain by tian's method at one break in each loop, with the whole ladder as the load
+source [file join [file dirname [info script]] measure.tcl]
+
+# each loop is cut at one net of one cell, whose listed devices move to the loop side of the
+# cut; driver is the flattened name of the net, loop that of the new net on the devices' side
+set loops {
+    bias {cell bias    net vcas    devices {xmrl} driver xlpf.vcas loop xlpf.xbias.vcas_loop}
+    cmfb {cell cmfb_in net control devices {xm9 xm21 xm10 xm22} driver xlpf.xcmfb.control loop xlpf.xcmfb.control_loop}
+}
+set ends {lo 0.1 hi 1.0}
+
+# renames net to net_loop on the node list of each listed device line in one subcircuit
+proc break_net {text cell net devices} {
+    set inside 0
+    set found {}
+    set lines {}
+    foreach line [split $text \n] {
+        set words [split [string trim $line]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [lindex $words 0] in $devices} {
+            set nodes [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            set count [expr {[llength $nodes] - 1}]
+            set changed 0
+            for {set i 1} {$i <= $count} {incr i} {
+                if {[lindex $words $i] eq $net} {
+                    lset words $i ${net}_loop
+                    set changed 1
+                }
+            }
+            if {!$changed} {
+                error "device [lindex $words 0] of $cell has no node $net"
+            }
+            lappend found [lindex $words 0]
+            set line [join $words " "]
+        }
+        lappend lines $line
+    }
+    foreach device $devices {
+        if {$device ni $found} {
+            error "no device $device in subcircuit $cell"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc deck {header netlist directory} {
+    set text "loops: bias and input common-mode loop gains\n"
+    append text ".include $header\n.include $netlist\n"
+    append text ".include circuits/lpf.spice\n.include benches/fixture.inc\n"
+    append text ".options method=gear reltol=1e-4\n\n"
+    foreach {name loop} $::loops {
+        append text "vprobe_$name [dict get $loop loop] [dict get $loop driver] dc 0 ac 0\n"
+        append text "iprobe_$name 0 [dict get $loop driver] dc 0 ac 0\n"
+    }
+    append text "\n.control\nset num_threads=1\n"
+    foreach {name loop} $::loops {
+        foreach {end vctrl} $::ends {
+            append text "alter vctl dc=$vctrl\n"
+            append text "alter vprobe_$name ac=1\nalter iprobe_$name ac=0\n"
+            append text "ac dec 20 10 1g\n"
+            append text "let driver = v([dict get $loop driver])\nlet load = v([dict get $loop loop])\n"
+            append text "set voltage_run = \$curplot\n"
+            append text "alter vprobe_$name ac=0\nalter iprobe_$name ac=1\n"
+            append text "ac dec 20 10 1g\n"
+            append text "let tv = -\{\$voltage_run\}.driver / \{\$voltage_run\}.load\n"
+            append text "let ti = (1 + i(vprobe_$name)) / (-i(vprobe_$name))\n"
+            append text "let loop = (tv * ti - 1) / (tv + ti + 2)\n"
+            append text "let gain = db(loop)\nlet phase = 180 / pi * cph(loop)\n"
+            append text "wrdata $directory/${name}_$end.dat gain phase\n"
+            append text "alter vprobe_$name ac=0\nalter iprobe_$name ac=0\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc main {} {
+    foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($variable)]} {
+            error "$variable is not set"
+        }
+    }
+    set directory $::env(SIGNOFF_DIR)
+    set channel [open $::env(SIGNOFF_NETLIST)]
+    set text [read $channel]
+    close $channel
+    foreach {name loop} $::loops {
+        set text [break_net $text [dict get $loop cell] [dict get $loop net] [dict get $loop devices]]
+    }
+    set netlist [file join $directory cut.spice]
+    set channel [open $netlist w]
+    puts $channel $text
+    close $channel
+    set path [file join $directory loops.sp]
+    set channel [open $path w]
+    puts -nonewline $channel [deck $::env(SIGNOFF_HEADER) $netlist $directory]
+    close $channel
+
+    if {[catch {exec ngspice -b $path > [file join $directory loops.log] 2>@1} message]} {
+        error "ngspice failed: $message"
+    }
+    # a margin that can't be taken is left unprinted, so its row fails as not measured
+    foreach {name loop} $::loops {
+        foreach {end vctrl} $::ends {
+            set rows [measure::read_table [file join $directory ${name}_$end.dat]]
+            if {[catch {measure::phase_margin [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3]} margin]} {
+                puts stderr "${name}_pm_${end}_deg: $margin"
+            } else {
+                puts [format "%s_pm_%s_deg = %.4g" $name $end $margin]
+            }
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "loops: $message"
+        exit 1
+    }
+}
