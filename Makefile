@@ -1,9 +1,10 @@
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout layout-png response pending clean
+.PHONY: all test unit signoff layout layout-png response recovery crossings pending clean
 
 all: rtl
 
@@ -30,6 +31,28 @@ layout-png: layout
 # typical-corner response at the three channel settings
 response:
 	$(SIGNOFF) sim signoff/lpf.toml channels --corner tt --samples 0 | grep -E '^channels tt' | tr ',' '\n' | grep -E 'fc_|vctrl_'
+
+# benches outside ci, on a copy of the sign-off configuration with their entries added
+build/outside.toml: signoff/lpf.toml benches/outside.toml
+	mkdir -p build
+	cat signoff/lpf.toml benches/outside.toml > $@
+
+recovery: build/outside.toml layout
+	$(SIGNOFF) sim build/outside.toml recovery --corner tt --samples 0
+
+# each block's shortest bench at the crossings, three corners at a time
+CROSSINGS := ff_hot_lv ss_hot_pb ff_cold_pw
+CROSSING_BENCHES := tune integ startup loops
+
+crossings: build/outside.toml layout
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	        $(SIGNOFF) sim build/outside.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1 & \
+	    done; \
+	    for job in $(CROSSINGS); do wait -n || status=1; done; \
+	    cat $(foreach corner,$(CROSSINGS),build/crossings.$$bench.$(corner).log) | grep -E '^row|^[a-z]+ [a-z_]+:'; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -278,10 +278,10 @@ proc measure::noise_classes {totals} {
     return [dict create total $total powers $classes]
 }
 
-# time after start at which a record last leaves a band around its final value; the
-# record must stay inside the band over its last fifth, or it has not settled
-proc measure::settle_time {times values band start} {
-    set final [lindex $values end]
+# time after start at which a record last leaves a band around its final value, or around
+# a given target; the record must stay inside the band over its last fifth, or it has not settled
+proc measure::settle_time {times values band start {target ""}} {
+    set final [expr {$target eq "" ? [lindex $values end] : $target}]
     set stop [lindex $times end]
     set last $start
     foreach t $times v $values {

@@ -116,13 +116,30 @@ proc startup {folder} {
     figure settle_us [expr {$worst * 1e6}]
 }
 
+# time after each bad input ends until the output is back within 1% of the tone's peak of the
+# undisturbed run
+proc recovery {folder} {
+    set rows [measure::read_table [file join $folder recovery_reference.dat]]
+    set times [measure::column $rows 0]
+    set reference [measure::column $rows 1]
+    set peak [measure::worst_max [lmap value $reference {expr {abs($value)}}]]
+    foreach case {vctrl_low vctrl_high overdrive test_mode} {
+        set rows [measure::read_table [file join $folder recovery_$case.dat]]
+        if {[measure::column $rows 0] ne $times} {
+            error "recovery_$case.dat is not on the reference's time grid"
+        }
+        set difference [lmap value [measure::column $rows 1] base $reference {expr {$value - $base}}]
+        figure recovery_${case}_us [expr {1e6 * [measure::settle_time $times $difference [expr {0.01 * $peak}] 50e-6 0.0]}]
+    }
+}
+
 set bench [lindex $argv 0]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {[llength $argv] > 1} {
     set folder [lindex $argv 1]
 }
-if {$bench ni {tune channels dr startup}} {
-    puts stderr "usage: post.tcl tune|channels|dr|startup ?folder?"
+if {$bench ni {tune channels dr startup recovery}} {
+    puts stderr "usage: post.tcl tune|channels|dr|startup|recovery ?folder?"
     exit 2
 }
 if {[catch {$bench $folder} message]} {

@@ -234,6 +234,11 @@ test settle-after-start {time counts from the given start, not from the record's
     format %.1f [expr {1e6 * [measure::settle_time $times $values 0.01 6e-6]}]
 } -result 2.6
 
+test settle-target {a record held off its target by a constant offset has not settled} -body {
+    lassign [exponential 10e-6 2e-6] times values
+    measure::settle_time $times [lmap value $values {expr {$value + 0.5}}] 0.01 10e-6 1.0
+} -returnCodes error -match glob -result "no settling*"
+
 test settle-never {a record still moving in its last fifth fails} -body {
     lassign [exponential 10e-6 20e-6] times values
     measure::settle_time $times $values 0.01 10e-6

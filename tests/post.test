@@ -105,4 +105,45 @@ test startup-missing {a missing record fails the bench} -body {
     file delete -force [file join [temporaryDirectory] startup_case]
 } -returnCodes error -match glob -result "*expected two start-up records*"
 
+# a 2 v tone, and each case with an extra error of 0.5 v decaying with its own time constant after 50 us
+proc recovery_folder {taus} {
+    set folder [file join [temporaryDirectory] recovery_case]
+    file delete -force $folder
+    file mkdir $folder
+    foreach case {reference vctrl_low vctrl_high overdrive test_mode} tau [concat 0 $taus] {
+        set channel [open [file join $folder recovery_$case.dat] w]
+        for {set i 0} {$i <= 1300} {incr i} {
+            set t [expr {$i * 0.1e-6}]
+            set value [expr {2.0 * sin(2 * acos(-1) * 500e3 * $t)}]
+            if {$tau > 0 && $t >= 50e-6} {
+                set value [expr {$value + 0.5 * exp(-($t - 50e-6) / $tau)}]
+            }
+            puts $channel [format "%.9e %.9e" $t $value]
+        }
+        close $channel
+    }
+    return $folder
+}
+
+test recovery-known {each case's recovery, 1% of a 2 v peak against a 0.5 v error: tau times ln(25)} -body {
+    set values [figures [exec tclsh [file join $root benches post.tcl] recovery [recovery_folder {1e-6 2e-6 4e-6 8e-6}]]]
+    lmap name {vctrl_low vctrl_high overdrive test_mode} {format %.1f [dict get $values recovery_${name}_us]}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] recovery_case]
+} -result {3.2 6.4 12.8 25.7}
+
+test recovery-missing {a missing case fails the bench} -body {
+    set folder [recovery_folder {1e-6 1e-6 1e-6 1e-6}]
+    file delete [file join $folder recovery_overdrive.dat]
+    exec tclsh [file join $root benches post.tcl] recovery $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] recovery_case]
+} -returnCodes error -match glob -result "*missing data file*"
+
+test recovery-never {a case still off in the last fifth of its record fails} -body {
+    exec tclsh [file join $root benches post.tcl] recovery [recovery_folder {1e-6 1e-6 1e-3 1e-6}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] recovery_case]
+} -returnCodes error -match glob -result "*no settling*"
+
 cleanupTests

@@ -1,0 +1,57 @@
+recovery: return to the response after bad inputs at the 2.5 mhz setting
+.include circuits/lpf.spice
+.include benches/ports.inc
+.options method=gear reltol=1e-4
+
+* a 2 ua tone throughout; each bad input lasts from 30 to 50 us
+.param vset=0.5 vbad=0.5 testbad=0 burst=0
+.csparam search_first=2
+.csparam supply={vdd}
+vdd vdd 0 {vdd}
+iref vdd iref 5u
+vctl vctl 0 pwl(0 {vset} 30u {vset} 30.01u {vbad} 50u {vbad} 50.01u {vset})
+rctl vctl vctrl 1k
+vtest test_en 0 pwl(0 0 30u 0 30.01u {testbad} 50u {testbad} 50.01u 0)
+
+* the second burst cancels the first after ten whole periods
+iburstp 0 inp sin(0 {burst} 500k 30u)
+iburstn 0 inn sin(0 {-burst} 500k 30u)
+iendp 0 inp sin(0 {-burst} 500k 50u)
+iendn 0 inn sin(0 {burst} 500k 50u)
+
+.control
+set num_threads=1
+.endc
+.include benches/search.inc
+.control
+let vsetting = const.found[2]
+echo "vctrl_wcdma_v = $&vsetting"
+alterparam vset = $&vsetting
+* the overdrive is ten times the full scale at 1% thd of the first cut (about 11 ua peak)
+foreach case reference vctrl_low vctrl_high overdrive test_mode
+  alterparam vbad = $&vsetting
+  alterparam testbad = 0
+  alterparam burst = 0
+  if $case eq vctrl_low
+    alterparam vbad = 0
+  end
+  if $case eq vctrl_high
+    alterparam vbad = $&supply
+  end
+  if $case eq overdrive
+    alterparam burst = 107u
+  end
+  if $case eq test_mode
+    alterparam testbad = $&supply
+  end
+  reset
+  alter @iinp[sin] = [ 0 2u 500k ]
+  alter @iinn[sin] = [ 0 -2u 500k ]
+  save senp senn
+  tran 10n 130u 0 10n
+  linearize v(senp) v(senn)
+  let output = v(senp) - v(senn)
+  wrdata recovery_{$case}.dat output
+end
+.endc
+.end
