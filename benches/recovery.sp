@@ -28,22 +28,21 @@ let vsetting = const.found[2]
 echo "vctrl_wcdma_v = $&vsetting"
 alterparam vset = $&vsetting
 * the overdrive is ten times the full scale at 1% thd of the first cut (about 11 ua peak)
+let vbads = vector(5) * 0 + vsetting
+let vbads[1] = 0
+let vbads[2] = supply
+let bursts = vector(5) * 0
+let bursts[3] = 107e-6
+let tests = vector(5) * 0
+let tests[4] = supply
+let k = 0
 foreach case reference vctrl_low vctrl_high overdrive test_mode
-  alterparam vbad = $&vsetting
-  alterparam testbad = 0
-  alterparam burst = 0
-  if $case eq vctrl_low
-    alterparam vbad = 0
-  end
-  if $case eq vctrl_high
-    alterparam vbad = $&supply
-  end
-  if $case eq overdrive
-    alterparam burst = 107u
-  end
-  if $case eq test_mode
-    alterparam testbad = $&supply
-  end
+  let value = const.vbads[const.k]
+  alterparam vbad = $&value
+  let value = const.bursts[const.k]
+  alterparam burst = $&value
+  let value = const.tests[const.k]
+  alterparam testbad = $&value
   reset
   alter @iinp[sin] = [ 0 2u 500k ]
   alter @iinn[sin] = [ 0 -2u 500k ]
@@ -52,6 +51,7 @@ foreach case reference vctrl_low vctrl_high overdrive test_mode
   linearize v(senp) v(senn)
   let output = v(senp) - v(senn)
   wrdata recovery_{$case}.dat output
+  let const.k = const.k + 1
 end
 .endc
 .end
