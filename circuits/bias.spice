@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vctrl vref vcas vcas2 vbp vbpc
+.subckt bias vdd vss iref vctrl vref vcas vcas2 vbp vbpc vbpc_aux
 
 * reference
 xmref iref iref vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, 5 ua sets vref
@@ -20,9 +20,17 @@ xmnd nbias nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u
 xmcd1 ncas pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
 xmcd ncas ncas vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ puts the folding nodes near 0.1 v
 
-* replica cascode gate
-xmbcd vbpc nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.5 ua
-xmbcp vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the replica source near saturation at 17 ua
+* branch cascode gate
+* a copy of the replica stack into a diode of a quarter of the source's w/l keeps the pmos source
+* just saturated over the whole range, from weak inversion at the bottom to 17 ua at the top
+xmbu vbpc vcas2 bmiddle vss sg13_lv_nmos w=8u l=2u ng=5
+xmbl bmiddle vcas bdrain vss sg13_lv_nmos w=20u l=2u ng=5
+xmbt bdrain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
+xmbcp vbpc vbpc vdd vdd sg13_lv_pmos w=1.6u l=0.8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ w/l of 2 against 8 for the unit source
+
+* fixed cascode gate for cmfb_in
+xmacd vbpc_aux nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.5 ua
+xmacp vbpc_aux vbpc_aux vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low gate keeps the 10 ua trims saturated
 
 * control divider
 xrdiv1 vctrl div1 vss rhigh w=0.5u l=10u
@@ -68,10 +76,10 @@ xmlm1 leg leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd
 xmlm2 vcas2 leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * replica branch, the integrators' unit of five fingers
-xmrs source vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=5
-xmrc vbp vbpc source vdd sg13_lv_pmos w=8u l=0.5u ng=5
-xmru vbp vcas2 middle vss sg13_lv_nmos w=4u l=1u ng=5
-xmrl middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
+xmrs source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmrc vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmru vbp vcas2 middle vss sg13_lv_nmos w=8u l=2u ng=5
+xmrl middle vcas drain vss sg13_lv_nmos w=20u l=2u ng=5
 xmrt drain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
 
 .ends bias

@@ -4,7 +4,7 @@
 * node weights in fingers of five for near-equal swings at 500 khz on the 2.5 mhz setting
 * integrating capacitors from g_eff = 45 us per unit branch at the 2.5 mhz setting (tt),
 * less each node's estimated parasitics per side (a1 0.85 pf with the source, others 0.25 to 0.3 pf)
-xbias vdd vss iref vctrl vref vcas vcas2 vbp vbpc bias
+xbias vdd vss iref vctrl vref vcas vcas2 vbp vbpc vbpc_aux bias
 xsw vdd vss test_en vcas vbp vcas_t vbp_t vcas_n vbp_n testsw
 
 * ladder
@@ -16,7 +16,7 @@ xint5 vdd vss a5p a5n a4p a4n vbp vbpc vcas vcas2 vss vdd vcas vbp integ_term fi
 xout vdd vss a5p a5n outp outn vbp vbpc vcas vcas2 out_stage fingers=4
 
 * input common mode, test oscillator
-xcmfb vdd vss inp inn vref vbp vbpc cmfb_in
+xcmfb vdd vss inp inn vref vbp vbpc_aux cmfb_in
 xneg vdd vss inp inn test_en vbp vbpc vref negres
 xcomp vdd vss a2p a2n test_en osc_out vref osc_comp
 

@@ -37,8 +37,8 @@ xm15 fixed_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 xm35 fixed_ref enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
 
 * tracking tail, 1/10 of the unit branch
-xm16 track_cascode vbp track_supply vdd sg13_lv_pmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ unit pmos source at w/l scaled by 1/10
-xm17 track_ref vbpc track_cascode vdd sg13_lv_pmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ unit pmos cascode scaled by 1/5, same l
+xm16 track_cascode vbp track_supply vdd sg13_lv_pmos w=3.2u l=4u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ unit pmos source at w/l scaled by 1/10
+xm17 track_ref vbpc track_cascode vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ unit pmos cascode scaled by 1/5, same l
 xm18 track_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, drop well under 1 mv
 xm19 track_ref track_ref track_ref_switch vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching
 xm20 track_ref_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches m22
@@ -49,14 +49,14 @@ xm22 track_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 * feed to a1p, on with the tail
 xm23 a1p fixed_ref feed_fixed_p vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m14
 xm24 feed_fixed_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
-xm25 feed_track_p vbp feed_supply_p vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m16
-xm26 a1p vbpc feed_track_p vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m17
+xm25 feed_track_p vbp feed_supply_p vdd sg13_lv_pmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m16
+xm26 a1p vbpc feed_track_p vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m17
 xm27 feed_supply_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m18
 
 * feed to a1n, tracking part on after the ramp
 xm28 a1n fixed_ref feed_fixed_n vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m14
 xm29 feed_fixed_n enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
-xm30 feed_track_n vbp feed_supply_n vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m16
-xm31 a1n vbpc feed_track_n vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m17
+xm30 feed_track_n vbp feed_supply_n vdd sg13_lv_pmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m16
+xm31 a1n vbpc feed_track_n vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m17
 xm32 feed_supply_n late_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m18
 .ends negres
