@@ -22,7 +22,7 @@ let steps = 0
 foreach name bt dect wcdma
   let const.target = target_{$name}
 
-  * illinois false position on ln(fc / target) between the ends of the control range
+  * illinois false position on ln(fc / target) between the ends of the control range, either direction
   foreach vc 0.1 1.0
     alter vctl dc=$vc
     ac dec 40 1k 50meg
@@ -42,7 +42,7 @@ foreach name bt dect wcdma
       let const.ghigh = ln(fc / target)
     end
   end
-  if glow > 0 | ghigh < 0
+  if glow * ghigh > 0
     echo "setting $name lies outside the control range"
     quit 1
   end
@@ -66,7 +66,8 @@ foreach name bt dect wcdma
       quit 1
     end
     let const.fc = fc
-    if fc < const.target
+    * the end whose error has the same sign is replaced, so the map may run either way
+    if ln(fc / const.target) * glow > 0
       let const.vlow = const.vtry
       let const.glow = ln(fc / const.target)
       if const.side < 0

@@ -24,21 +24,36 @@ iinn 0 an dc 0 ac -0.5
 
 .control
 set num_threads=1
+let gains = vector(2)
+let slopes = vector(2)
+let index = 0
 foreach vc 0.1 1.0
   alter vctl dc=$vc
-  ac dec 5 1 10
+  ac dec 5 1 100k
   let gain = db(i(vo2p) - i(vo2n))
   let dc = -1000
+  let high = -1000
   meas ac dc find gain at=1
-  if dc < -999
+  meas ac high find gain at=100k
+  if dc < -999 | high < -999
     echo "no gain measured at vctrl = $vc"
     quit 1
   end
-  if $vc < 0.5
-    echo "gain_lo_db = $&dc"
-  else
-    echo "gain_hi_db = $&dc"
-  end
+  let gains[index] = dc
+  let slopes[index] = high
+  let index = index + 1
 end
+
+* above the loss pole the output current is g_eff over omega c, so the larger one marks the higher cutoff
+let low_end = 0
+let high_end = 1
+if slopes[0] gt slopes[1]
+  let low_end = 1
+  let high_end = 0
+end
+let gain_lo = gains[low_end]
+let gain_hi = gains[high_end]
+echo "gain_lo_db = $&gain_lo"
+echo "gain_hi_db = $&gain_hi"
 .endc
 .end

@@ -13,11 +13,16 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# the map may run either way, so the ends are sorted by cutoff
 proc tune {folder} {
-    lassign [response [file join $folder tune_low.dat]] freqs gains
-    figure fc_min_mhz [expr {[measure::cutoff $freqs $gains] / 1e6}]
-    lassign [response [file join $folder tune_high.dat]] freqs gains
-    figure fc_max_mhz [expr {[measure::cutoff $freqs $gains] / 1e6}]
+    set cutoffs {}
+    foreach end {0.1 1.0} {
+        lassign [response [file join $folder tune_$end.dat]] freqs gains
+        lappend cutoffs [measure::cutoff $freqs $gains]
+    }
+    set cutoffs [lsort -real $cutoffs]
+    figure fc_min_mhz [expr {[lindex $cutoffs 0] / 1e6}]
+    figure fc_max_mhz [expr {[lindex $cutoffs 1] / 1e6}]
 }
 
 # each setting at both signs of the common-mode input current and both ends of the load window

@@ -39,23 +39,72 @@ xrdiv3 div2 div3 vss rhigh w=0.5u l=10u
 xrdiv4 div3 div4 vss rhigh w=0.5u l=10u
 xrdiv5 div4 div5 vss rhigh w=0.5u l=10u
 xrdiv6 div5 div6 vss rhigh w=0.5u l=10u
-xrdiv7 div6 div7 vss rhigh w=0.5u l=10u
-xrdiv8 div7 target vss rhigh w=0.5u l=10u
-xrdiv9 target div9 vss rhigh w=0.5u l=10u
+xrdiv7 div6 tap vss rhigh w=0.5u l=10u
+xrdiv8 tap div8 vss rhigh w=0.5u l=10u
+xrdiv9 div8 div9 vss rhigh w=0.5u l=10u
 xrdiv10 div9 div10 vss rhigh w=0.5u l=10u
 xrdiv11 div10 vss vss rhigh w=0.5u l=10u
 
-* ota tails and offset
-xmt1 tailp pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units on the target side
-xmt2 tailp pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt3 tailp pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt4 tailn pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit on the sense side
-xroff tailp tailn vss rppd w=0.5u l=24u
-* the 1.25 ua unit that crosses this resistor sets the 15 mv offset of the map
+* step current, tap less an offset over fourteen divider units
+* the tail unit feeds the tap side alone, and the half that crosses the offset resistor sets sense about 15 mv below the tap
+xmvt step_tail_t pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
+xroff step_tail_t step_tail_s vss rppd w=0.5u l=46u
+xmvi1 step_diode tap step_tail_t step_tail_t sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmvi2 step_out sense step_tail_s step_tail_s sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmvl1 step_diode step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ near the density of xmvn at the top of the cutoff range
+xmvl2 step_out step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcstep step_out vss cap_cmim w=15u l=15u $ dominant pole of the converter loop
+xmvn step_p step_out vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvp step_p step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvs1 sense step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvs2 gate_b step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy into the string
+xmvs3 step_sink step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy for the sink
+xmvd step_sink step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvk gate_a step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrv1 sense rv1 vss rhigh w=0.5u l=10u
+xrv2 rv1 rv2 vss rhigh w=0.5u l=10u
+xrv3 rv2 rv3 vss rhigh w=0.5u l=10u
+xrv4 rv3 rv4 vss rhigh w=0.5u l=10u
+xrv5 rv4 rv5 vss rhigh w=0.5u l=10u
+xrv6 rv5 rv6 vss rhigh w=0.5u l=10u
+xrv7 rv6 rv7 vss rhigh w=0.5u l=10u
+xrv8 rv7 rv8 vss rhigh w=0.5u l=10u
+xrv9 rv8 rv9 vss rhigh w=0.5u l=10u
+xrv10 rv9 rv10 vss rhigh w=0.5u l=10u
+xrv11 rv10 rv11 vss rhigh w=0.5u l=10u
+xrv12 rv11 rv12 vss rhigh w=0.5u l=10u
+xrv13 rv12 rv13 vss rhigh w=0.5u l=10u
+xrv14 rv13 vss vss rhigh w=0.5u l=10u
+
+* gate step centred on vref
+* the step current enters at gate_b and leaves at gate_a, so the vref diode carries none of it
+xrs1 gate_b rs1 vss rhigh w=0.5u l=10u
+xrs2 rs1 rs2 vss rhigh w=0.5u l=10u
+xrs3 rs2 vref vss rhigh w=0.5u l=10u
+xrs4 vref rs4 vss rhigh w=0.5u l=10u
+xrs5 rs4 rs5 vss rhigh w=0.5u l=10u
+xrs6 rs5 gate_a vss rhigh w=0.5u l=10u
+
+* reference current into the second replica
+xmset1 node_b pbias set_middle vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units in series, 0.625 ua
+xmset2 set_middle pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrb node_b vbp vss rhigh w=0.5u l=40u $ lowers the node_b gain, carries no dc current in lock
+
+* level shift of the compared nodes
+xmfa vdd vbp shift_a vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfb vdd node_b shift_b vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmka shift_a nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.5 ua
+xmkb shift_b nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ota tail
+xmt1 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units
+xmt2 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt3 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt4 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ota input pair
-xmin1 fold1 target tailp tailp sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ weak inversion, bulk on source for headroom
-xmin2 fold2 drain tailn tailn sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmin1 fold1 shift_b tail tail sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ weak inversion, bulk on source for headroom
+xmin2 fold2 shift_a tail tail sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * ota folded branches
 xmfs1 fold1 nbias vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ about 6.5 ua each, low vdsat for a low vcas
@@ -75,11 +124,18 @@ xccomp vcas vss cap_cmim w=45u l=45u $ 3 pf keeps the phase margin above 60 degr
 xmlm1 leg leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ simple mirror, one device of headroom at the top
 xmlm2 vcas2 leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* replica branch, the integrators' unit of five fingers
+* replica pair, the integrators' unit of five fingers
+* the loop holds node_b at vbp, where the pair's current difference equals the reference current,
+* so g_eff of a unit is 0.625 ua over the gate step
 xmrs source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
 xmrc vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
 xmru vbp vcas2 middle vss sg13_lv_nmos w=8u l=2u ng=5
 xmrl middle vcas drain vss sg13_lv_nmos w=20u l=2u ng=5
-xmrt drain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
+xmrt drain gate_a vss vss sg13_lv_nmos w=2u l=2u ng=5
+xmbs source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmbc node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbu2 node_b vcas2 middle_b vss sg13_lv_nmos w=8u l=2u ng=5
+xmbl2 middle_b vcas drain_b vss sg13_lv_nmos w=20u l=2u ng=5
+xmbt2 drain_b gate_b vss vss sg13_lv_nmos w=2u l=2u ng=5
 
 .ends bias
