@@ -45,22 +45,22 @@ xrdiv9 div8 div9 vss rhigh w=0.5u l=10u
 xrdiv10 div9 div10 vss rhigh w=0.5u l=10u
 xrdiv11 div10 vss vss rhigh w=0.5u l=10u
 
-* step current, tap less an offset over fourteen divider units
-* the tail unit feeds the tap side alone, and the half that crosses the offset resistor sets sense about 15 mv below the tap
+* step current, tap less an offset over fifteen divider units
+* the tail unit feeds the tap side alone, and the half that crosses the offset resistor sets sense about 5 mv below the tap
 xmvt step_tail_t pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
-xroff step_tail_t step_tail_s vss rppd w=0.5u l=46u
-xmvi1 step_diode tap step_tail_t step_tail_t sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmvi2 step_out sense step_tail_s step_tail_s sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xroff step_tail_t step_tail_s vss rppd w=0.5u l=21u
+xmvi1 step_diode tap step_tail_t step_tail_t sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate on the 380 kohm sense node
+xmvi2 step_out sense step_tail_s step_tail_s sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmvl1 step_diode step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ near the density of xmvn at the top of the cutoff range
 xmvl2 step_out step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcstep step_out vss cap_cmim w=15u l=15u $ dominant pole of the converter loop
+xcstep step_out vss cap_cmim w=58u l=58u $ 5 pf, crossover well below the pole of the sense node
 xmvn step_p step_out vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmvp step_p step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvs1 sense step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvs2 gate_b step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy into the string
 xmvs3 step_sink step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy for the sink
 xmvd step_sink step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmvk gate_a step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvk vref step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrv1 sense rv1 vss rhigh w=0.5u l=10u
 xrv2 rv1 rv2 vss rhigh w=0.5u l=10u
 xrv3 rv2 rv3 vss rhigh w=0.5u l=10u
@@ -74,16 +74,17 @@ xrv10 rv9 rv10 vss rhigh w=0.5u l=10u
 xrv11 rv10 rv11 vss rhigh w=0.5u l=10u
 xrv12 rv11 rv12 vss rhigh w=0.5u l=10u
 xrv13 rv12 rv13 vss rhigh w=0.5u l=10u
-xrv14 rv13 vss vss rhigh w=0.5u l=10u
+xrv14 rv13 rv14 vss rhigh w=0.5u l=10u
+xrv15 rv14 vss vss rhigh w=0.5u l=10u
 
-* gate step centred on vref
-* the step current enters at gate_b and leaves at gate_a, so the vref diode carries none of it
+* gate step above vref
+* the first replica's gate stays on vref so that vbp copies a branch at its node voltage
+* the step current enters at gate_b and is sunk again at vref, so the vref diode carries none of it
 xrs1 gate_b rs1 vss rhigh w=0.5u l=10u
 xrs2 rs1 rs2 vss rhigh w=0.5u l=10u
-xrs3 rs2 vref vss rhigh w=0.5u l=10u
-xrs4 vref rs4 vss rhigh w=0.5u l=10u
-xrs5 rs4 rs5 vss rhigh w=0.5u l=10u
-xrs6 rs5 gate_a vss rhigh w=0.5u l=10u
+xrs3 rs2 rs3 vss rhigh w=0.5u l=10u
+xrs4 rs3 rs4 vss rhigh w=0.5u l=10u
+xrs5 rs4 vref vss rhigh w=0.5u l=10u
 
 * reference current into the second replica
 xmset1 node_b pbias set_middle vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units in series, 0.625 ua
@@ -131,7 +132,7 @@ xmrs source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
 xmrc vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
 xmru vbp vcas2 middle vss sg13_lv_nmos w=8u l=2u ng=5
 xmrl middle vcas drain vss sg13_lv_nmos w=20u l=2u ng=5
-xmrt drain gate_a vss vss sg13_lv_nmos w=2u l=2u ng=5
+xmrt drain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
 xmbs source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
 xmbc node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
 xmbu2 node_b vcas2 middle_b vss sg13_lv_nmos w=8u l=2u ng=5
