@@ -4,16 +4,16 @@
 * node weights in fingers of five for near-equal swings at 500 khz on the 2.5 mhz setting
 * integrating capacitors from g_eff = 45 us per unit branch at the 2.5 mhz setting (tt),
 * less each node's estimated parasitics per side (a1 0.85 pf with the source, others 0.25 to 0.3 pf)
-xbias vdd vss iref vctrl vref vcas vcas2 vbp vbpc vbpc_aux bias
+xbias vdd vss iref vctrl vref vcas vbb vbp vbpc vbpc_aux bias
 xsw vdd vss test_en vcas vbp vcas_t vbp_t vcas_n vbp_n testsw
 
 * ladder
-xint1 vdd vss inp inn a2n a2p vbp vbpc vcas vcas2 vcas_t vbp_t vss vdd integ_term fingers=3 cw=31.3u cl=31.3u
-xint2 vdd vss a2p a2n inp inn a3n a3p vbp vbpc vcas vcas2 integ_l fingers=5 cw=31.5u cl=31.5u
-xint3 vdd vss a3p a3n a2p a2n a4n a4p vbp vbpc vcas vcas2 vcas_n vbp_n integ_c3 fingers=4 cw=47.8u cl=47.8u
-xint4 vdd vss a4p a4n a3p a3n a5n a5p vbp vbpc vcas vcas2 integ_l fingers=4 cw=27.9u cl=27.9u
-xint5 vdd vss a5p a5n a4p a4n vbp vbpc vcas vcas2 vss vdd vcas vbp integ_term fingers=4 cmfingers=2 cw=39.8u cl=39.8u
-xout vdd vss a5p a5n outp outn vbp vbpc vcas vcas2 out_stage fingers=4
+xint1 vdd vss inp inn a2n a2p vbp vbpc vcas vbb vcas_t vbp_t vss vdd integ_term fingers=3 cw=31.3u cl=31.3u
+xint2 vdd vss a2p a2n inp inn a3n a3p vbp vbpc vcas vbb integ_l fingers=5 cw=31.5u cl=31.5u
+xint3 vdd vss a3p a3n a2p a2n a4n a4p vbp vbpc vcas vbb vcas_n vbp_n integ_c3 fingers=4 cw=47.8u cl=47.8u
+xint4 vdd vss a4p a4n a3p a3n a5n a5p vbp vbpc vcas vbb integ_l fingers=4 cw=27.9u cl=27.9u
+xint5 vdd vss a5p a5n a4p a4n vbp vbpc vcas vbb vss vdd vcas vbp integ_term fingers=4 cmfingers=2 cw=39.8u cl=39.8u
+xout vdd vss a5p a5n outp outn vbp vbpc vcas vbb out_stage fingers=4
 
 * input common mode, test oscillator
 xcmfb vdd vss inp inn vref vbp vbpc_aux cmfb_in
