@@ -23,10 +23,10 @@ xmcd ncas ncas vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * branch cascode gate
 * a copy of the replica stack into a diode of a quarter of the source's w/l keeps the pmos source
 * just saturated over the whole range, from weak inversion at the bottom to 17 ua at the top
-xmbu vbpc boost_c bmiddle vss sg13_lv_nmos w=8u l=2u ng=5
+xmbu vbpc boost_c bmiddle vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_c boost_c bmiddle bdrain vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_c boost_c vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
-xmbl bmiddle vcas bdrain vss sg13_lv_nmos w=20u l=2u ng=5
+xmbl bmiddle vcas bdrain vss sg13_lv_nmos w=10u l=1u ng=5
 xmbt bdrain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
 xmbcp vbpc vbpc vdd vdd sg13_lv_pmos w=1.6u l=0.8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ w/l of 2 against 8 for the unit source
 
@@ -138,17 +138,17 @@ xmlm2 vcas2 leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u 
 * so g_eff of a unit is 0.625 ua over the gate step
 xmrs source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
 xmrc vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
-xmru vbp boost middle vss sg13_lv_nmos w=8u l=2u ng=5
+xmru vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
-xmrl middle vcas drain vss sg13_lv_nmos w=20u l=2u ng=5
+xmrl middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
 xmrt drain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
 xmbs source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
 xmbc node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
-xmbu2 node_b boost_b middle_b vss sg13_lv_nmos w=8u l=2u ng=5
+xmbu2 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_b boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_b boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
-xmbl2 middle_b vcas drain_b vss sg13_lv_nmos w=20u l=2u ng=5
+xmbl2 middle_b vcas drain_b vss sg13_lv_nmos w=10u l=1u ng=5
 xmbt2 drain_b gate_b vss vss sg13_lv_nmos w=2u l=2u ng=5
 
 .ends bias

@@ -15,54 +15,54 @@ xc ap an cap_cmim w={cw} l={cl}
 * diode and cross devices under one shared cascode stack
 xpsdp  hdp  vbp    vdd  vdd sg13_lv_pmos w={2*fingers*3.2u} l=2u ng={2*fingers}
 xpcdp  ap   vbpc   hdp  vdd sg13_lv_pmos w={2*fingers*3.2u} l=1u ng={2*fingers}
-xnudp  ap   gdp    tdp  vss sg13_lv_nmos w={2*fingers*1.6u} l=2u ng={2*fingers}
+xnudp  ap   gdp    tdp  vss sg13_lv_nmos w={2*fingers*0.8u} l=1u ng={2*fingers}
 xbdp  gdp   tdp    sdp  vss sg13_lv_nmos w={2*fingers*1u} l=1u ng={2*fingers}
 xldp  gdp   vbb    vdd  vdd sg13_lv_pmos w={2*fingers*0.5u} l=4u ng={2*fingers}
-xnldp  tdp  vcas   sdp  vss sg13_lv_nmos w={2*fingers*4u} l=2u ng={2*fingers}
+xnldp  tdp  vcas   sdp  vss sg13_lv_nmos w={2*fingers*2u} l=1u ng={2*fingers}
 xtddp  sdp  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xtxdp  sdp  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 xpsdn  hdn  vbp    vdd  vdd sg13_lv_pmos w={2*fingers*3.2u} l=2u ng={2*fingers}
 xpcdn  an   vbpc   hdn  vdd sg13_lv_pmos w={2*fingers*3.2u} l=1u ng={2*fingers}
-xnudn  an   gdn    tdn  vss sg13_lv_nmos w={2*fingers*1.6u} l=2u ng={2*fingers}
+xnudn  an   gdn    tdn  vss sg13_lv_nmos w={2*fingers*0.8u} l=1u ng={2*fingers}
 xbdn  gdn   tdn    sdn  vss sg13_lv_nmos w={2*fingers*1u} l=1u ng={2*fingers}
 xldn  gdn   vbb    vdd  vdd sg13_lv_pmos w={2*fingers*0.5u} l=4u ng={2*fingers}
-xnldn  tdn  vcas   sdn  vss sg13_lv_nmos w={2*fingers*4u} l=2u ng={2*fingers}
+xnldn  tdn  vcas   sdn  vss sg13_lv_nmos w={2*fingers*2u} l=1u ng={2*fingers}
 xtddn  sdn  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xtxdn  sdn  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * output branch 1 into int2, off in test mode through its own gates
 xps1p  h1p  vbp_n  vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc1p  o1p  vbpc   h1p  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
-xnu1p  o1p  g1p    t1p  vss sg13_lv_nmos w={fingers*1.6u} l=2u ng={fingers}
+xnu1p  o1p  g1p    t1p  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xb1p  g1p   t1p    s1p  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
 xl1p  g1p   vbb    k1p  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
 xk1p  k1p   vbp_n  vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=1u ng={fingers}
-xnl1p  t1p  vcas_n s1p  vss sg13_lv_nmos w={fingers*4u} l=2u ng={fingers}
+xnl1p  t1p  vcas_n s1p  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr1p  s1p  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xps1n  h1n  vbp_n  vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc1n  o1n  vbpc   h1n  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
-xnu1n  o1n  g1n    t1n  vss sg13_lv_nmos w={fingers*1.6u} l=2u ng={fingers}
+xnu1n  o1n  g1n    t1n  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xb1n  g1n   t1n    s1n  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
 xl1n  g1n   vbb    k1n  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
 xk1n  k1n   vbp_n  vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=1u ng={fingers}
-xnl1n  t1n  vcas_n s1n  vss sg13_lv_nmos w={fingers*4u} l=2u ng={fingers}
+xnl1n  t1n  vcas_n s1n  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr1n  s1n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * output branch 2
 xps2p  h2p  vbp    vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc2p  o2p  vbpc   h2p  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
-xnu2p  o2p  g2p    t2p  vss sg13_lv_nmos w={fingers*1.6u} l=2u ng={fingers}
+xnu2p  o2p  g2p    t2p  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xb2p  g2p   t2p    s2p  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
 xl2p  g2p   vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
-xnl2p  t2p  vcas   s2p  vss sg13_lv_nmos w={fingers*4u} l=2u ng={fingers}
+xnl2p  t2p  vcas   s2p  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr2p  s2p  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xps2n  h2n  vbp    vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc2n  o2n  vbpc   h2n  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
-xnu2n  o2n  g2n    t2n  vss sg13_lv_nmos w={fingers*1.6u} l=2u ng={fingers}
+xnu2n  o2n  g2n    t2n  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xb2n  g2n   t2n    s2n  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
 xl2n  g2n   vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
-xnl2n  t2n  vcas   s2n  vss sg13_lv_nmos w={fingers*4u} l=2u ng={fingers}
+xnl2n  t2n  vcas   s2n  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr2n  s2n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * estimated wire loads
