@@ -8,8 +8,8 @@ vctl vctl 0 0.1
 rctl vctl vctrl 1k
 xbias vdd 0 iref vctrl vref vcas vbb vbp vbpc vbpc_aux bias
 
-* int3 with its neighbours' nodes held at vref, as in the ladder
-x3 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas vbp integ_c3 fingers=4 cw=48.7u cl=48.7u
+* int3 at its ladder sizes, with its neighbours' nodes held at vref
+x3 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas vbp integ_c3
 eneighbour hold 0 vref 0 1
 vo1p hold o1p 0
 vo1n hold o1n 0

@@ -23,12 +23,12 @@ xmcd ncas ncas vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * branch cascode gate
 * a copy of the replica stack into a diode of a quarter of the source's w/l keeps the pmos source
 * just saturated over the whole range, from weak inversion at the bottom to 17 ua at the top
-xmbu vbpc boost_c bmiddle vss sg13_lv_nmos w=4u l=1u ng=5
+xmbu vbpc boost_c bmiddle vss sg13_lv_nmos w=4u l=1u ng=5 $ copy of the first replica's nmos stack
 xbboost_c boost_c bmiddle bdrain vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_c boost_c vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
 xmbl bmiddle vcas bdrain vss sg13_lv_nmos w=10u l=1u ng=5
 xmbt bdrain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
-xmbcp vbpc vbpc vdd vdd sg13_lv_pmos w=1.6u l=0.8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ w/l of 2 against 8 for the unit source
+xmbcp vbpc vbpc vdd vdd sg13_lv_pmos w=1.6u l=0.8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ w/l 2 against 8 for the unit source
 
 * booster load gate
 * every booster load is a finger of 0.5u/4u on vbb, about 40 na, independent of the branch current,
@@ -62,7 +62,7 @@ xmvi2 step_out sense step_tail_s step_tail_s sg13_lv_pmos w=4u l=2u ng=1 as=1.36
 xmvl1 step_diode step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ near the density of xmvn at the top of the cutoff range
 xmvl2 step_out step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcstep step_out vss cap_cmim w=58u l=58u $ 5 pf, crossover well below the pole of the sense node
-xmvn step_p step_out vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmvn step_p step_out vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.05 to 1 ua over the range
 xmvp step_p step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvs1 sense step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvs2 gate_b step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy into the string
@@ -100,7 +100,7 @@ xmset2 set_middle pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps
 xrb node_b vbp vss rhigh w=0.5u l=40u $ lowers the node_b gain, carries no dc current in lock
 
 * level shift of the compared nodes
-xmfa vdd vbp shift_a vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmfa vdd vbp shift_a vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matched followers bring both nodes into the ota input range
 xmfb vdd node_b shift_b vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmka shift_a nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.5 ua
 xmkb shift_b nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -121,17 +121,15 @@ xmfs2 fold2 nbias vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.6
 xmfc1 leg ncas fold1 vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ about 4 ua
 xmfc2 vcas ncas fold2 vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* level shift and compensation
-* the output leg current through a resistor sets vcas2 about 0.23 v above vcas.
-* a diode shift grows to 0.36 v at ss and -40 c and drives the leg into the supply.
-xrshift vcas2 vcas vss rppd w=0.5u l=115u
-xcshift vcas2 vcas cap_cmim w=26u l=26u $ ties vcas2 to vcas above 1 mhz
-* the replica cascodes leave saturation near the top of the map, which brings the vbp pole into the loop.
+* output leg and compensation
+* the leg reaches vcas through the resistor, which with its capacitor shapes the loop above 1 mhz
+xrshift shift vcas vss rppd w=0.5u l=115u
+xcshift shift vcas cap_cmim w=26u l=26u
 xccomp vcas vss cap_cmim w=73u l=73u $ 8 pf, the replica boosters add a pole near the crossover
 
 * output mirror
 xmlm1 leg leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ simple mirror, one device of headroom at the top
-xmlm2 vcas2 leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmlm2 shift leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * replica pair, the integrators' unit of five fingers
 * the loop holds node_b at vbp, where the pair's current difference equals the reference current,

@@ -1,10 +1,11 @@
 * lossless integrator int3, the drawn core
-.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas_n vbp_n fingers=5 cw=40u cl=40u
+.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas_n vbp_n fingers=4 cw=47.8u cl=47.8u
 * unit branch of five fingers; a node's weight is its finger count over five
 * every finger copies the bias replica's, so weighted branches keep its current density
-* pmos source 1.6u/2u a finger, long for low gm and noise
-* pmos cascode 1.6u/0.5u a finger
-* upper cascode 0.8u/1u a finger
+* pmos source 3.2u/2u a finger, long for low gm and noise, wide to stay saturated at 1.08 v
+* pmos cascode 3.2u/1u a finger, gate on vbpc, which follows the branch current
+* upper cascode 0.8u/1u a finger, regulated by its booster
+* booster 1u/1u a finger, source on the triode drain, load 0.5u/4u a finger on vbb (about 40 na)
 * lower cascode 2u/1u a finger, wide so it degenerates the triode device little
 * triode device 0.4u/2u a finger, long so vref sits near 0.56 v; g = 62 us at vds 0.16 v (tt)
 * junction areas come from the kit's finger formula
@@ -32,6 +33,7 @@ xtddn  sdn  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xtxdn  sdn  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * output branch 1 into int2, off in test mode through its own gates
+* its booster loads sit under a switch on vbp_n, so the booster is off with the branch
 xps1p  h1p  vbp_n  vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc1p  o1p  vbpc   h1p  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
 xnu1p  o1p  g1p    t1p  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}

@@ -2,9 +2,10 @@
 .subckt integ_l vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb fingers=5 cw=40u cl=40u
 * unit branch of five fingers; a node's weight is its finger count over five
 * every finger copies the bias replica's, so weighted branches keep its current density
-* pmos source 1.6u/2u a finger, long for low gm and noise
-* pmos cascode 1.6u/0.5u a finger
-* upper cascode 0.8u/1u a finger
+* pmos source 3.2u/2u a finger, long for low gm and noise, wide to stay saturated at 1.08 v
+* pmos cascode 3.2u/1u a finger, gate on vbpc, which follows the branch current
+* upper cascode 0.8u/1u a finger, regulated by its booster
+* booster 1u/1u a finger, source on the triode drain, load 0.5u/4u a finger on vbb (about 40 na)
 * lower cascode 2u/1u a finger, wide so it degenerates the triode device little
 * triode device 0.4u/2u a finger, long so vref sits near 0.56 v; g = 62 us at vds 0.16 v (tt)
 * junction areas come from the kit's finger formula

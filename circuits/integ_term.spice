@@ -2,9 +2,10 @@
 .subckt integ_term vdd vss ap an o1p o1n vbp vbpc vcas vbb vcas_t vbp_t vcas_cm vbp_cm fingers=5 cmfingers=2 cw=40u cl=40u
 * unit branch of five fingers; a node's weight is its finger count over five
 * every finger copies the bias replica's, so weighted branches keep its current density
-* pmos source 1.6u/2u a finger, long for low gm and noise
-* pmos cascode 1.6u/0.5u a finger
-* upper cascode 0.8u/1u a finger
+* pmos source 3.2u/2u a finger, long for low gm and noise, wide to stay saturated at 1.08 v
+* pmos cascode 3.2u/1u a finger, gate on vbpc, which follows the branch current
+* upper cascode 0.8u/1u a finger, regulated by its booster
+* booster 1u/1u a finger, source on the triode drain, load 0.5u/4u a finger on vbb (about 40 na)
 * lower cascode 2u/1u a finger, wide so it degenerates the triode device little
 * triode device 0.4u/2u a finger, long so vref sits near 0.56 v; g = 62 us at vds 0.16 v (tt)
 * junction areas come from the kit's finger formula
@@ -45,6 +46,8 @@ xnl1n  t1n  vcas   s1n  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr1n  s1n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * test cross device, on in test mode only (int1)
+* switched stacks carry a switch under their booster loads, because a booster on a stack that is off
+* holds a floating middle node and stalls the operating point
 * its triode fingers are 2.35u long for 0.85 of the diode's beta, which leaves a defined loss of 0.15 g
 xpsxp  hxp  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpcxp  ap   vbpc   hxp  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}

@@ -1,6 +1,6 @@
 * output stage, two copies of int5 per side for 0 db dc current gain
 .subckt out_stage vdd vss a5p a5n outp outn vbp vbpc vcas vbb fingers=5
-* the integrators' unit branch of five fingers; pmos sources matched so the ports carry signal current only
+* the integrators' unit branch of five fingers, booster included; pmos sources matched so the ports carry signal current only
 * junction areas come from the kit's finger formula
 
 xps1p  h1p  vbp    vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}

@@ -1,13 +1,13 @@
 # novlpf
 
-novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as hard IP for the baseband of a multi-standard direct-conversion receiver on IHP SG13G2 (sg13_lv devices, 1.2 V). One control voltage, vctrl, moves its cutoff across the Bluetooth, DECT and WCDMA channel cutoffs of 0.51, 0.87 and 2.5 MHz. The ladder is a signal-flow-graph simulation of a doubly terminated 1 dB Chebyshev LC ladder (element values 2.2072, 1.1279, 3.1025, 1.1279, 2.2072), realised by five fully balanced linear-cascode integrators whose triode devices set the transconductance through their drain-source voltage. A test mode closes the first two integrators into an oscillator at 0.634 times the cutoff, and a SystemVerilog counter turns its period into an 11-bit code.
+novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as hard IP for the baseband of a multi-standard direct-conversion receiver on IHP SG13G2 (sg13_lv devices, 1.2 V). One control voltage, vctrl, moves its cutoff across the Bluetooth, DECT and WCDMA channel cutoffs of 0.51, 0.87 and 2.5 MHz. The ladder is a signal-flow-graph simulation of a doubly terminated 1 dB Chebyshev LC ladder (element values 2.2072, 1.1279, 3.1025, 1.1279, 2.2072), realised by five fully balanced linear-cascode integrators whose triode devices set the transconductance through their drain-source voltage. The bias block locks that transconductance to a reference current over a gate step proportional to vctrl, so the cutoff falls as vctrl rises and depends on the process corner only through the MIM capacitors. A test mode closes the first two integrators into an oscillator at 0.634 times the cutoff, and a SystemVerilog counter turns its period into an 11-bit code.
 
 ```
   inp/inn --> a1 --g--> a2 --g--> a3 --g--> a4 --g--> a5 --2g--> outp/outn
               ^ |<--g-- ^ |<--g-- ^ |<--g-- ^ |<--g--  |
       cmfb_in-+ int1     int2      int3      int4     int5 + cm load, out_stage
               C1        L2        C3        L4        C5
-  vctrl, iref --> bias --> vref, vcas, vcas2, vbp, vbpc to every integrator
+  vctrl, iref --> bias --> vref, vcas, vbb, vbp, vbpc to every integrator
   test_en --> testsw, negres, osc_comp --> osc_out --> fc_counter --> code[10:0], done
 ```
 
@@ -15,11 +15,11 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
-| fc_min_tt, cutoff at vctrl = 0.1 V | at most 0.5 MHz | 0.077 MHz | | yes |
-| fc_max_tt, cutoff at vctrl = 1.0 V | at least 2.5 MHz | 4.91 MHz | | yes |
-| fc_min, every corner | at most 0.5 MHz | 0.077 MHz | 0.184 MHz (ff_cold) | yes |
-| fc_max, every corner | at least 2.5 MHz | 4.91 MHz | 3.14 MHz (ss_hot) | yes |
-| fc_max_3mhz (stretch) | at least 3.0 MHz | 4.91 MHz | | yes |
+| fc_min_tt, lowest cutoff, at vctrl = 1.0 V | at most 0.5 MHz | 0.361 MHz | | yes |
+| fc_max_tt, highest cutoff, at vctrl = 0.1 V | at least 2.5 MHz | 3.65 MHz | | yes |
+| fc_min, every corner | at most 0.5 MHz | 0.361 MHz | 0.428 MHz (ff_cold) | yes |
+| fc_max, every corner | at least 2.5 MHz | 3.65 MHz | 2.96 MHz (ss_hot) | yes |
+| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.65 MHz | | yes |
 | ripple_bt, 0.51 MHz | at most 1.5 dB | 0.87 dB | 1.34 dB (ss_hot) | yes |
 | ripple_dect, 0.87 MHz | at most 1.5 dB | 0.83 dB | 1.12 dB (ss_hot) | yes |
 | ripple_wcdma, 2.5 MHz | at most 1.5 dB | 1.36 dB | 1.40 dB (ff_cold) | yes |
@@ -28,8 +28,8 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | att_wcdma | at least 40 dB | 46.6 dB | 44.7 dB (ss_hot) | yes |
 | ripple_*_mc, eight seeds at tt | at most 1.5 dB | | 1.17, 0.99, 1.42 dB | yes |
 | att_*_mc, eight seeds at tt | at least 40 dB | | 43.1, 44.8, 46.3 dB | yes |
-| integ_gain_lo, int3 at vctrl = 0.1 V | at least 36 dB | 25.1 dB | 15.8 dB (ss_hot) | no |
-| integ_gain_hi, int3 at vctrl = 1.0 V | at least 36 dB | 45.9 dB | 30.0 dB (ss_hot) | no |
+| integ_gain_lo, int3 at the lowest cutoff | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
+| integ_gain_hi, int3 at the highest cutoff | at least 36 dB | 57.8 dB | 43.4 dB (ss_hot) | yes |
 | code_bt, test code against AC cutoff | +-5% | -4.1% | -9.4% (ss_cold) | no |
 | code_dect | +-5% | -3.5% | -6.5% (ff_cold) | no |
 | code_wcdma | +-5% | -3.8% | -5.1% (ff_cold) | no |
@@ -37,7 +37,7 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.56 mW | | yes |
 | osc_mc, model_*, bias_pm_*, cmfb_pm_*, startup, counter_*, flow_* | | | | benches not built |
 
-Every figure is from the transistor schematic with estimated wire loads, made by `signoff run signoff/lpf.toml` on the revision that carries this table (2026-12-22), each bench at the corner named (ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, with the matching MIM and resistor corners). The test-code figures are from the whole filter and the counter co-simulated in ngspice. The control voltages found at tt are 0.214, 0.288 and 0.580 V for the three settings.
+Every figure is from the transistor schematic with estimated wire loads, each bench at the corner named (ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, with the matching MIM and resistor corners). The fc and integ_gain rows come from single-bench runs (`signoff sim`) at all four corners on 2026-12-23, after the revision of the tuning map and the integrator stack. The other rows come from `signoff run signoff/lpf.toml` on 2026-12-22 and predate that revision, so they must be run again. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
@@ -48,7 +48,7 @@ Rows that are not met, and parts not built yet, are listed in signoff/pending wi
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
 | inp, inn | current in | differential input current into node a1; common mode held at vref, -2 to +2 uA per side from the source |
 | outp, outn | current out | differential output current, 0 dB DC current gain, into a virtual ground at 0.45 to 0.70 V |
-| vctrl | analog in | tuning voltage, 0.1 to 1.0 V |
+| vctrl | analog in | tuning voltage, 0.1 to 1.0 V; the cutoff falls as vctrl rises |
 | iref | current in | 5 uA reference current into the pin |
 | test_en | digital in | 1 selects the test oscillator |
 | osc_out | digital out | squared test oscillation, low when test_en is 0 |

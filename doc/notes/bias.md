@@ -1,26 +1,74 @@
 # Bias block design notes
 
-The figures below come from DC and loop-gain runs of the bias block alone, with the gate load of 40 branches and one unit branch held at vref, at the four corners. Those runs were made before the replica was split into five fingers and are not kept as a bench in the repository.
+## Tuning map
 
-## Map offset
-The map needs a negative offset (12 mV at vctrl = 0.1 V). A current sink on the divider tap cannot work, because the tap sits near 30 mV and no sink stays saturated there. The offset is made inside the bias OTA instead. The two input devices have separate tails (three units on the target side, one on the sense side), and their sources are joined by an rppd resistor. The 1.25 uA difference crosses that resistor and sets about 15 mV between the inputs, independent of the input gm.
+The map locks g_eff of the unit branch to a reference current over a gate step, so the cutoff follows a current and a resistor ratio rather than the triode devices' beta. Two replicas of the unit share vcas. The first has its triode gate on vref and its PMOS source as the diode that sets vbp. The second has its gate at vref + dV, its PMOS source copies the first's current, and 0.625 uA more comes from two iref units in series. The OTA holds the second replica's node at vbp through two matched NMOS followers, so both PMOS stacks see the same voltages, and the current difference of the pair, which is g_eff dV, equals the reference current.
 
-## Level shift
-A diode level shift (NMOS diode in the output leg) gave 0.24 V at tt but 0.36 V at ss and -40 C, which pushed vcas2 into the supply at 1.08 V and clipped the map at vctrl = 1.0 V. The shift is now the output leg current (about 4 uA) through an rppd resistor, which spreads only with the resistor corner (0.22 to 0.25 V).
+The step is dV = I_step R_s with I_step = (tap - V_off) / R_v, where tap = 4/11 vctrl comes from the rhigh divider, R_s is five and R_v fifteen rhigh units, and V_off (about 5 mV) is set by half an iref unit across an rppd resistor between the tails of the converter's input pair. g_eff is then 0.625 uA over a fixed fraction of vctrl, and only the MIM corner and the lock's residual errors move the cutoff at a given vctrl. The cutoff falls as vctrl rises. The offset stretches the step from a ratio of 10 to about 11 over the control range, which the 10% MIM corners and the source loading at the bottom of the range need.
 
-## Output leg headroom
-With a cascoded PMOS load the output leg could not reach the vcas2 needed at ss (about 0.95 V at 1.08 V). The load is now a simple long-channel mirror, so vcas2 can rise to about vdd - 0.13 V. The OTA gain is lower as a result (see below).
+The step current enters the string at the second replica's gate and is sunk again at vref, so the vref diode carries none of it. The first replica stays exactly on vref, so vbp copies a branch at its own node voltage and every node pair sits within 10 mV of vref (a1 within 19 mV with 2 uA of common-mode current).
 
-## Map top
-A top of 0.3 V leaves no headroom for both NMOS cascodes under a node at vref, and the triode gm is already within 5 % of its plateau at 0.25 V. The map is therefore VDS = (3/11) vctrl - 15 mV, which gives 257 mV at vctrl = 1.0 V.
+### Spread arithmetic
 
-## Folding sink ratio
-The NMOS folding sinks at L = 2u carried 2.7 times their diode current instead of 2 times (drain-induced barrier lowering in weak inversion). The diode, sinks and the vbpc sink now use L = 4u.
+At 2.5 MHz the first-cut map needed VDS = 218 mV at ss_hot and 87 mV at ff_cold, a ratio of 2.5, because g = beta VDS. The candidates give the following factors on VDS or g (sheet resistance from the kit's corners, temperature from -40 and 85 C against 27 C).
 
-## Loop stability
-Near the top of the map the replica cascodes leave saturation (the replica node is vbp, about 0.36 to 0.52 V), and the vbp node pole enters the loop. The phase margin was 40 degrees at tt. A 3 pF cap_cmim on vcas and a 1 pF cap_cmim across the shift resistor give at least 60 degrees at every corner.
+| map | ss_hot | ff_cold | ratio |
+|---|---|---|---|
+| divider of one type | 1 | 1 | 1 |
+| iref through rppd (wcs 1.10, bcs 0.90, +170 ppm/K) | 1.11 | 0.89 | 1.25 |
+| iref through rhigh (wcs 1.25, bcs 0.75, -2300 ppm/K) | 1.08 | 0.87 | 1.25 |
+| rhigh over rppd divider | 0.98 | 0.97 | 1.0 |
+| g_eff locked to iref over a step from vctrl | beta drops out | | MIM 1.1 / 0.9 |
+
+With a range of 2.75 / 0.45 = 6.1 needed at every corner, the locked map needs about 6.1 x 1.22 plus the lock's own spread, which fits in the control range. The resistor maps leave most of the factor of 2.5 in the cutoff.
+
+### Tune bench
+
+| corner | fc_min (vctrl = 1.0 V) | fc_max (vctrl = 0.1 V) |
+|---|---|---|
+| tt | 0.361 MHz | 3.65 MHz |
+| ss_cold | 0.326 MHz | 3.24 MHz |
+| ss_hot | 0.309 MHz | 2.96 MHz |
+| ff_cold | 0.428 MHz | 4.11 MHz |
+
+`signoff sim signoff/lpf.toml tune` at each corner on the schematic, 2026-12-23, on the revision with the NMOS cascodes back at L = 1 um. The bottoms are within 5% of 0.45 MHz at ff_cold and lower at the other corners by the MIM and lock spread.
+
+## Loops
+
+Both loops were checked with the whole ladder at both ends of the control range, with a series voltage source at each OTA input (the main loop driven differentially at both inputs), in scratch decks that are not kept as benches in the repository.
+
+| corner | main loop, vctrl 0.1 / 1.0 V | step converter, 0.1 / 1.0 V |
+|---|---|---|
+| tt | 125 / 94 degrees | 83 / 66 degrees |
+| ss_cold | 115 / 61 degrees | 77 / 55 degrees |
+| ss_hot | 128 / 116 degrees | 87 / 72 degrees |
+| ff_cold | 149 / 76 degrees | 77 / 57 degrees |
+
+These are from the revision with the NMOS cascodes at L = 2 um and the boosters, before the cascodes went back to L = 1 um. They were not repeated on the final revision.
+
+A 10 us supply ramp with the whole ladder settles vcas and the replica VDS to the operating point at ss_cold, ss_hot and ff_cold at both ends of the range (scratch transient, same revision as the margins).
+
+## Problems met
+
+**Single-input loop break.** Breaking only the input that senses the second replica left the first replica's path closed, which on its own is positive feedback, and the loop gain read 0 dB. Both inputs must be driven together.
+
+**Converter output range.** A PMOS V-to-I device driven from a five-transistor OTA with PMOS inputs near 30 mV could not be turned down, because the OTA output cannot rise above its tail. The converter now drives an NMOS into a PMOS diode, and the copies come from that diode.
+
+**Converter offset.** The converter's load mirror saw drain voltages 0.1 V apart at the low end, which put sense 4 mV above the tap. The load now runs at the density of the NMOS at the top of the cutoff range, where the step is smallest, and the remaining offset is part of V_off.
+
+**Offset resistor type.** An rhigh offset resistor put V_off at 20 mV at ss_cold and 8 mV at ss_hot, because of its temperature coefficient. rppd holds it within 10%.
+
+**Centred step.** With the replicas at vref - dV/2 and vref + dV/2, vbp copied a branch below vref, and every node pair settled up to 41 mV below vref at the bottom of the range (tt). The first replica now sits on vref.
+
+**Loop break elements.** Breaking the loop with 1e9 H and 1 F let the operating point fall back to an unsettled transient solution at ff_cold, which read as positive feedback. Series injection keeps the closed loop's operating point.
+
+**Compensation.** With boosters in the replicas, the main loop's crossover rose to 7 to 11 MHz and its margin fell to 30 degrees at ss_cold and vctrl = 1.0 V. The vcas capacitor is now 8 pF. The converter needed 5 pF on its output for the pole of its 380 kohm sense node near 1 MHz.
+
+**Folding sink ratio.** The NMOS folding sinks at L = 2u carried 2.7 times their diode current instead of 2 times (drain-induced barrier lowering in weak inversion). The diode, sinks and the fixed cascode gate's sink use L = 4u.
 
 ## Known limits
-- At ss and 85 C the replica lower cascode is in triode at vctrl = 1.0 V, so a unit branch NMOS stack carries 5 % more than the replica.
-- At the bottom of the range vcas falls to 0.20 to 0.24 V and the OTA folding devices lose saturation, so VDS is 13.8 to 14.8 mV instead of 12.2 mV (10.7 mV at ss and -40 C).
-- At ss the OTA output saturates at vctrl = 1.0 V, so VDS ends at 247 to 249 mV.
+
+- At ss_hot and vctrl = 0.1 V, vcas sits at 0.60 V and the OTA has little gain left, so the main loop gain is only 10.6 dB there. The cutoff there still meets 2.75 MHz.
+- The second replica carries more current than the first and degenerates differently, so the pair reads a branch's g_eff within a few percent at the top of the range but about 20% low at the bottom, at every corner alike (scratch runs before the booster change).
+- cmfb_in keeps the first cut's fixed cascode gate (vbpc_aux), because its 10 uA trims would leave saturation under the tracking vbpc.
+- The whole filter's operating point at ff_cold converges only through ngspice's transient fallback (Integrator gain stack, Open points).

@@ -2,7 +2,7 @@
 
 ## Integrator gain at the bottom of the control range
 
-The int3 integrator had a DC current gain of only 21 dB at vctrl = 0.1 V (VDS near 14 mV) with single-finger cascodes of L = 1 um. The sg13_lv cascodes carry about 2 uA there, in weak inversion, and their intrinsic gain is 23 to 27 rather than the 50 the plan assumed. Lengthening both cascodes to 2 um raised it only to 27 to 32 and cost range at the top, so it was not kept. The five-finger unit (below) raised the gain to 25 dB at the bottom and 46 dB at the top at tt. The row integ_gain_lo stays on the pending list. A regulated cascode or a raised bottom of the VDS map are the remaining options.
+The int3 integrator had a DC current gain of only 21 dB at vctrl = 0.1 V (VDS near 14 mV) with single-finger cascodes of L = 1 um. The sg13_lv cascodes carry about 2 uA there, in weak inversion, and their intrinsic gain is 23 to 27 rather than the 50 the plan assumed. The five-finger unit raised the gain to 25 dB at the bottom and 46 dB at the top at tt. The regulated stack and the tuning map that took it above 40 dB at every corner are described in the notes Integrator gain stack and Bias block design notes.
 
 ## Wide devices against the replica
 

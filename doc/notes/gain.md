@@ -1,0 +1,47 @@
+# Integrator gain stack
+
+The DC gain of a lossless integrator is g_eff over the loss of its node. With the cross device cancelling the diode device, the loss is the output conductance of the PMOS stack and of the NMOS stack that drain into the node. Every branch is the unit of five fingers below, and the bias replicas copy it finger by finger.
+
+| device | a finger | gate |
+|---|---|---|
+| pmos source | 3.2u/2u | vbp |
+| pmos cascode | 3.2u/1u | vbpc, which follows the branch current |
+| upper nmos cascode | 0.8u/1u | its booster |
+| booster | 1u/1u, source on the triode drain | middle node |
+| booster load | 0.5u/4u | vbb, about 40 nA |
+| lower nmos cascode | 2u/1u | vcas |
+| triode device | 0.4u/2u | the node |
+
+The upper cascode is a regulated cascode. Its booster senses the middle node against the triode drain and drives the cascode gate, so the lower cascode always keeps the booster's gate-source voltage (about 0.25 V) across it, from 20 mV of triode VDS at the bottom of the range to 260 mV at the top. vbpc comes from a copy of the replica's NMOS stack into a PMOS diode of a quarter of the source's W/L, which keeps the source just saturated from weak inversion at the bottom to 17 uA a unit at the top.
+
+The loss split below comes from a scratch copy of the cell with 0 V sources in series with each side's drain, int3 at four fingers with its neighbours' nodes at vref, at ss_hot. "Top" and "bottom" are the ends of the control range with the highest and the lowest cutoff.
+
+| step | pmos loss, top / bottom | nmos loss, top / bottom | integ gain_hi / gain_lo at ss_hot |
+|---|---|---|---|
+| first cut | 1.37 / 0.055 uS | 0.21 / 0.059 uS | 30.0 / 15.8 dB |
+| nmos cascodes at L = 2 um | 1.40 / 0.061 uS | 0.17 / 0.045 uS | 30.3 / 18.5 dB |
+| pmos source 3.2 um, cascode 3.2u/1u on the tracking vbpc | 0.41 / 0.012 uS | 0.17 / 0.045 uS | 38.4 / 23.9 dB |
+| replica-pair tuning map (bottom VDS 15 to 39 mV) | 0.40 / 0.034 uS | 0.17 / 0.084 uS | 38.6 / 32.6 dB |
+| booster on the upper nmos cascode | 0.28 / 0.033 uS | 0.047 / 0.004 uS | 42.8 / 42.9 dB |
+| nmos cascodes back at L = 1 um, booster kept | | | 43.4 / 42.6 dB |
+
+The gain figures are from `signoff sim signoff/lpf.toml integ --corner ss_hot` on the schematic, on the revision of each step (2026-12-23). Each row's loss figures come from the split run on the same revision.
+
+## Problems met
+
+**Fixed cascode gate.** Raising the fixed vbpc (a 4u/1u diode at 2.5 uA) gave 21.1 dB at the bottom, but at the top the replica's cascode had too little gate drive for 17 uA, and vbp fell to 0.085 V (ss_hot, vctrl = 1.0 V, the old map). One fixed gate cannot serve a current range of more than ten to one. vbpc now follows the branch current through the copied NMOS stack.
+
+**PMOS source in triode at the top.** At ss_hot with 1.6u/2u fingers, the source ran at 0.33 V of overdrive and had 0.294 V against a vdsat of 0.296 V, and the top gain stayed near 30 dB whatever the cascode length. Fingers of 3.2 um brought the top to 38.4 dB.
+
+**Booster referenced to ground.** A booster with its source on vss held the middle node at 0.236 V while the triode VDS was 0.207 V at the ss_hot top of the range, so the lower cascode was in triode and fc_max at ss_hot fell to 2.65 MHz (tune bench). Its source now sits on the triode drain.
+
+**Booster load on vbp.** With the booster loads biased from vbp, the operating point at tt and vctrl = 0.1 V settled with no current anywhere (vbp at the supply, every booster holding its cascode off). The loads now sit on their own gate, vbb, from iref.
+
+**Boosters on switched stacks.** A stack that is off (the test cross stack and the common-mode load outside test mode, int3's first output branch in test mode) leaves its middle node between two off devices, and its booster then closes a loop around leakage alone. The operating point at ff_cold did not converge. The loads of those boosters now sit under a PMOS switch on the stack's own source gate (vbp_t, vbp_cm, vbp_n).
+
+**Excess phase of the long cascodes.** With both NMOS cascodes at L = 2 um, int3's transconductance lagged by 1.43 degrees at 2.5 MHz (tt, wcdma setting), against 0.75 degrees for the first cut, because the lower cascode's pole at the triode drain falls as 1/L squared. The channels bench gave 2.95 dB of ripple at the 2.5 MHz setting at tt and 2.64 dB at ss_hot. With the booster carrying the NMOS side, the cascodes went back to L = 1 um (0.81 degrees), and the NMOS loss stays below a fifth of the PMOS loss.
+
+## Open points
+
+- Since the booster change, the whole filter's operating point at ff_cold converges only through ngspice's transient fallback, at every control voltage. The bias block alone, and the bias block with int3, converge directly. A start-up from a 10 us supply ramp reaches the same state within 3 mV of replica VDS at vctrl = 0.1 V and exactly at 1.0 V. Leaving out the boosters of int2 and int4 restores direct convergence. The cause is not found yet.
+- At the ss_hot top the PMOS stack is now 86% of the node's loss. Its headroom with the node at the top of its swing (vref + 0.2 V at 1.08 V) has not been simulated.
