@@ -1,5 +1,5 @@
 * lossless integrator (int2, int4)
-.subckt integ_l vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb fingers=5 cw=40u cl=40u
+.subckt integ_l vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb fingers=5 cw=40u cl=40u rl=1.67u
 * unit branch of five fingers; a node's weight is its finger count over five
 * every finger copies the bias replica's, so weighted branches keep its current density
 * pmos source 3.2u/2u a finger, long for low gm and noise, wide to stay saturated at 1.08 v
@@ -11,14 +11,17 @@
 * junction areas come from the kit's finger formula
 
 * integrating capacitor across the pair, sized net of node parasitics
-xc ap an cap_cmim w={cw} l={cl}
+* the series resistor gives the capacitor 0.6 ns of phase lead against the branches' excess phase,
+* which the node loss offset while the integrator gain was low
+xc ap lead cap_cmim w={cw} l={cl}
+xrl lead an vss rppd w=2u l={rl}
 
 * diode and cross devices under one shared cascode stack
 xpsdp  hdp  vbp    vdd  vdd sg13_lv_pmos w={2*fingers*3.2u} l=2u ng={2*fingers}
 xpcdp  ap   vbpc   hdp  vdd sg13_lv_pmos w={2*fingers*3.2u} l=1u ng={2*fingers}
 xnudp  ap   gdp    tdp  vss sg13_lv_nmos w={2*fingers*0.8u} l=1u ng={2*fingers}
-xbdp  gdp   tdp    sdp  vss sg13_lv_nmos w={2*fingers*1u} l=1u ng={2*fingers}
-xldp  gdp   vbb    vdd  vdd sg13_lv_pmos w={2*fingers*0.5u} l=4u ng={2*fingers}
+xnbdp  gdp  tdp    sdp  vss sg13_lv_nmos w={2*fingers*1u} l=1u ng={2*fingers}
+xpldp  gdp  vbb    vdd  vdd sg13_lv_pmos w={2*fingers*0.5u} l=4u ng={2*fingers}
 xnldp  tdp  vcas   sdp  vss sg13_lv_nmos w={2*fingers*2u} l=1u ng={2*fingers}
 xtddp  sdp  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xtxdp  sdp  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
@@ -26,8 +29,8 @@ xtxdp  sdp  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xpsdn  hdn  vbp    vdd  vdd sg13_lv_pmos w={2*fingers*3.2u} l=2u ng={2*fingers}
 xpcdn  an   vbpc   hdn  vdd sg13_lv_pmos w={2*fingers*3.2u} l=1u ng={2*fingers}
 xnudn  an   gdn    tdn  vss sg13_lv_nmos w={2*fingers*0.8u} l=1u ng={2*fingers}
-xbdn  gdn   tdn    sdn  vss sg13_lv_nmos w={2*fingers*1u} l=1u ng={2*fingers}
-xldn  gdn   vbb    vdd  vdd sg13_lv_pmos w={2*fingers*0.5u} l=4u ng={2*fingers}
+xnbdn  gdn  tdn    sdn  vss sg13_lv_nmos w={2*fingers*1u} l=1u ng={2*fingers}
+xpldn  gdn  vbb    vdd  vdd sg13_lv_pmos w={2*fingers*0.5u} l=4u ng={2*fingers}
 xnldn  tdn  vcas   sdn  vss sg13_lv_nmos w={2*fingers*2u} l=1u ng={2*fingers}
 xtddn  sdn  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xtxdn  sdn  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
@@ -36,15 +39,15 @@ xtxdn  sdn  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xps1p  h1p  vbp    vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc1p  o1p  vbpc   h1p  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
 xnu1p  o1p  g1p    t1p  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
-xb1p  g1p   t1p    s1p  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
-xl1p  g1p   vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
+xnb1p  g1p  t1p    s1p  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
+xpl1p  g1p  vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
 xnl1p  t1p  vcas   s1p  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr1p  s1p  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xps1n  h1n  vbp    vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc1n  o1n  vbpc   h1n  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
 xnu1n  o1n  g1n    t1n  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
-xb1n  g1n   t1n    s1n  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
-xl1n  g1n   vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
+xnb1n  g1n  t1n    s1n  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
+xpl1n  g1n  vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
 xnl1n  t1n  vcas   s1n  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr1n  s1n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
@@ -52,15 +55,15 @@ xtr1n  s1n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xps2p  h2p  vbp    vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc2p  o2p  vbpc   h2p  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
 xnu2p  o2p  g2p    t2p  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
-xb2p  g2p   t2p    s2p  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
-xl2p  g2p   vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
+xnb2p  g2p  t2p    s2p  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
+xpl2p  g2p  vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
 xnl2p  t2p  vcas   s2p  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr2p  s2p  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 xps2n  h2n  vbp    vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
 xpc2n  o2n  vbpc   h2n  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
 xnu2n  o2n  g2n    t2n  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
-xb2n  g2n   t2n    s2n  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
-xl2n  g2n   vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
+xnb2n  g2n  t2n    s2n  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
+xpl2n  g2n  vbb    vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
 xnl2n  t2n  vcas   s2n  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtr2n  s2n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 

@@ -3,16 +3,17 @@
 
 * node weights in fingers of five for near-equal swings at 500 khz on the 2.5 mhz setting
 * integrating capacitors from g_eff = 45 us per unit branch at the 2.5 mhz setting (tt),
-* less each node's estimated parasitics per side (a1 0.85 pf with the source, others 0.25 to 0.3 pf)
+* less each node's estimated parasitics per side (a1 0.85 pf with the source, others 0.25 to 0.3 pf),
+* each with a lead resistor of 0.6 ns against its capacitor (rppd, 2u wide)
 xbias vdd vss iref vctrl vref vcas vbb vbp vbpc vbpc_aux bias
 xsw vdd vss test_en vcas vbp vcas_t vbp_t vcas_n vbp_n testsw
 
 * ladder
-xint1 vdd vss inp inn a2n a2p vbp vbpc vcas vbb vcas_t vbp_t vss vdd integ_term fingers=3 cw=31.3u cl=31.3u
-xint2 vdd vss a2p a2n inp inn a3n a3p vbp vbpc vcas vbb integ_l fingers=5 cw=31.5u cl=31.5u
-xint3 vdd vss a3p a3n a2p a2n a4n a4p vbp vbpc vcas vbb vcas_n vbp_n integ_c3 fingers=4 cw=47.8u cl=47.8u
-xint4 vdd vss a4p a4n a3p a3n a5n a5p vbp vbpc vcas vbb integ_l fingers=4 cw=27.9u cl=27.9u
-xint5 vdd vss a5p a5n a4p a4n vbp vbpc vcas vbb vss vdd vcas vbp integ_term fingers=4 cmfingers=2 cw=39.8u cl=39.8u
+xint1 vdd vss inp inn a2n a2p vbp vbpc vcas vbb vcas_t vbp_t vss vdd integ_term fingers=3 cw=31.3u cl=31.3u rl=2.9u
+xint2 vdd vss a2p a2n inp inn a3n a3p vbp vbpc vcas vbb integ_l fingers=5 cw=31.5u cl=31.5u rl=2.85u
+xint3 vdd vss a3p a3n a2p a2n a4n a4p vbp vbpc vcas vbb vcas_n vbp_n integ_c3 fingers=4 cw=47.8u cl=47.8u rl=1.09u
+xint4 vdd vss a4p a4n a3p a3n a5n a5p vbp vbpc vcas vbb integ_l fingers=4 cw=27.9u cl=27.9u rl=3.73u
+xint5 vdd vss a5p a5n a4p a4n vbp vbpc vcas vbb vss vdd vcas vbp integ_term fingers=4 cmfingers=2 cw=39.8u cl=39.8u rl=1.69u
 xout vdd vss a5p a5n outp outn vbp vbpc vcas vbb out_stage fingers=4
 
 * input common mode, test oscillator
