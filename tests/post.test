@@ -63,6 +63,19 @@ test channels-off-target {a setting whose cutoff missed its target fails} -body 
     file delete -force [file join [temporaryDirectory] channels_case]
 } -returnCodes error -match glob -result "*not within 1%*"
 
+test tune-either-way {the ends are sorted by cutoff, whichever way the map runs} -body {
+    set folder [file join [temporaryDirectory] tune_case]
+    file delete -force $folder
+    file mkdir $folder
+    write_response [file join $folder tune_0.1.dat] 3.2e6 5
+    write_response [file join $folder tune_1.0.dat] 0.4e6 5
+    set values [figures [exec tclsh [file join $root benches post.tcl] tune $folder]]
+    list [expr {abs([dict get $values fc_min_mhz] - 0.4) < 0.002}] \
+        [expr {abs([dict get $values fc_max_mhz] - 3.2) < 0.02}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] tune_case]
+} -result {1 1}
+
 test usage {an unknown bench name fails} -body {
     exec tclsh [file join $root benches post.tcl] nobench
 } -returnCodes error -match glob -result "*usage*"

@@ -15,17 +15,17 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
-| fc_min_tt, lowest cutoff, at vctrl = 1.0 V | at most 0.5 MHz | 0.361 MHz | | yes |
-| fc_max_tt, highest cutoff, at vctrl = 0.1 V | at least 2.5 MHz | 3.65 MHz | | yes |
-| fc_min, every corner | at most 0.5 MHz | 0.361 MHz | 0.428 MHz (ff_cold) | yes |
-| fc_max, every corner | at least 2.5 MHz | 3.65 MHz | 2.96 MHz (ss_hot) | yes |
-| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.65 MHz | | yes |
-| ripple_bt, 0.51 MHz | at most 1.5 dB | 0.87 dB | 1.34 dB (ss_hot) | yes |
-| ripple_dect, 0.87 MHz | at most 1.5 dB | 0.83 dB | 1.12 dB (ss_hot) | yes |
-| ripple_wcdma, 2.5 MHz | at most 1.5 dB | 1.36 dB | 1.40 dB (ff_cold) | yes |
-| att_bt, at 2 fc | at least 40 dB | 43.9 dB | 42.2 dB (ss_hot) | yes |
-| att_dect | at least 40 dB | 45.1 dB | 43.6 dB (ss_hot) | yes |
-| att_wcdma | at least 40 dB | 46.6 dB | 44.7 dB (ss_hot) | yes |
+| fc_min_tt, lowest cutoff, at vctrl = 1.0 V | at most 0.5 MHz | 0.360 MHz | | yes |
+| fc_max_tt, highest cutoff, at vctrl = 0.1 V | at least 2.5 MHz | 3.60 MHz | | yes |
+| fc_min, every corner | at most 0.5 MHz | 0.360 MHz | 0.427 MHz (ff_cold) | yes |
+| fc_max, every corner | at least 2.5 MHz | 3.60 MHz | 2.91 MHz (ss_hot) | yes |
+| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.60 MHz | | yes |
+| ripple_bt, 0.51 MHz | at most 1.5 dB | 0.82 dB | 0.87 dB (ff_cold) | yes |
+| ripple_dect, 0.87 MHz | at most 1.5 dB | 0.91 dB | 0.99 dB (ff_cold) | yes |
+| ripple_wcdma, 2.5 MHz | at most 1.5 dB | 0.97 dB | 1.11 dB (ff_cold) | yes |
+| att_bt, at 2 fc | at least 40 dB | 44.9 dB | 44.7 dB (ss_hot) | yes |
+| att_dect | at least 40 dB | 45.7 dB | 45.4 dB (ss_hot) | yes |
+| att_wcdma | at least 40 dB | 46.4 dB | 45.9 dB (ss_hot) | yes |
 | ripple_*_mc, eight seeds at tt | at most 1.5 dB | | 1.17, 0.99, 1.42 dB | yes |
 | att_*_mc, eight seeds at tt | at least 40 dB | | 43.1, 44.8, 46.3 dB | yes |
 | integ_gain_lo, int3 at the lowest cutoff | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
@@ -34,10 +34,10 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | code_dect | +-5% | -3.5% | -6.5% (ff_cold) | no |
 | code_wcdma | +-5% | -3.8% | -5.1% (ff_cold) | no |
 | dr_wcdma, 2.5 MHz | at least 60 dB | 50.6 dB | 48.5 dB (ss_hot) | no |
-| power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.56 mW | | yes |
+| power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.60 mW | | yes |
 | osc_mc, model_*, bias_pm_*, cmfb_pm_*, startup, counter_*, flow_* | | | | benches not built |
 
-Every figure is from the transistor schematic with estimated wire loads, each bench at the corner named (ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, with the matching MIM and resistor corners). The fc and integ_gain rows come from single-bench runs (`signoff sim`) at all four corners on 2026-12-23, after the revision of the tuning map and the integrator stack. The other rows come from `signoff run signoff/lpf.toml` on 2026-12-22 and predate that revision, so they must be run again. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
+Every figure is from the transistor schematic with estimated wire loads, each bench at the corner named (ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, with the matching MIM and resistor corners). The fc, ripple, att and integ_gain rows come from single-bench runs (`signoff sim`, without mismatch samples) at all four corners, and the power row from one at tt, on 2026-12-23 after the revision of the tuning map and the integrator stack. The mismatch, test-code and dynamic-range rows come from `signoff run signoff/lpf.toml` on 2026-12-22 and predate that revision, so they must be run again. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 

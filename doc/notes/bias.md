@@ -4,7 +4,7 @@
 
 The map locks g_eff of the unit branch to a reference current over a gate step, so the cutoff follows a current and a resistor ratio rather than the triode devices' beta. Two replicas of the unit share vcas. The first has its triode gate on vref and its PMOS source as the diode that sets vbp. The second has its gate at vref + dV, its PMOS source copies the first's current, and 0.625 uA more comes from two iref units in series. The OTA holds the second replica's node at vbp through two matched NMOS followers, so both PMOS stacks see the same voltages, and the current difference of the pair, which is g_eff dV, equals the reference current.
 
-The step is dV = I_step R_s with I_step = (tap - V_off) / R_v, where tap = 4/11 vctrl comes from the rhigh divider, R_s is five and R_v fifteen rhigh units, and V_off (about 5 mV) is set by half an iref unit across an rppd resistor between the tails of the converter's input pair. g_eff is then 0.625 uA over a fixed fraction of vctrl, and only the MIM corner and the lock's residual errors move the cutoff at a given vctrl. The cutoff falls as vctrl rises. The offset stretches the step from a ratio of 10 to about 11 over the control range, which the 10% MIM corners and the source loading at the bottom of the range need.
+The step is dV = I_step R_s with I_step = (tap - V_off) / R_v, where tap = 4/11 vctrl comes from the rhigh divider, R_s is five and R_v fifteen rhigh units, and V_off (about 5 mV) is set by half an iref unit across an rppd resistor between the tails of the converter's input pair. g_eff is then 0.625 uA over a fixed fraction of vctrl, and only the MIM corner and the lock's residual errors move the cutoff at a given vctrl. The cutoff falls as vctrl rises. The offset stretches the step from a ratio of 10 to 12 over the control range (9.7 mV to 116 mV at tt), which the 10% MIM corners and the source loading at the bottom of the range need.
 
 The step current enters the string at the second replica's gate and is sunk again at vref, so the vref diode carries none of it. The first replica stays exactly on vref, so vbp copies a branch at its own node voltage and every node pair sits within 10 mV of vref (a1 within 19 mV with 2 uA of common-mode current).
 
@@ -26,12 +26,12 @@ With a range of 2.75 / 0.45 = 6.1 needed at every corner, the locked map needs a
 
 | corner | fc_min (vctrl = 1.0 V) | fc_max (vctrl = 0.1 V) |
 |---|---|---|
-| tt | 0.361 MHz | 3.65 MHz |
-| ss_cold | 0.326 MHz | 3.24 MHz |
-| ss_hot | 0.309 MHz | 2.96 MHz |
-| ff_cold | 0.428 MHz | 4.11 MHz |
+| tt | 0.360 MHz | 3.60 MHz |
+| ss_cold | 0.325 MHz | 3.19 MHz |
+| ss_hot | 0.308 MHz | 2.91 MHz |
+| ff_cold | 0.427 MHz | 4.05 MHz |
 
-`signoff sim signoff/lpf.toml tune` at each corner on the schematic, 2026-12-23, on the revision with the NMOS cascodes back at L = 1 um. The bottoms are within 5% of 0.45 MHz at ff_cold and lower at the other corners by the MIM and lock spread.
+`signoff sim signoff/lpf.toml tune` at each corner on the schematic, 2026-12-23, on the revision with the capacitors' lead resistors. The bottom is within 6% of 0.45 MHz at ff_cold and lower at the other corners by the MIM and lock spread.
 
 ## Loops
 
@@ -39,14 +39,14 @@ Both loops were checked with the whole ladder at both ends of the control range,
 
 | corner | main loop, vctrl 0.1 / 1.0 V | step converter, 0.1 / 1.0 V |
 |---|---|---|
-| tt | 125 / 94 degrees | 83 / 66 degrees |
-| ss_cold | 115 / 61 degrees | 77 / 55 degrees |
-| ss_hot | 128 / 116 degrees | 87 / 72 degrees |
-| ff_cold | 149 / 76 degrees | 77 / 57 degrees |
+| tt | 133 / 89 degrees | 83 / 65 degrees |
+| ss_cold | 126 / 63 degrees | 77 / 55 degrees |
+| ss_hot | 145 / 105 degrees | 87 / 72 degrees |
+| ff_cold | 127 / 75 degrees | 77 / 57 degrees |
 
-These are from the revision with the NMOS cascodes at L = 2 um and the boosters, before the cascodes went back to L = 1 um. They were not repeated on the final revision.
+These are from the revision with the capacitors' lead resistors (2026-12-23). The phase at low frequency is within 0.2 degrees of zero in every case, so both loops feed back negatively.
 
-A 10 us supply ramp with the whole ladder settles vcas and the replica VDS to the operating point at ss_cold, ss_hot and ff_cold at both ends of the range (scratch transient, same revision as the margins).
+A 10 us supply ramp with the whole ladder settles vcas and the replica VDS at every corner and both ends of the range, within 1 mV of VDS of the operating point, and every node pair within 10 mV of vref (scratch transient of 80 us on the revision with the capacitors' lead resistors).
 
 ## Problems met
 
@@ -68,7 +68,7 @@ A 10 us supply ramp with the whole ladder settles vcas and the replica VDS to th
 
 ## Known limits
 
-- At ss_hot and vctrl = 0.1 V, vcas sits at 0.60 V and the OTA has little gain left, so the main loop gain is only 10.6 dB there. The cutoff there still meets 2.75 MHz.
-- The second replica carries more current than the first and degenerates differently, so the pair reads a branch's g_eff within a few percent at the top of the range but about 20% low at the bottom, at every corner alike (scratch runs before the booster change).
+- At ss_hot and vctrl = 0.1 V, vcas sits at 0.60 V and the OTA has little gain left, so the main loop gain is only 5 dB there. The cutoff there still meets 2.75 MHz (2.91 MHz).
+- The second replica carries more current than the first and degenerates differently, so the pair reads a branch's g_eff within 4% at the top of the range but 15 to 23% low at the bottom, at every corner alike (scratch lock runs on the final revision).
 - cmfb_in keeps the first cut's fixed cascode gate (vbpc_aux), because its 10 uA trims would leave saturation under the tracking vbpc.
 - The whole filter's operating point at ff_cold converges only through ngspice's transient fallback (Integrator gain stack, Open points).

@@ -22,10 +22,10 @@ The loss split below comes from a scratch copy of the cell with 0 V sources in s
 | nmos cascodes at L = 2 um | 1.40 / 0.061 uS | 0.17 / 0.045 uS | 30.3 / 18.5 dB |
 | pmos source 3.2 um, cascode 3.2u/1u on the tracking vbpc | 0.41 / 0.012 uS | 0.17 / 0.045 uS | 38.4 / 23.9 dB |
 | replica-pair tuning map (bottom VDS 15 to 39 mV) | 0.40 / 0.034 uS | 0.17 / 0.084 uS | 38.6 / 32.6 dB |
-| booster on the upper nmos cascode | 0.28 / 0.033 uS | 0.047 / 0.004 uS | 42.8 / 42.9 dB |
-| nmos cascodes back at L = 1 um, booster kept | | | 43.4 / 42.6 dB |
+| booster on the upper nmos cascode (cascodes at L = 2 um) | | | 42.8 / 42.9 dB |
+| nmos cascodes back at L = 1 um, booster kept, lead resistors | 0.37 / 0.032 uS | -0.050 / 0.004 uS | 43.4 / 42.6 dB |
 
-The gain figures are from `signoff sim signoff/lpf.toml integ --corner ss_hot` on the schematic, on the revision of each step (2026-12-23). Each row's loss figures come from the split run on the same revision.
+The gain figures are from `signoff sim signoff/lpf.toml integ --corner ss_hot` on the schematic, on the revision of each step (2026-12-23). Each row's loss figures come from the split run on the same revision; the booster row at L = 2 um had no split run. At the top of the range the booster slightly overcorrects the NMOS stack, whose output conductance turns negative, and the node's total stays at 0.32 uS.
 
 ## Problems met
 
@@ -39,9 +39,9 @@ The gain figures are from `signoff sim signoff/lpf.toml integ --corner ss_hot` o
 
 **Boosters on switched stacks.** A stack that is off (the test cross stack and the common-mode load outside test mode, int3's first output branch in test mode) leaves its middle node between two off devices, and its booster then closes a loop around leakage alone. The operating point at ff_cold did not converge. The loads of those boosters now sit under a PMOS switch on the stack's own source gate (vbp_t, vbp_cm, vbp_n).
 
-**Excess phase of the long cascodes.** With both NMOS cascodes at L = 2 um, int3's transconductance lagged by 1.43 degrees at 2.5 MHz (tt, wcdma setting), against 0.75 degrees for the first cut, because the lower cascode's pole at the triode drain falls as 1/L squared. The channels bench gave 2.95 dB of ripple at the 2.5 MHz setting at tt and 2.64 dB at ss_hot. With the booster carrying the NMOS side, the cascodes went back to L = 1 um (0.81 degrees), and the NMOS loss stays below a fifth of the PMOS loss.
+**Excess phase of the long cascodes.** With both NMOS cascodes at L = 2 um, int3's transconductance lagged by 1.43 degrees at 2.5 MHz (tt, wcdma setting), against 0.75 degrees for the first cut, because the lower cascode's pole at the triode drain falls as 1/L squared. The channels bench gave 2.95 dB of ripple at the 2.5 MHz setting at tt and 2.64 dB at ss_hot. With the booster carrying the NMOS side, the cascodes went back to L = 1 um (0.81 degrees at that control voltage, 0.70 degrees at the one the channels bench finds), and the NMOS loss stays below an eighth of the PMOS loss.
 
 ## Open points
 
 - Since the booster change, the whole filter's operating point at ff_cold converges only through ngspice's transient fallback, at every control voltage. The bias block alone, and the bias block with int3, converge directly. A start-up from a 10 us supply ramp reaches the same state within 3 mV of replica VDS at vctrl = 0.1 V and exactly at 1.0 V. Leaving out the boosters of int2 and int4 restores direct convergence. The cause is not found yet.
-- At the ss_hot top the PMOS stack is now 86% of the node's loss. Its headroom with the node at the top of its swing (vref + 0.2 V at 1.08 V) has not been simulated.
+- At the ss_hot top the PMOS stack now carries the whole of the node's loss. Its headroom with the node at the top of its swing (vref + 0.2 V at 1.08 V) has not been simulated.

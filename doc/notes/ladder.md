@@ -12,6 +12,14 @@ The first ladder drew each weighted device as one finger of scaled width. A sing
 
 Sizing the MIM capacitors from g_eff alone left the source's 0.5 pF and about 0.25 pF of device and wire capacitance per side in every node. The inductor nodes (int2, int4), with the smallest capacitors, were 8 to 10% too large and a1 about 20% too large, and the passband ripple at the 2.5 MHz setting was 1.54 dB. The capacitors are now sized net of those estimates, and the ripple at tt is 0.87, 0.83 and 1.36 dB at the three settings.
 
+## Phase lead of the integrating capacitors
+
+After the regulated stack raised the integrator gain to 43 to 61 dB, the channels bench gave 1.69 dB of ripple at the 2.5 MHz setting at tt and 1.70 dB at ff_cold (1.23 dB at ss_hot), against 1.36 and 1.40 dB for the first cut. int3's transconductance lags by 0.70 degrees at 2.5 MHz (tt, wcdma setting), no more than the first cut's 0.75 degrees. The first cut's node loss gave each integrator about 1/A of phase lead near its unity-gain frequency, 0.57 degrees at 40 dB, and that cancelled most of the lag. At 50 to 60 dB the lead is gone and the last ripple peak grows.
+
+Trimming capacitors did not hold across corners. C3 smaller by 4% brought tt to 1.43 dB but raised two of the four load cases at ff_cold from 1.49 to 1.65 dB, and C3 smaller by 6%, or C2 and C4 trimmed with it, made tt worse again (scratch AC runs at the control voltages that the channels bench found).
+
+Every integrating capacitor now has an rppd resistor in series, sized for a time constant of 0.6 ns (2u wide, 1.09 to 3.73 um long). Its lead grows with frequency like the branches' lag. With it, the same scratch runs gave 0.92 dB at tt, 1.03 dB at ff_cold and 1.10 dB at ss_hot at the 2.5 MHz setting, and 0.83 dB at the 0.51 MHz setting at tt. Since the resistor and the MIM move together over the corners, the lead is 21% larger at the slow corners and 19% smaller at ff_cold. The channels bench without mismatch samples then gave at most 0.87, 0.99 and 1.11 dB of ripple at the three settings over the four corners, the worst at ff_cold, and at least 44.7 dB of attenuation (2026-12-23).
+
 ## Control-voltage search
 
 Plain false position on ln(fc) kept one end of the bracket fixed and needed more than twelve steps at the 0.87 MHz setting. The Illinois variant halves the retained end's value when the same end is kept twice, and converges in four to six AC runs.
