@@ -12,7 +12,7 @@ The DC gain of a lossless integrator is g_eff over the loss of its node. With th
 | lower nmos cascode | 2u/1u | vcas |
 | triode device | 0.4u/2u | the node |
 
-The upper cascode is a regulated cascode. Its booster senses the middle node against the triode drain and drives the cascode gate, so the lower cascode always keeps the booster's gate-source voltage (about 0.25 V) across it, from 20 mV of triode VDS at the bottom of the range to 260 mV at the top. vbpc comes from a copy of the replica's NMOS stack into a PMOS diode of a quarter of the source's W/L, which keeps the source just saturated from weak inversion at the bottom to 17 uA a unit at the top.
+The upper cascode is a regulated cascode. Its booster senses the middle node against the triode drain and drives the cascode gate, so the lower cascode always keeps the booster's gate-source voltage (about 0.2 V) across it, from about 25 mV of triode VDS at the bottom of the range to 250 mV at the top. vbpc comes from a copy of the replica's NMOS stack into a PMOS diode of a quarter of the source's W/L, which keeps the source just saturated from weak inversion at the bottom to 17 uA a unit at the top.
 
 The loss split below comes from a scratch copy of the cell with 0 V sources in series with each side's drain, int3 at four fingers with its neighbours' nodes at vref, at ss_hot. "Top" and "bottom" are the ends of the control range with the highest and the lowest cutoff.
 
@@ -21,7 +21,7 @@ The loss split below comes from a scratch copy of the cell with 0 V sources in s
 | first cut | 1.37 / 0.055 uS | 0.21 / 0.059 uS | 30.0 / 15.8 dB |
 | nmos cascodes at L = 2 um | 1.40 / 0.061 uS | 0.17 / 0.045 uS | 30.3 / 18.5 dB |
 | pmos source 3.2 um, cascode 3.2u/1u on the tracking vbpc | 0.41 / 0.012 uS | 0.17 / 0.045 uS | 38.4 / 23.9 dB |
-| replica-pair tuning map (bottom VDS 15 to 39 mV) | 0.40 / 0.034 uS | 0.17 / 0.084 uS | 38.6 / 32.6 dB |
+| replica-pair tuning map (bottom VDS at ss_hot from 15 to about 40 mV) | 0.40 / 0.034 uS | 0.17 / 0.084 uS | 38.6 / 32.6 dB |
 | booster on the upper nmos cascode (cascodes at L = 2 um) | | | 42.8 / 42.9 dB |
 | nmos cascodes back at L = 1 um, booster kept, lead resistors | 0.37 / 0.032 uS | -0.050 / 0.004 uS | 43.4 / 42.6 dB |
 
