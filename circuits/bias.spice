@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vctrl vref vcas vcas2 vbp vbpc
+.subckt bias vdd vss iref vctrl vref vcas vbb vbp vbpc vbpc_aux
 
 * reference
 xmref iref iref vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, 5 ua sets vref
@@ -20,9 +20,25 @@ xmnd nbias nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u
 xmcd1 ncas pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
 xmcd ncas ncas vss vss sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ puts the folding nodes near 0.1 v
 
-* replica cascode gate
-xmbcd vbpc nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.5 ua
-xmbcp vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the replica source near saturation at 17 ua
+* branch cascode gate
+* a copy of the replica stack into a diode of a quarter of the source's w/l keeps the pmos source
+* just saturated over the whole range, from weak inversion at the bottom to 17 ua at the top
+xmbu vbpc boost_c bmiddle vss sg13_lv_nmos w=4u l=1u ng=5 $ copy of the first replica's nmos stack
+xbboost_c boost_c bmiddle bdrain vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_c boost_c vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmbl bmiddle vcas bdrain vss sg13_lv_nmos w=10u l=1u ng=5
+xmbt bdrain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
+xmbcp vbpc vbpc vdd vdd sg13_lv_pmos w=1.6u l=0.8u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ w/l 2 against 8 for the unit source
+
+* booster load gate
+* every booster load is a finger of 0.5u/4u on vbb, about 40 na, independent of the branch current,
+* so no booster can hold its cascode off while vbp sits at the supply
+xmbbn vbb nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.5 ua
+xmbbp vbb vbb vdd vdd sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ w/l 64 times a load finger
+
+* fixed cascode gate for cmfb_in
+xmacd vbpc_aux nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.5 ua
+xmacp vbpc_aux vbpc_aux vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low gate keeps the 10 ua trims saturated
 
 * control divider
 xrdiv1 vctrl div1 vss rhigh w=0.5u l=10u
@@ -31,23 +47,73 @@ xrdiv3 div2 div3 vss rhigh w=0.5u l=10u
 xrdiv4 div3 div4 vss rhigh w=0.5u l=10u
 xrdiv5 div4 div5 vss rhigh w=0.5u l=10u
 xrdiv6 div5 div6 vss rhigh w=0.5u l=10u
-xrdiv7 div6 div7 vss rhigh w=0.5u l=10u
-xrdiv8 div7 target vss rhigh w=0.5u l=10u
-xrdiv9 target div9 vss rhigh w=0.5u l=10u
+xrdiv7 div6 tap vss rhigh w=0.5u l=10u
+xrdiv8 tap div8 vss rhigh w=0.5u l=10u
+xrdiv9 div8 div9 vss rhigh w=0.5u l=10u
 xrdiv10 div9 div10 vss rhigh w=0.5u l=10u
 xrdiv11 div10 vss vss rhigh w=0.5u l=10u
 
-* ota tails and offset
-xmt1 tailp pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units on the target side
-xmt2 tailp pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt3 tailp pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmt4 tailn pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit on the sense side
-xroff tailp tailn vss rppd w=0.5u l=24u
-* the 1.25 ua unit that crosses this resistor sets the 15 mv offset of the map
+* step current, tap less an offset over fifteen divider units
+* the tail unit feeds the tap side alone, and the half that crosses the offset resistor sets sense about 5 mv below the tap
+xmvt step_tail_t pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
+xroff step_tail_t step_tail_s vss rppd w=0.5u l=21u
+xmvi1 step_diode tap step_tail_t step_tail_t sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate on the 380 kohm sense node
+xmvi2 step_out sense step_tail_s step_tail_s sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmvl1 step_diode step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ near the density of xmvn at the top of the cutoff range
+xmvl2 step_out step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcstep step_out vss cap_cmim w=58u l=58u $ 5 pf, crossover well below the pole of the sense node
+xmvn step_p step_out vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.05 to 1 ua over the range
+xmvp step_p step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvs1 sense step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvs2 gate_b step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy into the string
+xmvs3 step_sink step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy for the sink
+xmvd step_sink step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmvk vref step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrv1 sense rv1 vss rhigh w=0.5u l=10u
+xrv2 rv1 rv2 vss rhigh w=0.5u l=10u
+xrv3 rv2 rv3 vss rhigh w=0.5u l=10u
+xrv4 rv3 rv4 vss rhigh w=0.5u l=10u
+xrv5 rv4 rv5 vss rhigh w=0.5u l=10u
+xrv6 rv5 rv6 vss rhigh w=0.5u l=10u
+xrv7 rv6 rv7 vss rhigh w=0.5u l=10u
+xrv8 rv7 rv8 vss rhigh w=0.5u l=10u
+xrv9 rv8 rv9 vss rhigh w=0.5u l=10u
+xrv10 rv9 rv10 vss rhigh w=0.5u l=10u
+xrv11 rv10 rv11 vss rhigh w=0.5u l=10u
+xrv12 rv11 rv12 vss rhigh w=0.5u l=10u
+xrv13 rv12 rv13 vss rhigh w=0.5u l=10u
+xrv14 rv13 rv14 vss rhigh w=0.5u l=10u
+xrv15 rv14 vss vss rhigh w=0.5u l=10u
+
+* gate step above vref
+* the first replica's gate stays on vref so that vbp copies a branch at its node voltage
+* the step current enters at gate_b and is sunk again at vref, so the vref diode carries none of it
+xrs1 gate_b rs1 vss rhigh w=0.5u l=10u
+xrs2 rs1 rs2 vss rhigh w=0.5u l=10u
+xrs3 rs2 rs3 vss rhigh w=0.5u l=10u
+xrs4 rs3 rs4 vss rhigh w=0.5u l=10u
+xrs5 rs4 vref vss rhigh w=0.5u l=10u
+
+* reference current into the second replica
+xmset1 node_b pbias set_middle vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units in series, 0.625 ua
+xmset2 set_middle pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrb node_b vbp vss rhigh w=0.5u l=40u $ lowers the node_b gain, carries no dc current in lock
+
+* level shift of the compared nodes
+xmfa vdd vbp shift_a vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matched followers bring both nodes into the ota input range
+xmfb vdd node_b shift_b vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmka shift_a nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2.5 ua
+xmkb shift_b nbias vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ota tail
+xmt1 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ four units
+xmt2 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt3 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt4 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ota input pair
-xmin1 fold1 target tailp tailp sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ weak inversion, bulk on source for headroom
-xmin2 fold2 drain tailn tailn sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmin1 fold1 shift_b tail tail sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ weak inversion, bulk on source for headroom
+xmin2 fold2 shift_a tail tail sg13_lv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * ota folded branches
 xmfs1 fold1 nbias vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ about 6.5 ua each, low vdsat for a low vcas
@@ -55,23 +121,32 @@ xmfs2 fold2 nbias vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.6
 xmfc1 leg ncas fold1 vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ about 4 ua
 xmfc2 vcas ncas fold2 vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* level shift and compensation
-* the output leg current through a resistor sets vcas2 about 0.23 v above vcas.
-* a diode shift grows to 0.36 v at ss and -40 c and drives the leg into the supply.
-xrshift vcas2 vcas vss rppd w=0.5u l=115u
-xcshift vcas2 vcas cap_cmim w=26u l=26u $ ties vcas2 to vcas above 1 mhz
-* the replica cascodes leave saturation near the top of the map, which brings the vbp pole into the loop.
-xccomp vcas vss cap_cmim w=45u l=45u $ 3 pf keeps the phase margin above 60 degrees
+* output leg and compensation
+* the leg reaches vcas through the resistor, which with its capacitor shapes the loop above 1 mhz
+xrshift shift vcas vss rppd w=0.5u l=115u
+xcshift shift vcas cap_cmim w=26u l=26u
+xccomp vcas vss cap_cmim w=73u l=73u $ 8 pf, the replica boosters add a pole near the crossover
 
 * output mirror
 xmlm1 leg leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ simple mirror, one device of headroom at the top
-xmlm2 vcas2 leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmlm2 shift leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* replica branch, the integrators' unit of five fingers
-xmrs source vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=5
-xmrc vbp vbpc source vdd sg13_lv_pmos w=8u l=0.5u ng=5
-xmru vbp vcas2 middle vss sg13_lv_nmos w=4u l=1u ng=5
+* replica pair, the integrators' unit of five fingers
+* the loop holds node_b at vbp, where the pair's current difference equals the reference current,
+* so g_eff of a unit is 0.625 ua over the gate step
+xmrs source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmrc vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmru vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
 xmrl middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
 xmrt drain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
+xmbs source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmbc node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbu2 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_b boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_b boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmbl2 middle_b vcas drain_b vss sg13_lv_nmos w=10u l=1u ng=5
+xmbt2 drain_b gate_b vss vss sg13_lv_nmos w=2u l=2u ng=5
 
 .ends bias
