@@ -9,7 +9,9 @@ xbias vdd vss iref vctrl vref vcas vbb vbp vbpc vbpc_aux bias
 xsw vdd vss test_en vcas vbp vcas_t vbp_t vcas_n vbp_n testsw
 
 * ladder
-xint1 vdd vss inp inn a2n a2p vbp vbpc vcas vbb vcas_t vbp_t vss vdd integ_term fingers=3 cw=31.3u cl=31.3u rl=2.9u
+* int1 carries a common-mode load like int5, because with a1 held by its diode alone the ladder's
+* common-mode null leaves the opened input common-mode loop unstable and the operating point ill-conditioned
+xint1 vdd vss inp inn a2n a2p vbp vbpc vcas vbb vcas_t vbp_t vcas vbp integ_term fingers=3 cmfingers=2 cw=31.3u cl=31.3u rl=2.9u
 xint2 vdd vss a2p a2n inp inn a3n a3p vbp vbpc vcas vbb integ_l fingers=5 cw=31.5u cl=31.5u rl=2.85u
 xint3 vdd vss a3p a3n a2p a2n a4n a4p vbp vbpc vcas vbb vcas_n vbp_n integ_c3
 xint4 vdd vss a4p a4n a3p a3n a5n a5p vbp vbpc vcas vbb integ_l fingers=4 cw=27.9u cl=27.9u rl=3.73u
