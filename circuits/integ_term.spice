@@ -38,13 +38,15 @@ xtr1n  s1n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * test cross device, on in test mode only (int1)
 * its triode fingers are 2.35u long for 0.85 of the diode's beta, which leaves a defined loss of 0.15 g
-xpsxp  hxp  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*1.6u} l=2u ng={fingers}
-xpcxp  ap   vbpc   hxp  vdd sg13_lv_pmos w={fingers*1.6u} l=0.5u ng={fingers}
+* its pmos source and cascode are lengthened by the same ratio, so the stack's own current is 0.85 of a branch
+* and cmfb_in is not left to sink the difference
+xpsxp  hxp  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*1.6u} l=2.35u ng={fingers}
+xpcxp  ap   vbpc   hxp  vdd sg13_lv_pmos w={fingers*1.6u} l=0.59u ng={fingers}
 xnuxp  ap   vcas2  txp  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xnlxp  txp  vcas_t sxp  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtrxp  sxp  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2.35u ng={fingers}
-xpsxn  hxn  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*1.6u} l=2u ng={fingers}
-xpcxn  an   vbpc   hxn  vdd sg13_lv_pmos w={fingers*1.6u} l=0.5u ng={fingers}
+xpsxn  hxn  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*1.6u} l=2.35u ng={fingers}
+xpcxn  an   vbpc   hxn  vdd sg13_lv_pmos w={fingers*1.6u} l=0.59u ng={fingers}
 xnuxn  an   vcas2  txn  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xnlxn  txn  vcas_t sxn  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtrxn  sxn  ap     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2.35u ng={fingers}
