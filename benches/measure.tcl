@@ -277,3 +277,77 @@ proc measure::noise_classes {totals} {
     }
     return [dict create total $total powers $classes]
 }
+
+# times at which a record rises through a level, interpolated between samples
+proc measure::rising_crossings {times values {level 0.0}} {
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times against [llength $values] values"
+    }
+    set crossings {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$t1 <= $t0} {
+            error "time does not rise at $t1"
+        }
+        if {$v0 < $level && $v1 >= $level} {
+            lappend crossings [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $crossings
+}
+
+# frequency and half the peak-to-peak swing over the last periods of an oscillation;
+# at least as many periods again must come before them, so a record that has not
+# settled or stopped early fails
+proc measure::oscillation {times values periods} {
+    set crossings [measure::rising_crossings $times $values]
+    set count [llength $crossings]
+    if {$count < 2 * $periods + 1} {
+        error "$count rising crossings, fewer than [expr {2 * $periods + 1}]"
+    }
+    set first [lindex $crossings end-$periods]
+    set last [lindex $crossings end]
+    set top ""
+    set bottom ""
+    foreach t $times v $values {
+        if {$t >= $first && $t <= $last} {
+            if {$top eq "" || $v > $top} {set top $v}
+            if {$bottom eq "" || $v < $bottom} {set bottom $v}
+        }
+    }
+    return [dict create frequency [expr {$periods / ($last - $first)}] \
+        amplitude [expr {($top - $bottom) / 2.0}]]
+}
+
+# period of each rising edge against the one before it
+proc measure::edge_periods {crossings} {
+    set periods {}
+    foreach t0 [lrange $crossings 0 end-1] t1 [lrange $crossings 1 end] {
+        lappend periods [expr {$t1 - $t0}]
+    }
+    return $periods
+}
+
+# fewest edges a counter must ignore so that each of the next periods it counts
+# lies within a tolerance of the settled period (the mean of the last ones);
+# periods[i] belongs to edge i + 2, and ignoring k edges counts edges k + 2 to k + 1 + counted
+proc measure::settle_edges {periods counted tolerance} {
+    set count [llength $periods]
+    if {$count < 2 * $counted} {
+        error "$count periods, fewer than [expr {2 * $counted}]"
+    }
+    set settled [expr {[tcl::mathop::+ {*}[lrange $periods end-[expr {$counted - 1}] end]] / double($counted)}]
+    for {set k 0} {$k + $counted <= $count - $counted} {incr k} {
+        set worst 0.0
+        foreach p [lrange $periods $k [expr {$k + $counted - 1}]] {
+            set worst [expr {max($worst, abs($p / $settled - 1.0))}]
+        }
+        if {$worst <= $tolerance} {
+            return $k
+        }
+    }
+    error "no window of $counted periods lies within [expr {$tolerance * 100}]% of the settled period"
+}

@@ -95,13 +95,79 @@ proc dr {folder} {
     }
 }
 
+proc record {path} {
+    set rows [measure::read_table $path]
+    return [list [measure::column $rows 0] [measure::column $rows 1]]
+}
+
+proc cutoff_found {folder} {
+    set path [file join $folder osc_cutoff.dat]
+    if {![file exists $path]} {
+        error "missing data file $path"
+    }
+    set channel [open $path]
+    set words [string trim [read $channel]]
+    close $channel
+    if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
+        error "unparsed cutoff in $path: $words"
+    }
+    set fc [lindex $words 1]
+    if {$fc <= 0} {
+        error "no cutoff found for the setting"
+    }
+    return $fc
+}
+
+# the test oscillation against 0.634 fc, over its last 12 periods, source at 500 kohm and open
+proc osc {folder} {
+    set fc [cutoff_found $folder]
+    figure fc_mhz [expr {$fc / 1e6}]
+    foreach {suffix file} {"" osc_a2.dat _open osc_a2_open.dat} {
+        lassign [record [file join $folder $file]] times values
+        set result [measure::oscillation $times $values 12]
+        set frequency [dict get $result frequency]
+        figure f_osc${suffix}_mhz [expr {$frequency / 1e6}]
+        figure err${suffix}_pct [expr {($frequency / (0.634 * $fc) - 1.0) * 100.0}]
+        figure amp${suffix}_mv [expr {[dict get $result amplitude] * 1e3}]
+    }
+}
+
+# one point of frequency against amplitude, 0.51 mhz setting, over its last eight periods
+proc osc_amplitude {folder} {
+    set fc [cutoff_found $folder]
+    lassign [record [file join $folder osc_a2.dat]] times values
+    set result [measure::oscillation $times $values 8]
+    set frequency [dict get $result frequency]
+    figure fc_mhz [expr {$fc / 1e6}]
+    figure f_osc_khz [expr {$frequency / 1e3}]
+    figure err_pct [expr {($frequency / (0.634 * $fc) - 1.0) * 100.0}]
+    figure amp_mv [expr {[dict get $result amplitude] * 1e3}]
+}
+
+# period of each rising edge of osc_out after test_en rises, and the edges a count
+# of eight periods must ignore to read every period within 0.5% of the settled one
+proc settle {folder} {
+    lassign [record [file join $folder settle_osc_out.dat]] times values
+    lassign [record [file join $folder settle_vdd.dat]] supply_times supplies
+    set half [expr {[lindex $supplies 0] / 2.0}]
+    set periods [measure::edge_periods [measure::rising_crossings $times $values $half]]
+    set settled [expr {[tcl::mathop::+ {*}[lrange $periods end-7 end]] / 8.0}]
+    set edge 2
+    foreach period $periods {
+        figure [format "period_%02d_dev_pct" $edge] [expr {($period / $settled - 1.0) * 100.0}]
+        incr edge
+    }
+    figure period_settled_us [expr {$settled * 1e6}]
+    figure settle_edges [measure::settle_edges $periods 8 0.005]
+}
+
 set bench [lindex $argv 0]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {[llength $argv] > 1} {
     set folder [lindex $argv 1]
 }
-if {$bench ni {tune channels dr}} {
-    puts stderr "usage: post.tcl tune|channels|dr ?folder?"
+if {$bench ni {tune channels dr osc osc_amplitude settle}} {
+    puts stderr "usage: post.tcl tune|channels|dr|osc|osc_amplitude|settle ?folder?"
     exit 2
 }
 if {[catch {$bench $folder} message]} {
