@@ -1,4 +1,4 @@
-.subckt negres vdd vss a1p a1n test_en vbp vbpc vref
+.subckt negres vdd vss a1p a1n test_en vbp vbpc vref tail_length=130u
 
 * enables
 xm1 enable_n test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, near minimum
@@ -26,15 +26,33 @@ xr3 a1n mid_n vss rppd w=0.5u l=115u $ about 59 kohm
 xm33 mid_p enable mid_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ midpoint has no swing, wide for low ron at 1.08 v
 xm34 mid_p enable_n mid_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ parallel with m33
 
-* fixed tail from iref
-xm10 common vref fixed_switch vss sg13_lv_nmos w=0.6u l=8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 0.3 iref
-xm11 fixed_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, drop well under 1 mv
-xm12 fixed_ref vref fixed_ref_switch vss sg13_lv_nmos w=0.6u l=8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches m10
-xm13 fixed_ref_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches m11
+* start-up current from iref
+xm12 fixed_ref vref fixed_ref_switch vss sg13_lv_nmos w=0.6u l=8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 0.3 iref
+xm13 fixed_ref_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, drop well under 1 mv
 xm14 fixed_ref fixed_ref fixed_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for matching
 xm15 fixed_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, drop well under 1 mv
+xm45 ptat_gate fixed_ref fixed_supply vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a quarter of m14
 * mirror gates are parked when disabled, because floating gates stall the operating point at cold corners
 xm35 fixed_ref enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
+
+* ptat tail
+* one unit against sixteen over an rppd resistor, closed by the pmos mirror into a beta multiplier,
+* holds vt ln(16) and a little more across the resistor, so the pair's gm follows 1 / rppd as the
+* linear loss does. the iref share only starts the loop and adds about a third to the unit's current
+xm37 ptat_gate ptat_gate vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one unit
+xm38 ptat_gate enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
+xm11 common ptat_gate tail_source vss sg13_lv_nmos w=128u l=1u ng=16 as=23.04p ad=20.32p ps=163.84u pd=146.08u $ sixteen units
+xr4 tail_source tail_switch vss rppd w=0.5u l={tail_length}
+xm39 tail_switch enable vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide, its drop adds to the resistor
+
+* replica of the tail for the feeds and the loop
+xm40 feed_ref ptat_gate replica_source vss sg13_lv_nmos w=128u l=1u ng=16 as=23.04p ad=20.32p ps=163.84u pd=146.08u $ matches m11
+xr5 replica_source replica_switch vss rppd w=0.5u l={tail_length}
+xm41 replica_switch enable vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches m39
+xm42 feed_ref feed_ref feed_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for matching
+xm10 ptat_gate feed_ref feed_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42, closes the loop
+xm43 feed_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
+xm44 feed_ref enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
 
 * tracking tail, 1/10 of the unit branch
 xm16 track_cascode vbp track_supply vdd sg13_lv_pmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ unit pmos source at w/l scaled by 1/10
@@ -47,14 +65,14 @@ xm21 common track_ref track_switch vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0
 xm22 track_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, drop well under 1 mv
 
 * feed to a1p, on with the tail
-xm23 a1p fixed_ref feed_fixed_p vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m14
+xm23 a1p feed_ref feed_fixed_p vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m42
 xm24 feed_fixed_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
 xm25 feed_track_p vbp feed_supply_p vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m16
 xm26 a1p vbpc feed_track_p vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m17
 xm27 feed_supply_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m18
 
 * feed to a1n, tracking part on after the ramp
-xm28 a1n fixed_ref feed_fixed_n vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m14
+xm28 a1n feed_ref feed_fixed_n vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m42
 xm29 feed_fixed_n enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
 xm30 feed_track_n vbp feed_supply_n vdd sg13_lv_pmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m16
 xm31 a1n vbpc feed_track_n vdd sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ half of m17
