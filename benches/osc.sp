@@ -1,0 +1,42 @@
+osc: test oscillation against 0.634 fc at the 2.5 mhz setting, source at 500 kohm and open
+.include circuits/lpf.spice
+.include benches/source.inc
+.options method=gear reltol=1e-4
+
+* supply, reference and control
+* test_en rises in the transient only, so the ac search runs with the test mode off
+.param test_at=1u stop=20u
+.csparam stop={stop}
+vdd vdd 0 {vdd}
+iref vdd iref 5u
+vctl vctl 0 0.5
+rctl vctl vctrl 1k
+vtest test_src 0 pwl(0 0 {test_at} 0 {test_at+1n} {vdd})
+rtest test_src test_en 1k
+
+.csparam search_first=2
+.control
+set num_threads=1
+.endc
+.include benches/search.inc
+.control
+let vsetting = const.found[2]
+let cutoff = const.cutoffs[2]
+echo "vctrl_v = $&vsetting"
+wrdata osc_cutoff.dat cutoff
+alter vctl dc=vsetting
+
+* source at 500 kohm, then open (5 mohm a side)
+save v(xlpf.a2p) v(xlpf.a2n)
+tran 2n $&stop
+let a2 = v(xlpf.a2p) - v(xlpf.a2n)
+wrdata osc_a2.dat a2
+
+alter rsp 5meg
+alter rsn 5meg
+save v(xlpf.a2p) v(xlpf.a2n)
+tran 2n $&stop
+let a2 = v(xlpf.a2p) - v(xlpf.a2n)
+wrdata osc_a2_open.dat a2
+.endc
+.end

@@ -1,0 +1,33 @@
+settle: period of each rising edge of osc_out after test_en rises, 0.51 mhz setting
+.include circuits/lpf.spice
+.include benches/source.inc
+.options method=gear reltol=1e-4
+
+* supply, reference and control
+* test_en rises in the transient only, so the ac search runs with the test mode off
+.param test_at=1u stop=110u
+.csparam stop={stop}
+vdd vdd 0 {vdd}
+iref vdd iref 5u
+vctl vctl 0 0.5
+rctl vctl vctrl 1k
+vtest test_src 0 pwl(0 0 {test_at} 0 {test_at+1n} {vdd})
+rtest test_src test_en 1k
+cosc osc_out 0 10f
+
+.csparam search_first=0
+.control
+set num_threads=1
+.endc
+.include benches/search.inc
+.control
+let vsetting = const.found[0]
+echo "vctrl_v = $&vsetting"
+alter vctl dc=vsetting
+
+save v(osc_out) v(vdd)
+tran 5n $&stop
+wrdata settle_osc_out.dat v(osc_out)
+wrdata settle_vdd.dat v(vdd)
+.endc
+.end
