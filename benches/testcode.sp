@@ -1,5 +1,6 @@
 testcode: test code against the ac cutoff, whole filter with the counter
 .include circuits/lpf.spice
+.include benches/source.inc
 .options method=gear reltol=1e-4
 
 * the counter is left out of the ac searches, because one process can run its
@@ -8,10 +9,14 @@ testcode: test code against the ac cutoff, whole filter with the counter
 .param vctrl_bt=0.3 vctrl_dect=0.45 vctrl_wcdma=0.8
 
 * transient segments, one for each channel, each with reset, test_en and start
-* every segment holds at least 47 periods at 0.634 of the target cutoff after start
-* and a run needs 41, so an oscillation more than about 13% slow prints no figure
-.param seg_dect=150u seg_wcdma=242u stop=280u
-.param rst_at=0.5u test_at=1u start_at=3u
+* a segment holds the counter's edges (2 ignored and 9 counted) and one more at 1.13 times
+* the period at 0.634 of the target cutoff after start, so an oscillation more than about
+* 13% slow prints no figure
+.param edges=12 slack=1.13 start_at=3u
+.param seg_dect={start_at + edges * slack / (0.634 * 0.51e6)}
+.param seg_wcdma={seg_dect + start_at + edges * slack / (0.634 * 0.87e6)}
+.param stop={seg_wcdma + start_at + edges * slack / (0.634 * 2.5e6)}
+.param rst_at=0.5u test_at=1u
 .csparam seg_dect={seg_dect}
 .csparam seg_wcdma={seg_wcdma}
 .csparam stop={stop}
@@ -32,21 +37,6 @@ vtest test_src 0 pwl(0 0 {test_at} 0 {test_at+1n} {vdd} {seg_dect} {vdd} {seg_de
 rtest test_src test_en 1k
 ctest test_en 0 10f
 
-* mixer output, 500 kohm and 0.5 pf per side, with its common-mode current
-vsrcp srcp 0 dc 0.6 ac 0.5
-vsrcn srcn 0 dc 0.6 ac 0.5 180
-rsp srcp inp 500k
-rsn srcn inn 500k
-csp inp 0 0.5p
-csn inn 0 0.5p
-icmp 0 inp 2u
-icmn 0 inn 2u
-
-* next stage virtual grounds
-vlp outp 0 0.55
-vln outn 0 0.55
-
-xlpf vdd 0 inp inn outp outn vctrl iref test_en osc_out lpf
 cosc osc_out 0 10f
 
 * counter clock, reset and start
@@ -72,61 +62,28 @@ adac [c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] [code10 code9 code8 code7 code6 co
 .model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fc_counter_cosim.vvp"] delay=100p
 .endif
 
+.csparam search_first=0
 .control
 set num_threads=1
-setplot const
-compose target values 0.51e6 0.87e6 2.5e6
+.endc
+.include benches/search.inc
+.control
 compose sample values $&seg_dect $&seg_wcdma $&stop
 let sample = sample - 20n
-let vctrl = vector(3) * 0 - 1
-let cutoff = vector(3) * 0 - 1
-let vtry = 0
-let vlow = 0
-let vhigh = 0
-let steps = 0
 let k = 0
-
-* bisection on the ac cutoff, test mode off
 foreach name bt dect wcdma
-  let const.vlow = 0.1
-  let const.vhigh = 1.0
-  let const.steps = 0
-  while const.steps lt 24
-    let const.vtry = (const.vlow + const.vhigh) / 2
-    alter vctl dc=$&const.vtry
-    save vlp#branch vln#branch
-    ac dec 100 1k 20meg
-    let goal = const.target[const.k]
-    let gain = db((vlp#branch - vln#branch) / 2e-6)
-    let edge = gain[0] - 3
-    let fc = -1
-    meas ac fc when gain=edge fall=1
-    if fc le 0
-      echo "no cutoff for $name at vctrl = $&const.vtry"
-      break
-    end
-    if abs(fc / goal - 1) le 0.005
-      let const.vctrl[const.k] = const.vtry
-      let const.cutoff[const.k] = fc
-      alterparam vctrl_{$name} = $&const.vtry
-      echo "vctrl_{$name}_v = $&const.vtry"
-      break
-    end
-    if fc lt goal
-      let const.vlow = const.vtry
-    else
-      let const.vhigh = const.vtry
-    end
-    let const.steps = const.steps + 1
-  end
-  let const.k = const.k + 1
+  let vsetting = const.found[k]
+  alterparam vctrl_{$name} = $&vsetting
+  echo "vctrl_{$name}_v = $&vsetting"
+  let k = k + 1
 end
+let cutoff = const.cutoffs
 
 * one transient for all three channels, counter switched in
 alterparam cosim=1
 reset
 save v(vdd) v(done_a) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10)
-* looser tolerance for the 280 us transient only, to bound its run time
+* looser tolerance for the transient only, to bound its run time
 option reltol=1e-3
 tran 5n $&stop
 let half = v(vdd)[0] / 2

@@ -7,9 +7,9 @@ module fc_counter (
     output logic        done
 );
 
-    localparam int SettleEdges = 32;
+    localparam int SettleEdges = 2;
     localparam int Periods = 8;
-    localparam int TimeoutCycles = 16384;
+    localparam int TimeoutCycles = 4096;
     localparam logic [10:0] CodeMax = 11'h7ff;
 
     typedef enum logic [1:0] {
@@ -23,9 +23,9 @@ module fc_counter (
     logic        osc_sync;
     logic        osc_last;
     logic        start_last;
-    logic [5:0]  edges;
+    logic [3:0]  edges;
     logic [10:0] cycles;
-    logic [13:0] watchdog;
+    logic [11:0] watchdog;
 
     logic osc_rise;
     logic start_rise;
@@ -35,7 +35,7 @@ module fc_counter (
     always_comb begin
         osc_rise = osc_sync & ~osc_last;
         start_rise = start & ~start_last;
-        timeout = watchdog == 14'(TimeoutCycles - 1);
+        timeout = watchdog == 12'(TimeoutCycles - 1);
         cycles_next = (cycles == CodeMax) ? CodeMax : cycles + 11'd1;
     end
 
@@ -81,14 +81,14 @@ module fc_counter (
                 end
 
                 Settle: begin
-                    watchdog <= watchdog + 14'd1;
+                    watchdog <= watchdog + 12'd1;
                     if (osc_rise) begin
-                        if (edges == 6'(SettleEdges)) begin
+                        if (edges == 4'(SettleEdges)) begin
                             state <= Measure;
                             edges <= '0;
                             cycles <= '0;
                         end else begin
-                            edges <= edges + 6'd1;
+                            edges <= edges + 4'd1;
                         end
                     end
                     if (timeout) begin
@@ -99,11 +99,11 @@ module fc_counter (
                 end
 
                 Measure: begin
-                    watchdog <= watchdog + 14'd1;
+                    watchdog <= watchdog + 12'd1;
                     cycles <= cycles_next;
                     if (osc_rise)
-                        edges <= edges + 6'd1;
-                    if (osc_rise && edges == 6'(Periods - 1)) begin
+                        edges <= edges + 4'd1;
+                    if (osc_rise && edges == 4'(Periods - 1)) begin
                         state <= Idle;
                         code <= cycles_next;
                         done <= 1'b1;

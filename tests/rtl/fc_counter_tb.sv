@@ -3,7 +3,8 @@
 module fc_counter_tb;
 
     localparam real ClockPeriod = 20.0;
-    localparam int TimeoutCycles = 16384;
+    localparam int TimeoutCycles = 4096;
+    localparam int SettleEdges = 2;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -30,7 +31,7 @@ module fc_counter_tb;
     always #(ClockPeriod / 2) clk = ~clk;
 
     // oscillation source
-    // the first 32 periods are slow_period, the next eight period and the rest
+    // the first SettleEdges periods are slow_period, the next eight period and the rest
     // fast_period, so a run that starts or ends on the wrong edge reads a different
     // code, and all three are equal for a steady oscillation
     real period = 0.0;
@@ -42,9 +43,9 @@ module fc_counter_tb;
     real osc_length;
 
     function automatic real scheduled_period(int index);
-        if (index <= 32)
+        if (index <= SettleEdges)
             return slow_period;
-        else if (index <= 40)
+        else if (index <= SettleEdges + 8)
             return period;
         else
             return fast_period;
@@ -180,7 +181,7 @@ module fc_counter_tb;
         known_answer("code_wcdma", 630.45);
         known_answer("code_mid", 2000.0 / 3.0);
 
-        // only the 33rd to the 41st rising edge count
+        // only the edges after the ignored ones count, eight periods of them
         stop_osc();
         slow_period = 1.5 * 3092.9;
         period = 3092.9;
@@ -216,7 +217,7 @@ module fc_counter_tb;
         // timeout when the oscillation stops during the measurement
         steady(1820.35);
         pulse_start();
-        wait (osc_edges == 36);
+        wait (osc_edges == SettleEdges + 4);
         stop_osc();
         wait_done(TimeoutCycles + 10, seen, cycles);
         check("timeout_lost_oscillation", seen && code === 11'd2047,
@@ -272,9 +273,9 @@ module fc_counter_tb;
         fast_period = 0.6 * 1820.35;
         pulse_start();
         #313 osc_enable = 1'b1;
-        wait (osc_edges == 10);
+        wait (osc_edges == SettleEdges / 2);
         pulse_start();
-        wait (osc_edges == 36);
+        wait (osc_edges == SettleEdges + 4);
         pulse_start();
         wait_done(TimeoutCycles + 10, seen, cycles);
         check("start_ignored_while_running", seen && within_one(code, ideal_code(period)),
@@ -283,7 +284,7 @@ module fc_counter_tb;
         // reset in the middle of a run
         steady(1820.35);
         pulse_start();
-        wait (osc_edges == 36);
+        wait (osc_edges == SettleEdges + 4);
         #7.3 rst_n = 1'b0;
         #1;
         check("reset_clears", done === 1'b0 && code === 11'd0,
