@@ -38,7 +38,7 @@ xm35 fixed_ref enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 * ptat tail
 * one unit against sixteen over an rppd resistor, closed by the pmos mirror into a beta multiplier,
 * holds vt ln(16) and a little more across the resistor, so the pair's gm follows 1 / rppd as the
-* linear loss does. the iref share only starts the loop and adds about a third to the unit's current
+* linear loss does. the iref share only starts the loop and adds a quarter to a third to the unit's current
 xm37 ptat_gate ptat_gate vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one unit
 xm38 ptat_gate enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
 xm11 common ptat_gate tail_source vss sg13_lv_nmos w=128u l=1u ng=16 as=23.04p ad=20.32p ps=163.84u pd=146.08u $ sixteen units

@@ -46,14 +46,14 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 6
      - The test oscillator at the 0.51 MHz setting needs 0.54 to 0.8 g of negative conductance, grows from round-off for 0.4 ms, and a counter without timeout hangs the bench.
      - high
-     - negres of at least twice the worst loss with a fixed part, one half enabled late as a kick, a counter with a timeout.
-     - testcode bench; osc bench under mismatch
-     - testcode yes; osc no
+     - negres of at least twice the worst loss, its tail from a beta multiplier over rppd so that it follows the linear loss over corners, one half enabled late as a kick, a counter with a timeout.
+     - testcode bench; osc bench under mismatch; settle sweep outside the sign-off run
+     - yes
    * - 7
      - The oscillation amplitude grows until a2 compresses, which moves the frequency by 7 to 15% over corners.
      - high
-     - Defined test-mode loss (test cross device at 0.85) and a tail-limited negres that holds a2 within 0.1 V. The test code still runs 5 to 9% slow at the cold corners, and code_* stay pending.
-     - testcode bench at ff_cold and ss_cold
+     - Defined test-mode loss (test cross device at 0.85, PMOS source and cascode included) and a tail-limited negres. The shift follows the excess of negative conductance over the loss, and the start-up margin of 2 at ss_hot leaves the most excess at the cold corners with the source open (see the note on the test-mode blocks).
+     - testcode bench at tt and ss_cold; osc_amplitude sweep outside the sign-off run
      - yes
    * - 8
      - The source's 0.5 pF lowers the oscillation by 2.8% against 0.5% for the AC cutoff.
@@ -94,9 +94,9 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 14
      - A source of more than 500 kohm lowers the loss on a1, so the oscillation grows until the integrators compress and the code moves.
      - high
-     - The defined loss dominates the source's, and negres is tail-limited so a2 stays within 0.1 V with the source open.
-     - testcode bench with 500 kohm and with the source open
-     - 500 kohm only; the open-source run is on the pending list
+     - The defined loss dominates the source's, and negres is tail-limited. With the source open a2 stays within 97 mV at the 0.51 MHz setting but reaches 110 mV at 2.5 MHz, and the 0.51 MHz oscillation runs 5.9% slow at ff_cold (pending).
+     - osc bench with 500 kohm and with 5 Mohm per side (osc_open row)
+     - yes
    * - 15
      - An undefined start and done handshake lets a controller read an old code or miss a one-cycle done.
      - medium

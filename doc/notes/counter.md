@@ -1,6 +1,6 @@
 # Cutoff counter
 
-fc_counter measures the test oscillation of the filter against the 50 MHz clock. osc_in passes a two-flop synchroniser and a rising-edge detector. A rising edge of start begins a run, which ignores the first 32 rising edges while the oscillation settles. The 33rd edge opens the count and the 41st edge closes it, so the code is the number of clock cycles in eight periods, and the cutoff is predicted as 630.9 MHz / code.
+fc_counter measures the test oscillation of the filter against the 50 MHz clock. osc_in passes a two-flop synchroniser and a rising-edge detector. A rising edge of start begins a run, which ignores the first two rising edges while the oscillation settles. The third edge opens the count and the eleventh edge closes it, so the code is the number of clock cycles in eight periods, and the cutoff is predicted as 630.9 MHz / code.
 
 | event | result |
 |---|---|
@@ -8,18 +8,33 @@ fc_counter measures the test oscillation of the filter against the 50 MHz clock.
 | start during a run | ignored |
 | start held high | one run only |
 | start already high when reset ends | not taken as a request |
-| 41st rising edge | code is loaded and done is asserted |
+| eleventh rising edge | code is loaded and done is asserted |
 | more than 2047 cycles | code saturates at 2047 |
-| no result 16384 cycles (327.68 us) after start | done is asserted with code 2047 |
+| no result 4096 cycles (81.92 us) after start | done is asserted with code 2047 |
 | rst_n low | code and done are cleared at once and the run is abandoned |
 
-The timeout is 62 periods of the slowest oscillation (0.634 x 0.3 MHz), so every run that can end below saturation ends before it. code keeps its old value during a run.
+The timeout is 16 periods of the oscillation that reads 2047 (5.12 us), while a run that ends below saturation lasts at most 11 such periods after start (the opening edge can come up to one period late), so every such run ends before it. code keeps its old value during a run.
+
+## Settling
+
+The number of ignored edges comes from the settle bench (`make settle`), which records the period of every rising edge of osc_out after test_en rises at the 0.51 MHz setting. The first edge is followed within about 55 ns by a second one, and the first whole period is 14 to 22% long. From the fourth edge on, every period lies within 0.06% of the settled one.
+
+Period of each edge against the settled period, settle bench (2026-12-23), 500 kohm source:
+
+| corner | edge 2 | edge 3 | edge 4 | later edges | settled period | ignored edges needed |
+|---|---|---|---|---|---|---|
+| tt | -98.3% | +16.4% | +0.04% | within 0.003% | 3.165 us | 2 |
+| ss_cold | -98.6% | +21.7% | +0.03% | within 0.003% | 3.181 us | 2 |
+| ss_hot | -98.5% | +20.1% | +0.05% | within 0.007% | 3.093 us | 2 |
+| ff_cold | -98.3% | +13.8% | +0.02% | within 0.003% | 3.243 us | 2 |
+
+Two ignored edges are therefore enough at every corner run. The count then covers the periods that end on edges 4 to 11 when start comes with test_en, and later edges when start comes later, as it does in the test-code bench.
 
 ## Problems met
 
 **One Icarus run per ngspice process.** A second analysis with the d_cosim instance fails with "This VVP simulation has already run and can not be reused". An AC analysis counts, because its operating point starts the co-simulation. The testcode bench therefore keeps the counter out of the circuit (.if on the parameter cosim) during the AC searches, switches it in with alterparam and reset, and measures the three channels in one transient with a reset, test_en and start for each.
 
-**Clock cost in the transient.** The first bench had a 20 fF capacitor behind the clock's source resistance and a 1 ns maximum step, and took about 60 timepoints per clock period, because every pulse corner started a fast RC transient. With the source resistance alone and a 5 ns maximum step it takes about 23. The 280 us transient of the whole filter still takes about 21 minutes at tt (reltol 1e-4, nothing else running), and about 29 minutes in a whole sign-off run with reltol 1e-3, where it is the longest bench.
+**Clock cost in the transient.** The first bench had a 20 fF capacitor behind the clock's source resistance and a 1 ns maximum step, and took about 60 timepoints per clock period, because every pulse corner started a fast RC transient. With the source resistance alone and a 5 ns maximum step it takes about 23. The 280 us transient of the whole filter took about 21 minutes at tt (reltol 1e-4, nothing else running), and about 29 minutes in a whole sign-off run with reltol 1e-3, where it was the longest bench. With two ignored edges the transient is 84 us long, and the bench took 585 s at tt with two other simulations running.
 
 **Operating point of a PWL source with a DC value.** ngspice takes the DC value for the transient operating point too, so vctrl started at the AC value. vctl has no DC value in the netlist, and the AC searches set it with alter, which reset clears.
 
