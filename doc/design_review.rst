@@ -53,7 +53,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - The oscillation amplitude grows until a2 compresses, which moves the frequency by 7 to 15% over corners.
      - high
      - Defined test-mode loss (test cross device at 0.85, PMOS source and cascode included) and a tail-limited negres. The shift follows the excess of negative conductance over the loss, and the start-up margin of 2 at ss_hot leaves the most excess at the cold corners with the source open (see the note on the test-mode blocks).
-     - testcode bench at tt and ss_cold; osc_amplitude sweep outside the sign-off run
+     - testcode bench at the four corners; osc_amplitude sweep outside the sign-off run
      - yes
    * - 8
      - The source's 0.5 pF lowers the oscillation by 2.8% against 0.5% for the AC cutoff.

@@ -30,14 +30,16 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | att_*_mc, eight seeds at tt | at least 40 dB | | 43.1, 44.8, 46.3 dB | yes |
 | integ_gain_lo, int3 at vctrl = 0.1 V | at least 36 dB | 25.1 dB | 15.8 dB (ss_hot) | no |
 | integ_gain_hi, int3 at vctrl = 1.0 V | at least 36 dB | 45.9 dB | 30.0 dB (ss_hot) | no |
-| code_bt, test code against AC cutoff | +-5% | -4.1% | -9.4% (ss_cold) | no |
-| code_dect | +-5% | -3.5% | -6.5% (ff_cold) | no |
-| code_wcdma | +-5% | -3.8% | -5.1% (ff_cold) | no |
+| code_bt, test code against AC cutoff | +-5% | -2.2% | -4.4% (ff_cold) | yes |
+| code_dect | +-5% | -2.5% | -4.1% (ff_cold) | yes |
+| code_wcdma | +-5% | -2.2% | -3.4% (ff_cold) | yes |
+| osc_mc, test oscillation against 0.634 fc at 2.5 MHz, eight seeds at tt | +-5% | -2.5% | -3.3% | yes |
+| osc_open, the same with the source open | +-5% | -2.6% | -3.7% (ff_cold) | yes |
 | dr_wcdma, 2.5 MHz | at least 60 dB | 50.6 dB | 48.5 dB (ss_hot) | no |
 | power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.56 mW | | yes |
-| osc_mc, model_*, bias_pm_*, cmfb_pm_*, startup, counter_*, flow_* | | | | benches not built |
+| model_*, bias_pm_*, cmfb_pm_*, startup, counter_*, flow_* | | | | benches not built |
 
-Every figure is from the transistor schematic with estimated wire loads, made by `signoff run signoff/lpf.toml` on the revision that carries this table (2026-12-22), each bench at the corner named (ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, with the matching MIM and resistor corners). The test-code figures are from the whole filter and the counter co-simulated in ngspice. The control voltages found at tt are 0.214, 0.288 and 0.580 V for the three settings.
+Every figure is from the transistor schematic with estimated wire loads, each bench at the corner named (ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, with the matching MIM and resistor corners). The code and osc rows come from `signoff sim` runs of single benches after the test-mode revision of 2026-12-23 (testcode and osc at the four corners, osc also at eight seeds at tt). The other rows come from `signoff run signoff/lpf.toml` on 2026-12-22, before that revision, which changed only devices that are off in normal mode. The test-code figures are from the whole filter and the counter co-simulated in ngspice. The control voltages found at tt are 0.214, 0.288 and 0.580 V for the three settings.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
 
@@ -61,8 +63,8 @@ The counter (rtl/fc_counter.sv) has its own ports:
 | rst_n | in | asynchronous reset, active low |
 | start | in | synchronous to clk; a rising edge starts a measurement and clears done on the next clock; ignored during a measurement |
 | osc_in | in | osc_out of the filter |
-| code[10:0] | out | clk cycles over eight oscillation periods after 32 ignored edges, saturating at 2047; held until the next result |
-| done | out | valid flag, held until the next start; a timeout of 16384 cycles gives done with 2047 |
+| code[10:0] | out | clk cycles over eight oscillation periods after two ignored edges, saturating at 2047; held until the next result |
+| done | out | valid flag, held until the next start; a timeout of 4096 cycles gives done with 2047 |
 
 The cutoff is predicted as fc = 630.9 MHz / code.
 
@@ -80,12 +82,14 @@ The tests (unit tests of the measurement scripts and of the counter, then `signo
 
 `bash .ci/run` installs the Debian packages it uses and runs the same test command, then prints the pending list.
 
+Two sweeps of the test oscillator stay outside the sign-off run, with their benches in benches/sweeps.toml. `make osc-amplitude` runs the oscillation frequency against its amplitude at tt with the negres tail swept, and `make settle` prints the period of every osc_out edge after test_en rises at four corners, from which the counter's number of ignored edges is chosen.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: integ_term, integ_l, integ_c3, out_stage, bias, testsw, cmfb_in, negres, osc_comp, and the top level lpf |
-| benches/ | ngspice decks, one a figure group (tune, channels, integ, testcode, dr, power), their shared fixture, and the Tcl measurement scripts |
+| benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared source and fixture, the control-voltage search, the sweeps outside the sign-off run (osc_amplitude, settle), and the Tcl measurement scripts |
 | rtl/ | the counter and its co-simulation wrapper, with their build rules |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | unit tests of the measurement scripts and of the counter |

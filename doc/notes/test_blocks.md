@@ -1,35 +1,131 @@
-# Test-mode blocks: design failures
+# Test-mode blocks
 
-The input common-mode loop (cmfb_in), the negative conductance (negres) and the oscillation comparator (osc_comp) were checked on a stand-in of the test oscillator. The stand-in has int1 and int2 built from unit branches, the source impedance on a1 and bias nets taken from an operating point at each corner. The failures below were met on the way to the first cut, and their figures come from those stand-in runs, which are not kept as benches in the repository.
+In test mode the test cross device of int1 (0.85 of the diode) closes int1 and int2 into an oscillator at 0.634 fc, negres makes up the remaining loss on a1 and limits the amplitude, and osc_comp squares a2 into osc_out. This note gives the split of the test-code error, the start-up margin, the record of attempts at the code rows, and the design failures met on the way.
 
-## Wide devices against unit devices
+## Where the test-code error comes from
+
+At the 0.51 MHz setting the small-signal frequency of the test loop lies on 0.634 fc, and the oscillation runs slow by an amount that grows with the negative conductance left over once the loss is met. The small-signal frequency is taken as the zero of the imaginary part of the differential admittance at a1, from an AC run in test mode with negres disabled (a probe deck with a copy of the top level, not kept in the repository). The large-signal frequency comes from the osc_amplitude bench (`make osc-amplitude`), whose negres tail resistor is swept.
+
+| run (2026-12-23) | a2 amplitude, differential peak | error against 0.634 fc |
+|---|---|---|
+| AC, negres disabled, tt | 0 | +0.01% |
+| osc_amplitude, tt, tail resistor 200u | 11 mV | +0.07% |
+| osc_amplitude, tt, 140u | 59 mV | -1.0% |
+| osc_amplitude, tt, 100u | 93 mV | -4.1% |
+| osc_amplitude, tt, 70u | 134 mV | -9.1% |
+| settle, tt, 42u | not recorded | -17.9% |
+| AC, negres disabled, ss_hot | 0 | +1.08% |
+| AC, negres disabled, ff_cold | 0 | -0.90% |
+| AC, negres disabled, ss_cold | 0 | +0.27% |
+
+These tail runs used the first PTAT tail (an iref copy into one unit, not a loop), at the 0.51 MHz setting with the 500 kohm source. The smallest amplitude lands within 0.1% of the AC figure, so the static error of the loop at tt is nil, and the -4.1% of the first whole-circuit run at 0.51 MHz is what compression gives at an amplitude near 90 mV. At ff_cold the static part is -0.9% (-1.0% with negres connected, from its capacitance), and the rest of the -4.75% that the first PTAT tail gave at 63 mV (attempt 3 below) is compression. At ss_hot the static part is +1.08% and the compression about -1.1%. At the 2.5 MHz setting the split is the other way round: the AC zero at tt lies at 1.5538 MHz against 1.5858 MHz, a static error of -2.0%, and the osc bench adds only -0.46% of compression at 110 mV.
+
+The compression does not follow the a2 amplitude alone. Raising the linear loss and the pair three times (attempt 4 below) cut the amplitude at ff_cold from 63 to 40 mV and still moved the error from -4.75% to -6.4%. The runs fit a shift that grows with the square of the excess of the pair's conductance over the total loss, taken over the reactance of C1, as expected when the pair's harmonic currents flow into the capacitors. That makes the 0.51 MHz setting the sensitive one, and the cold corners with the source open the worst.
+
+## Start-up margin
+
+The margin is the net small-signal conductance that negres puts on a1 (its pair less its own linear loss), over the conductance of everything else on a1 (ladder, source and cmfb_in), both differential at the zero of the imaginary part. It comes from the same probe deck, with negres enabled and disabled. The tail resistor of 130u was chosen for a margin of 2 at ss_hot.
+
+| corner, 0.51 MHz setting | rest of a1 | negres, net | margin |
+|---|---|---|---|
+| tt | 1.35 uS | -4.05 uS | 3.0 |
+| ss_hot | 1.85 uS | -3.85 uS | 2.08 |
+| ff_cold | 1.27 uS | -4.48 uS | 3.5 |
+| ss_cold | 1.34 uS | -4.97 uS | 3.7 |
+
+At the 2.5 MHz setting the same tail gives a margin of 3.5 at tt and 1.7 at ss_hot, where the rest of a1 rises to 4.39 uS.
+
+## Tail that follows the thermal voltage
+
+The pair works in weak inversion, so its gm is I / (2 n Vt), while the linear loss is a pair of rppd resistors. The tail is now a beta multiplier: one unit against sixteen over an rppd resistor, with the PMOS mirror of the replica closing the loop. It holds Vt ln(16) across the resistor, plus a little from the iref share that starts the loop, so the tail follows Vt over rppd and the pair's gm over the linear loss stays the same at every corner. At a tail resistor of 90u, half the pair's gm over the effective linear loss is 1.79 at tt, ss_hot and ff_cold alike. The replica feeds the PMOS mirror that supplies the tail current to a1, so the tail and the feeds match without a second reference.
+
+A ratio that stays fixed over corners does not give a fixed amplitude, because the rest of the loss on a1 does not follow rppd. It is 1.85 uS at ss_hot against 1.27 uS at ff_cold, and the source adds 1 uS of it, which it loses when it is open. The margin of 2 at ss_hot therefore leaves an excess of 3.2 uS at ff_cold and 3.6 uS at ss_cold with the 500 kohm source, and 4.2 and 4.6 uS with the source open, against 2.0 uS at ss_hot.
+
+## Figures of this revision
+
+Test oscillation at the 0.51 MHz setting against 0.634 fc, osc_amplitude bench at the default tail (130u), 2026-12-23:
+
+| corner | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
+|---|---|---|---|---|
+| tt | -2.2% | 74 mV | -3.5% | 92 mV |
+| ss_cold | -2.6% | 69 mV | -3.7% | 83 mV |
+| ss_hot | +0.02% | 76 mV | -1.07% | 97 mV |
+| ff_cold | -4.45% | 61 mV | -5.9% | 74 mV |
+
+Test oscillation at the 2.5 MHz setting, osc bench, 2026-12-23 (osc_mc and osc_open rows):
+
+| corner | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
+|---|---|---|---|---|
+| tt | -2.46% | 110 mV | -2.64% | 126 mV |
+| tt, eight seeds | -1.79 to -3.28% | 103 to 114 mV | -1.97 to -3.47% | 118 to 129 mV |
+| ss_cold | -1.61% | 97 mV | -1.81% | 110 mV |
+| ss_hot | -1.13% | 85 mV | -1.32% | 100 mV |
+| ff_cold | -3.65% | 93 mV | -3.74% | 104 mV |
+
+Test code, testcode bench with the counter, 500 kohm source, 2026-12-23:
+
+| corner | code_bt | code_dect | code_wcdma | run time |
+|---|---|---|---|---|
+| tt | -2.21% (code 1266) | -2.54% (743) | -2.23% (258) | 585 s |
+| ss_cold | -2.57% (1272) | -2.05% (740) | -1.50% (256) | 502 s |
+| ss_hot | -0.05% (1238) | -1.06% (732) | -0.90% (255) | 509 s |
+| ff_cold | -4.43% (1297) | -4.12% (756) | -3.40% (261) | 519 s |
+
+Each run time is the wall time of `signoff sim` with two other simulations running. One code step is 0.4% at the 2.5 MHz setting.
+
+## Attempts at the code rows
+
+| attempt | change | bench, corner | before | after |
+|---|---|---|---|---|
+| 1 | test cross PMOS at 0.85; first PTAT tail, 2.1 uA at tt | settle, tt, 0.51 MHz | -4.1% (code_bt, testcode) | -17.9% |
+| 2 | the same tail resistor swept from 42u to 200u | osc_amplitude, tt, 0.51 MHz | -17.9% | -9.1% to +0.07% |
+| 3 | first PTAT tail at 120u | osc_amplitude, ss_cold and ff_cold, 0.51 MHz | -9.4% and -9.3% (code_bt, testcode) | -3.4% and -4.75% (500 kohm), -4.5% and -6.2% (open) |
+| 4 | linear loss and pair gm three times, pair W = 8u, tail at 34u | osc_amplitude, ff_cold, 0.51 MHz | -4.75%, -6.2% | -6.4%, -8.6% (reverted) |
+| 5 | beta-multiplier tail at 130u, linear loss as in attempt 3 | settle, 0.51 MHz, 500 kohm | -3.4% (ss_cold), -4.75% (ff_cold), attempt 3 | -2.2% (tt), -2.6% (ss_cold), +0.02% (ss_hot), -4.45% (ff_cold) |
+| 6 | attempt 5 with two ignored edges and the shorter testcode | testcode, four corners | code_bt -4.1% (tt), -9.4% (ss_cold), -9.3% (ff_cold) | code_bt -2.2% (tt), -2.6% (ss_cold), -0.05% (ss_hot), -4.4% (ff_cold), every code row met |
+
+The settle bench reads the settled period of osc_out, not the counter's code, so attempts 1 and 5 are compared with the code rows through 0.634 fc only.
+
+## Test cross device at the 0.51 MHz setting
+
+The test cross device's PMOS source and cascode are now 2.35u and 0.59u long, the same 0.85 ratio as its triode fingers. At the 0.51 MHz setting (tt, operating point in test mode) the cross PMOS carries 2.53 uA against 2.95 uA in the diode, as intended. Its NMOS stack, however, carries 2.80 uA, 0.95 of the diode's, because at this setting the triode device has about 30 mV across it and the lower cascode's gate-source voltage falls with the current, which raises the triode's drain voltage. cmfb_in therefore still takes 0.27 uA per side at this setting, where it took about 0.15 uA in the other direction before.
+
+## Comparator edge at enable
+
+When test_en rises, osc_out gives a rising edge about 55 ns before the first true one, and the first whole period is 14 to 22% long (settle bench, four corners). Its cause in osc_comp has not been traced. The counter ignores two edges, which covers both (see the counter note).
+
+## Failures met on the stand-in
+
+The input common-mode loop (cmfb_in), negres and osc_comp were first checked on a stand-in of the test oscillator, with int1 and int2 built from unit branches, the source impedance on a1 and bias nets taken from an operating point at each corner. The failures below were met on the way to the first cut, and their figures come from those stand-in runs, which are not kept as benches in the repository.
+
+### Wide devices against unit devices
 
 A device drawn as one wide finger carries a few percent less current per width than the unit device it is meant to copy. A PMOS of W=16u L=2u carried 3.5 % less than two W=8u L=2u devices at the same bias. In the stand-in this moved the int2 common mode 94 mV below vref, because the a2 common-mode conductance is only a few uS. In cmfb_in a single W=16u trim against a W=8u mirror diode gave a common-mode offset of up to 37 mV at ss_hot. Every weighted device is now built from parallel copies of the unit device, which brought the offset below 2 mV.
 
-## Output conductance of iref copies on a1
+### Output conductance of iref copies on a1
 
 An iref copy (NMOS W=1u L=4u, gate on vref) draining into a1 has an output conductance of about 0.7 uS. The two copies that balance the trim on each a1 node added 1.35 uS per side, which is comparable with the defined loss of 0.15 g at the 0.51 MHz setting. The sinks are now cascoded by an NMOS of W=32u L=2u with its gate on vref, and the trims by PMOS cascodes on vbpc. The differential conductance that cmfb_in adds to a1 fell to 0.10 to 0.13 uS per side over the four corners.
 
-## Amplitude of a tail-limited pair
+### Amplitude of a tail-limited pair
 
 The large-signal conductance of a cross-coupled pair falls with amplitude only as its tanh characteristic allows. With the loss on a1 set by the ladder and the source alone, the amplitude is inversely proportional to that loss, so opening the source raised a2 to 0.15 V peak at tt. A linear loss (two rppd resistors across a1, switched at their midpoint) was added, and the pair transconductance was raised by the same amount. The amplitude is then set mainly by the ratio of the two, and the source contributes a smaller share.
 
-## Size of the start-up kick
+### Size of the start-up kick
 
 When the whole a1n feed was enabled 1 us after the tail, the unbalanced tail current (about 1 uA for 1 us) drove a2 to 0.17 V differential in the first cycles. Only the small tracking part of the a1n feed is now delayed. The first excursion on a1 is then about 40 mV differential at tt, below the final amplitude.
 
-## Floating mirror gates when disabled
+### Floating mirror gates when disabled
 
 With negres disabled, the gates of the fixed-feed mirror and of the tracking tail were left floating between switched-off devices. At ss_cold with reltol=1e-4 the operating point then failed and ngspice fell back to a transient operating point. Both gates are now parked (the PMOS mirror gate to vdd, the NMOS mirror gate to vss) while test_en is low, and the operating point converges at every corner.
 
-## Bias loops in the testbench
+### Bias loops in the testbench
 
 Bias nets driven by behavioural loops in the transient stopped the run with "timestep too small" at vref as soon as test_en rose. The testbench now solves the loops in a separate operating point and applies the results as fixed sources.
 
-## Node capacitance of the ladder
+### Node capacitance of the ladder
 
 The ladder has about 0.17 pF per side on a1 and on a2 from its own devices. At the 0.51 MHz setting this lowered the test frequency by 6 %, because C1 and C2 are only a few pF there. The stand-in subtracts the measured node capacitance from C1 and C2, so the remaining error belongs to the test blocks.
 
-## Open issue
+## Open issues
 
-The pair transconductance is that of weak inversion and falls as the temperature rises, while the linear loss does not. The amplitude is therefore highest at ss_cold (0.10 V peak on a2 with the source open) and the start-up margin is smallest at ss_hot, where the small-signal conductance at the 0.51 MHz setting is only 1.5 times the loss. A tail current that tracks the thermal voltage over a resistor would remove most of this spread.
+Every code row is met at the four corners, but ff_cold keeps only 0.6% of the limit at the 0.51 MHz setting, and with the source open the oscillation there runs 5.9% slow. The excess of negative conductance in that case is 4.2 uS against 2.0 uS at ss_hot with the source, and it is set by the rest of the loss on a1, which negres does not see. An amplitude loop that trims the tail to the loss would remove the excess at every corner. The a2 amplitude at the 2.5 MHz setting exceeds 0.1 V (110 mV at tt with the source, 126 mV open), where the excess is 5.8 uS at tt against 2.7 uS at 0.51 MHz. A smaller tracking part of the tail would lower it, at the cost of the start-up margin at 2.5 MHz, which is 1.7 at ss_hot.
