@@ -5,4 +5,4 @@ vctl vctl 0 0.5
 rctl vctl vctrl 1k
 vtest test_en 0 0
 
-.include benches/source.inc
+.include benches/ports.inc

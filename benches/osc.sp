@@ -1,6 +1,6 @@
 osc: test oscillation against 0.634 fc at the 2.5 mhz setting, source at 500 kohm and open
 .include circuits/lpf.spice
-.include benches/source.inc
+.include benches/ports.inc
 .options method=gear reltol=1e-4
 
 * supply, reference and control

@@ -1,6 +1,6 @@
 settle: period of each rising edge of osc_out after test_en rises, 0.51 mhz setting
 .include circuits/lpf.spice
-.include benches/source.inc
+.include benches/ports.inc
 .options method=gear reltol=1e-4
 
 * supply, reference and control

@@ -1,6 +1,6 @@
 testcode: test code against the ac cutoff, whole filter with the counter
 .include circuits/lpf.spice
-.include benches/source.inc
+.include benches/ports.inc
 .options method=gear reltol=1e-4
 
 * the counter is left out of the ac searches, because one process can run its

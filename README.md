@@ -89,7 +89,7 @@ Two sweeps of the test oscillator stay outside the sign-off run, with their benc
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: integ_term, integ_l, integ_c3, out_stage, bias, testsw, cmfb_in, negres, osc_comp, and the top level lpf |
-| benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared source and fixture, the control-voltage search, the sweeps outside the sign-off run (osc_amplitude, settle), and the Tcl measurement scripts |
+| benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared ports and fixture, the control-voltage search, the sweeps outside the sign-off run (osc_amplitude, settle), and the Tcl measurement scripts |
 | rtl/ | the counter and its co-simulation wrapper, with their build rules |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | tests/ | unit tests of the measurement scripts and of the counter |
