@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout layout-png response recovery crossings pending clean
+.PHONY: all test unit signoff layout layout-png response recovery crossings osc-amplitude settle pending clean
 
 all: rtl
 
@@ -32,26 +32,30 @@ layout-png: layout
 response:
 	$(SIGNOFF) sim signoff/lpf.toml channels --corner tt --samples 0 | grep -E '^channels tt' | tr ',' '\n' | grep -E 'fc_|vctrl_'
 
-# benches outside ci, on a copy of the sign-off configuration with their entries added
-build/outside.toml: signoff/lpf.toml benches/outside.toml
-	mkdir -p build
-	cat signoff/lpf.toml benches/outside.toml > $@
+# benches outside ci, from benches/outside.toml, which adds them to the sign-off configuration
+recovery: layout
+	$(SIGNOFF) sim benches/outside.toml recovery --corner tt --samples 0 --out build/recovery
 
-recovery: build/outside.toml layout
-	$(SIGNOFF) sim build/outside.toml recovery --corner tt --samples 0
+# frequency of the test oscillation against its amplitude, 0.51 MHz setting, negres tail swept
+osc-amplitude: layout
+	$(SIGNOFF) sim benches/outside.toml osc_amplitude --corner tt --at tail=70u,100u,130u,140u,200u -j 3 --out build/osc_amplitude
+
+# period of each osc_out edge after test_en rises, 0.51 MHz setting
+settle: layout
+	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold -j 3 --out build/settle
 
 # each block's shortest bench at the crossings, three corners at a time
 CROSSINGS := ff_hot_lv ss_hot_pb ff_cold_pw
-CROSSING_BENCHES := tune integ startup loops
+CROSSING_BENCHES := tune integ startup loops osc
 
-crossings: build/outside.toml layout
-	@status=0; for bench in $(CROSSING_BENCHES); do \
+crossings: layout
+	@status=0; mkdir -p build/crossings; for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
-	        $(SIGNOFF) sim build/outside.toml $$bench --corner $$corner --samples 0 \
-	            --out build/crossings/$$bench.$$corner > build/crossings.$$bench.$$corner.log 2>&1 & \
+	        $(SIGNOFF) sim benches/outside.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 & \
 	    done; \
 	    for job in $(CROSSINGS); do wait -n || status=1; done; \
-	    cat $(foreach corner,$(CROSSINGS),build/crossings.$$bench.$(corner).log) | grep -E '^row|^[a-z]+ [a-z_]+:'; \
+	    cat $(foreach corner,$(CROSSINGS),build/crossings/$$bench.$(corner).log) | grep -E '^row|^[a-z_]+ [a-z_]+:'; \
 	done; exit $$status
 
 pending:

@@ -50,18 +50,20 @@ xtr1n  s1n  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2u ng={fingers}
 
 * test cross device, on in test mode only (int1)
 * its triode fingers are 2.35u long for 0.85 of the diode's beta, which leaves a defined loss of 0.15 g
+* its pmos source and cascode are lengthened by the same ratio, so the stack's own current is 0.85 of a branch
+* and cmfb_in is not left to sink the difference
 * switched stacks carry a switch under their booster loads, because a booster on a stack that is off
 * holds a floating middle node and stalls the operating point
-xpsxp  hxp  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
-xpcxp  ap   vbpc   hxp  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
+xpsxp  hxp  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2.35u ng={fingers}
+xpcxp  ap   vbpc   hxp  vdd sg13_lv_pmos w={fingers*3.2u} l=1.18u ng={fingers}
 xnuxp  ap   gxp    txp  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xnbxp  gxp  txp    sxp  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
 xplxp  gxp  vbb    kxp  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}
 xpkxp  kxp  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*0.5u} l=1u ng={fingers}
 xnlxp  txp  vcas_t sxp  vss sg13_lv_nmos w={fingers*2u} l=1u ng={fingers}
 xtrxp  sxp  an     vss  vss sg13_lv_nmos w={fingers*0.4u} l=2.35u ng={fingers}
-xpsxn  hxn  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2u ng={fingers}
-xpcxn  an   vbpc   hxn  vdd sg13_lv_pmos w={fingers*3.2u} l=1u ng={fingers}
+xpsxn  hxn  vbp_t  vdd  vdd sg13_lv_pmos w={fingers*3.2u} l=2.35u ng={fingers}
+xpcxn  an   vbpc   hxn  vdd sg13_lv_pmos w={fingers*3.2u} l=1.18u ng={fingers}
 xnuxn  an   gxn    txn  vss sg13_lv_nmos w={fingers*0.8u} l=1u ng={fingers}
 xnbxn  gxn  txn    sxn  vss sg13_lv_nmos w={fingers*1u} l=1u ng={fingers}
 xplxn  gxn  vbb    kxn  vdd sg13_lv_pmos w={fingers*0.5u} l=4u ng={fingers}

@@ -63,8 +63,8 @@ The counter (rtl/fc_counter.sv) has its own ports:
 | rst_n | in | asynchronous reset, active low |
 | start | in | synchronous to clk; a rising edge starts a measurement and clears done on the next clock; ignored during a measurement |
 | osc_in | in | osc_out of the filter |
-| code[10:0] | out | clk cycles over eight oscillation periods after 32 ignored edges, saturating at 2047; held until the next result |
-| done | out | valid flag, held until the next start; a timeout of 16384 cycles gives done with 2047 |
+| code[10:0] | out | clk cycles over eight oscillation periods after two ignored edges, saturating at 2047; held until the next result |
+| done | out | valid flag, held until the next start; a timeout of 4096 cycles gives done with 2047 |
 
 The cutoff is predicted as fc = 630.9 MHz / code.
 
@@ -87,12 +87,14 @@ The tests (unit tests of the measurement scripts and of the counter, the layout,
 
 `bash .ci/run` installs the Debian packages it uses and runs the same test command, then prints the pending list.
 
+Two sweeps of the test oscillator stay outside the sign-off run, with their benches in benches/sweeps.toml. `make osc-amplitude` runs the oscillation frequency against its amplitude at tt with the negres tail swept, and `make settle` prints the period of every osc_out edge after test_en rises at four corners, from which the counter's number of ignored edges is chosen.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: integ_term, integ_l, integ_c3, out_stage, bias, testsw, cmfb_in, negres, osc_comp, and the top level lpf |
-| benches/ | ngspice decks, one a figure group (tune, channels, integ, testcode, dr, power), their shared fixture, and the Tcl measurement scripts |
+| benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared ports and fixture, the control-voltage search, the sweeps outside the sign-off run (osc_amplitude, settle), and the Tcl measurement scripts |
 | layout/ | the Magic script that draws the int3 core (integ_c3 with its capacitor) |
 | rtl/ | the counter and its co-simulation wrapper, with their build rules |
 | signoff/ | the sign-off configurations (the filter, and the drawn int3 core alone), the copies of the locked limits, and the pending list |
