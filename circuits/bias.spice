@@ -131,6 +131,13 @@ xccomp vcas vss cap_cmim w=73u l=73u $ 8 pf, the replica boosters add a pole nea
 xmlm1 leg leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ simple mirror, one device of headroom at the top
 xmlm2 shift leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
+* start-up
+* until the replica carries current, vbp sits near the supply and the ota's input pair is starved,
+* so a sense copy of the replica turns on a pull-up into vcas that the running replica shuts off again
+xmsc start_sense vbp vdd vdd sg13_lv_pmos w=3.2u l=2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ one finger of the replica
+xmsk start_sense nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.15 ua, below the finger's least current
+xmsu vcas start_sense vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1 ua while the sense node is low
+
 * replica pair, the integrators' unit of five fingers
 * the loop holds node_b at vbp, where the pair's current difference equals the reference current,
 * so g_eff of a unit is 0.625 ua over the gate step
