@@ -103,3 +103,55 @@ The plan was reviewed before design work by readers who had only the specificati
      - start acts on its rising edge, synchronous to clk, clears done on the next clock and is ignored during a run. done and code hold until the next start.
      - counter testbench in tests/rtl (repeated measurement with start held high, done cleared one clock after a new start)
      - yes
+
+Review after the first whole-circuit run
+----------------------------------------
+
+The revision that followed the first whole-circuit run (tuning map, gain stack, dynamic-range levers, test code, CI time) was reviewed in the same way by a reader who had no part in it, and each finding was checked against the run's own figures or the kit's files. The loop bench added one finding of its own (row 21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 16
+     - A VDS map that only raised its top would put vctrl = 1.0 V at 2.2 to 2.4 MHz on ss_hot, because the 2.5 MHz setting already needed 218 mV of VDS there.
+     - high
+     - The map no longer sets VDS. The bias loop locks the replica pair's g_eff to a reference current over a gate step set by vctrl, so the cutoff follows the step and the MIM corner, and the highest cutoff is held to at least 2.5 MHz at every corner (2.91 MHz at ss_hot).
+     - tune bench (fc_max at every corner)
+     - yes
+   * - 17
+     - A divider of rhigh above an rppd tap moves its ratio by +20% and -12% with the resistor corner, so the fast corner's bottom rises above 0.5 MHz.
+     - high
+     - The gate step comes from one resistor type (rhigh), driven from vctrl and returned through the same type, so the resistor corner cancels in the ratio.
+     - tune bench (fc_min at every corner, res bcs at ff_cold); crossings outside CI with the passives at the other extreme
+     - yes
+   * - 18
+     - The gain at the bottom of the range grows about as VDS^0.9, so a higher bottom and 2 um cascodes reach only about 26 dB at ss_hot, with the loss split between the PMOS and NMOS stacks.
+     - high
+     - The loss was split per side with 0 V sources, each step was budgeted from the measured slope, the PMOS source was widened and its cascode gate made to follow the branch current, and the upper NMOS cascode became a regulated cascode. int3 reaches 42.6 and 43.4 dB at ss_hot on the schematic (see the note on the gain stack).
+     - integ bench at every corner, on the schematic in the filter's configuration and extracted in the int3 configuration
+     - yes
+   * - 19
+     - At ss_hot, 1.08 V and 218 mV of VDS, a swing of 0.2 V per side leaves no room for both a saturated PMOS cascode and PMOS sources with half the gm per microamp.
+     - high
+     - The PMOS-source lever was tried and lost the top of the range (fc_max 2.15 MHz at tt), so it was not kept. The row stays unmet after three recorded attempts (see the note on dynamic range).
+     - dr bench with its noise breakdown by device class and its THD at each amplitude
+     - yes
+   * - 20
+     - Halving the third-order coefficient through a wider lower cascode adds excess phase against a ripple margin of 0.08 dB.
+     - medium
+     - The lower cascode went back to L = 1 um once the booster carried the gain, which halved the branch's excess phase, and each capacitor has a series rppd for 0.6 ns of lead. The wider-cascode lever was tried on the ripple and dynamic-range benches (see the note on dynamic range).
+     - channels bench at every corner; dr bench
+     - yes
+   * - 21
+     - With a1 held by its diode device alone, the ladder's common-mode null leaves the opened input common-mode loop with a right-half-plane pole. The loop gain crossed -180 degrees 3.4 dB above unity (7 degrees of margin at tt), and with the regulated cascodes the operating point at ff_cold converged only through ngspice's transient fallback.
+     - high
+     - A common-mode load on int1, the same diode and cross pair that int5 has, gives a1 its own common-mode conductance.
+     - loops bench (cmfb_pm_lo, cmfb_pm_hi); the operating points of every bench at every corner
+     - yes

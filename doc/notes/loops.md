@@ -23,4 +23,6 @@ A common-mode load on int1 (the diode and cross pair that int5 already has, two 
 
 The start-up bench ramps the supply and iref together from zero over 10 us and starts the transient from that dead state, so no operating point is assumed. It records the common mode of every node pair and vcas at both ends of the control range. On the first whole-circuit revision every one of them was within 10 mV of its final value by the end of the ramp at all four corners (settle_us = 0, `signoff sim signoff/lpf.toml startup`, 2026-12-23).
 
+After the bias block was rebuilt around the replica pair, the same bench gave 31 us at ss_cold (limit 20 us). For about 25 us after the ramp vcas crept up at 5 mV/us while every node pair sagged towards ground, then the loop snapped into place. With the replica off, vbp and node_b sit near the supply, the followers put the OTA's PMOS input pair above its common-mode range, and its starved tail leaves about 40 nA for the 8 pF on vcas. The transient operating point that ngspice falls back on could stop inside this slow state, which is how the testcode bench at ff_cold once found a cutoff of 1.28 MHz at the 2.5 MHz end of the range. A sense copy of one replica finger now pulls a node low against a 0.15 uA sink while the replica is off, and that node turns on a 1 uA PMOS pull-up into vcas. The running replica's finger carries more than the sink at every corner, so the pull-up is off in operation, and vbp and vcas at tt, ss_cold, ss_hot and ff_cold moved by less than 10 uV. The settling became 6.2, 4.2, 9.5 and 3.1 us at tt, ss_cold, ss_hot and ff_cold.
+
 The fixture's supply stays a plain DC source. With a PWL supply in the shared fixture, the transient operating point that ngspice falls back on failed at ss_cold in the channels search, so the ramp lives in the start-up deck alone.

@@ -1,0 +1,34 @@
+# Dynamic range
+
+The dynamic range at the 2.5 MHz setting is the full scale at 1% THD of a 500 kHz input over the output noise from 10 kHz to the cutoff. The dr bench prints both, the THD at each input amplitude (thd_2u_pct to thd_20u_pct, peak input current per side), and the integrated noise split by device class from a `.noise` summary (noise_pmos_source_pct, noise_triode_pct, noise_cascode_pct, noise_rest_pct). A device's own line in the summary does not equal the sum of its source lines for the kit's compiled MOS models, so the bench sums each device's source lines and checks that the classes add up to the total within 2%.
+
+## Budget at ss_hot
+
+At 1.08 V and 85 C the 2.5 MHz setting needs about 0.22 V of triode VDS. With the node at vref plus 0.2 V of swing, the PMOS source and its cascode share what is left above the node, and the gain stack needs both saturated there (see the note on the gain stack). The PMOS sources carry two thirds of the noise power, so the lever with the largest share is a PMOS source with less gm per microamp, and it is the one that the headroom forbids. Impedance scaling and the cascode's inversion level fit, and together they are worth about 2.3 dB, against the 7.8 dB that the row needs at tt.
+
+## Baseline
+
+| corner | full scale | noise, 10 kHz to fc | dr_db | PMOS sources | triode | cascodes | rest |
+|---|---|---|---|---|---|---|---|
+| tt | 9.67 uA rms | 23.9 nA | 52.2 dB | 66.2% | 25.9% | 3.4% | 4.5% |
+| ss_hot | 8.45 uA rms | 24.7 nA | 50.7 dB | 67.1% | 27.2% | 1.6% | 4.1% |
+
+These come from `signoff sim signoff/lpf.toml dr --schematic` on 2026-12-23, on the revision with the replica-pair tuning map and the regulated gain stack, before the common-mode load on int1. The first cut had 50.6 dB at tt and 48.5 dB at ss_hot.
+
+| input, peak per side | 2 uA | 4 uA | 6 uA | 8 uA | 11 uA | 15 uA | 20 uA |
+|---|---|---|---|---|---|---|---|
+| THD at tt | 0.045% | 0.20% | 0.50% | 1.08% | 3.3% | 12.0% | 22.8% |
+
+## Attempts
+
+Each attempt was made on a scratch copy of the cells and run with the same benches at the corner named, on 2026-12-23.
+
+**1. PMOS sources with less gm per microamp.** Every PMOS source finger (cells, replicas and negres copies) went from L = 2 um to 3 um at the same width, and the vbpc diode from 0.8 um to 1.2 um to keep its quarter ratio. At ss_hot the integ bench fell from 43.4 to 36.8 dB at the end with the highest cutoff, because the source leaves saturation there, and at tt the tune bench's highest cutoff fell from 3.60 to 2.15 MHz, so the 2.5 MHz setting could not be found and no dynamic range was measured. Not kept.
+
+**2. Impedance scaling by 1.5.** The node weights went from 3, 5, 4, 4, 4 fingers to 5, 8, 6, 6, 6 (the output stage to 6, the common-mode loads to 3), each capacitor's area by the same ratio and each lead resistor down by it. Power at tt rose from 0.60 to 0.89 mW. At tt the full scale rose to 14.5 uA rms and the noise to 29.0 nA, and dr_db rose from 52.2 to 54.0 dB. Not kept in this revision, because the test oscillator's negative conductance and the int3 layout (six fingers) have to follow it, and the row stays short by 6 dB either way.
+
+**3. Lower NMOS cascode twice as wide.** Every lower cascode finger went from 2 um to 4 um, in the cells and the replicas, to lower its inversion level and so the third-order term of the degenerated branch. At tt the full scale rose from 9.67 to 10.2 uA rms, the noise stayed at 23.9 nA, and dr_db rose from 52.2 to 52.6 dB. Not kept, because the 0.5 dB is within what the next layout's parasitics can take and the extra gate capacitance adds excess phase.
+
+## Result
+
+The row stays unmet. The best recorded figure is 54.0 dB at tt (attempt 2), and the product's figure is the baseline's. Closing 8 dB within 1 mW would need a branch with much less noise per unit of g than a cascoded PMOS current source, which this architecture does not have.
