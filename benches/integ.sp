@@ -1,5 +1,6 @@
 integ: dc current gain of the int3 integrator at both ends of the control range
 .include circuits/lpf.spice
+.include circuits/bias.spice
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

@@ -4,16 +4,24 @@ set tri_w 0.4
 set tri_l 2.0
 set low_w 2.0
 set low_l 1.0
+set boost_w 1.0
+set boost_l 1.0
 set up_w 0.8
 set up_l 1.0
-set pcas_w 1.6
-set pcas_l 0.5
-set psrc_w 1.6
+set pcas_w 3.2
+set pcas_l 1.0
+set psrc_w 3.2
 set psrc_l 2.0
+set load_w 0.5
+set load_l 4.0
+set switch_w 0.5
+set switch_l 1.0
 set cap_side 47.8
+set res_w 2.0
+set res_l 1.09
 
 # floorplan rules
-set tap_every 8
+set tap_every 4
 set column_space 0.5
 set stub_w 0.3
 set bus_w 0.3
@@ -101,36 +109,48 @@ proc make_device {device w l gate_side} {
 
 # rows from the bottom: name, device, size, gate contact side, rail
 set rows {
-    {triode sg13_lv_nmos tri  down vss}
-    {lower  sg13_lv_nmos low  up   vss}
-    {upper  sg13_lv_nmos up   down vss}
-    {pcas   sg13_lv_pmos pcas up   vdd}
-    {psrc   sg13_lv_pmos psrc down vdd}
+    {triode sg13_lv_nmos tri    down vss}
+    {boost  sg13_lv_nmos boost  up   vss}
+    {lower  sg13_lv_nmos low    down vss}
+    {upper  sg13_lv_nmos up     up   vss}
+    {pcas   sg13_lv_pmos pcas   down vdd}
+    {psrc   sg13_lv_pmos psrc   up   vdd}
+    {load   sg13_lv_pmos load   down vdd}
+    {switch sg13_lv_pmos switch up   vdd}
 }
 
 # every column is one finger of a whole branch, triode device to pmos source
 proc column_nets {branch gate} {
     set out [dict get {dp ap dn an 1p o1p 1n o1n 2p o2p 2n o2n} $branch]
-    set cas vcas
-    set bp vbp
-    if {$branch in {1p 1n}} {
-        set cas vcas_n
-        set bp vbp_n
-    }
-    return [dict create \
+    set nets [dict create \
         triode [list s$branch $gate vss] \
-        lower  [list t$branch $cas s$branch] \
-        upper  [list $out vcas2 t$branch] \
+        boost  [list g$branch t$branch s$branch] \
+        lower  [list t$branch vcas s$branch] \
+        upper  [list $out g$branch t$branch] \
         pcas   [list $out vbpc h$branch] \
-        psrc   [list h$branch $bp vdd]]
+        psrc   [list h$branch vbp vdd] \
+        load   [list g$branch vbb vdd]]
+    if {$branch in {1p 1n}} {
+        dict set nets lower [list t$branch vcas_n s$branch]
+        dict set nets psrc [list h$branch vbp_n vdd]
+        dict set nets load [list g$branch vbb k$branch]
+        dict set nets switch [list k$branch vbp_n vdd]
+    }
+    return $nets
 }
 
-# drain, gate and source of a row's finger; a tap has no gate
+# drain, gate and source of a row's finger; a tap has no gate, and a column may have no finger in a row
 proc finger_nets {row rail column} {
     switch -- $column {
         tap {return [list $rail {} $rail]}
         dummy {return [list $rail $rail $rail]}
-        default {return [dict get [column_nets {*}$column] $row]}
+        default {
+            set nets [column_nets {*}$column]
+            if {[dict exists $nets $row]} {
+                return [dict get $nets $row]
+            }
+            return {}
+        }
     }
 }
 
@@ -171,6 +191,20 @@ foreach row $rows {
 }
 set pitch [snap $pitch]
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit]
+set drawn [magic::gencell_makecell sg13g2::rppd w $res_w l $res_l guard 0 bar 0]
+load $drawn
+gds write $drawn
+exec python3 ../../layout/extblock.py $drawn.gds rppd_block.gds rppd_block
+gds readonly true
+gds read rppd_block.gds
+set res_cell rppd_block
+load $res_cell
+select top cell
+set res_bbox [box values]
+foreach terminal {R1 R2} {
+    findlabel $terminal
+    set res_$terminal [expr {([lindex [box values] 1] + [lindex [box values] 3]) / 2.0}]
+}
 
 load integ_c3
 
@@ -191,7 +225,11 @@ foreach row $rows {
             lappend stubs [list $pin_channel $pin_side $xc $rail $name 0.0]
             continue
         }
-        foreach terminal {D G S} net [finger_nets $name $rail $column] {
+        set nets [finger_nets $name $rail $column]
+        if {$nets eq ""} {
+            continue
+        }
+        foreach terminal {D G S} net $nets {
             lassign [dict get $info $terminal] x y
             if {$terminal eq "G"} {
                 lappend stubs [list $gate_channel $side [expr {$xc + $x}] $net $name $y]
@@ -338,6 +376,9 @@ foreach row $rows {
         set xc [snap [expr {($column_index + 0.5) * $pitch}]]
         incr column_index
         if {$column ne "tap"} {
+            if {[finger_nets $name $rail $column] eq ""} {
+                continue
+            }
             box position $xc $yc
             getcell [dict get $info name] child 0 0
             continue
@@ -363,26 +404,29 @@ foreach stub $stubs {
     stub $x [expr {[dict get $row_y $name] + $y}] [dict get $bus_y $channel $net]
 }
 
-# one well over both pmos rows
+# one well over all pmos rows
 set pmos_bottom [expr {[dict get $row_y pcas] + [lindex [dict get $cells pcas bbox] 1] - 0.4}]
-set pmos_top [expr {[dict get $row_y psrc] + [lindex [dict get $cells psrc bbox] 3] + 0.4}]
+set pmos_top [expr {[dict get $row_y switch] + [lindex [dict get $cells switch bbox] 3] + 0.4}]
 rect nwell 0 $pmos_bottom $width $pmos_top
 
-# capacitor: four quarters in a row, top plates on ap, an, an, ap
-set line_ap [snap [expr {$top_y + 1.5}]]
-set line_an [snap [expr {$line_ap + 1.0}]]
-set pad_y [snap [expr {$line_an + 1.5}]]
+# series resistor above the rows, at the an riser
+set res_y [snap [expr {$top_y + 1.0 - [lindex $res_bbox 1]}]]
+
+# capacitor: four quarters in a row, top plates on ap, lead, lead, ap
+set line_ap [snap [expr {$res_y + [lindex $res_bbox 3] + 1.5}]]
+set line_lead [snap [expr {$line_ap + 1.0}]]
+set pad_y [snap [expr {$line_lead + 1.5}]]
 set cap_y [snap [expr {$pad_y + 2.0 + $plate_edge + $unit / 2.0}]]
 set cap_pitch [expr {$unit + 2 * $plate_edge + $cap_gap}]
 set cap_x0 [expr {($width - 4 * $cap_pitch + $cap_gap) / 2.0 + $plate_edge + $unit / 2.0}]
 set line_left [expr {min(0, $cap_x0 - $unit / 2.0 - $plate_edge)}]
 set line_right [expr {max($width, $cap_x0 + 3 * $cap_pitch + $unit / 2.0 + $plate_edge)}]
-foreach net {ap an} {
+foreach net {ap lead} {
     set yl [set line_$net]
     rect metal4 $line_left [expr {$yl - 0.25}] $line_right [expr {$yl + 0.25}]
 }
-foreach top {ap an an ap} position {0 1 2 3} {
-    set bottom [expr {$top eq "ap" ? "an" : "ap"}]
+foreach top {ap lead lead ap} position {0 1 2 3} {
+    set bottom [expr {$top eq "ap" ? "lead" : "ap"}]
     set xc [snap [expr {$cap_x0 + $position * $cap_pitch}]]
     box position $xc $cap_y
     getcell $cap_cell child 0 0
@@ -415,13 +459,14 @@ dict for {net n} $count {
         lappend riser_nets $net
     }
 }
-if {2 * [llength $riser_nets] > [llength $columns]} {
+if {[llength $riser_nets] > [llength $columns]} {
     error "more risers than columns"
 }
+set step [expr {2 * [llength $riser_nets] > [llength $columns] ? 1 : 2}]
 set slot 1
 foreach net $riser_nets {
     set x [snap [expr {($slot + 0.5) * $pitch}]]
-    incr slot 2
+    incr slot $step
     set ys {}
     dict for {k nets} $bus_y {
         if {[dict exists $nets $net]} {
@@ -429,17 +474,29 @@ foreach net $riser_nets {
             square via2 $x [dict get $nets $net] $via
         }
     }
-    if {$net in {ap an}} {
-        lappend ys [set line_$net]
-        square via3 $x [set line_$net] $via
+    if {$net eq "ap"} {
+        lappend ys $line_ap
+        square via3 $x $line_ap $via
+    }
+    if {$net eq "an"} {
+        set res_x $x
+        lappend ys [expr {$res_y + $res_R2}]
+        square via2 $x [expr {$res_y + $res_R2}] $via
     }
     set ys [lsort -real $ys]
     rect metal3 [expr {$x - $riser_w / 2.0}] [expr {[lindex $ys 0] - 0.15}] \
         [expr {$x + $riser_w / 2.0}] [expr {[lindex $ys end] + 0.15}]
 }
+box position $res_x $res_y
+getcell $res_cell child 0 0
+set y0 [expr {$res_y + $res_R1}]
+square via2 $res_x $y0 $via
+square via3 $res_x $line_lead $via
+rect metal3 [expr {$res_x - $riser_w / 2.0}] [expr {$y0 - 0.15}] \
+    [expr {$res_x + $riser_w / 2.0}] [expr {$line_lead + 0.15}]
 
 # ports, in the schematic's order, at the left end of their lowest bus
-set ports {vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vcas2 vcas_n vbp_n}
+set ports {vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas_n vbp_n}
 set number 1
 foreach port $ports {
     set yb ""
