@@ -252,15 +252,16 @@ proc complement {net} {
 }
 
 # the integrating nodes go side by side between a net and its complement, or around a net with none,
-# so that each couples to the mirror image of what the other couples to
+# so that each couples to the mirror image of what the other couples to; these are the candidate orders
 proc balance {order} {
     if {"ap" ni $order || "an" ni $order} {
-        return $order
+        return {}
     }
     set rest [lsearch -all -inline -not -regexp $order {^a[pn]$}]
+    set candidates {}
     for {set i 0} {$i + 1 < [llength $rest]} {incr i} {
         if {[complement [lindex $rest $i]] eq [lindex $rest [expr {$i + 1}]]} {
-            return [linsert $rest [expr {$i + 1}] ap an]
+            lappend candidates [linsert $rest [expr {$i + 1}] ap an] [linsert $rest [expr {$i + 1}] an ap]
         }
     }
     foreach net $rest {
@@ -269,11 +270,11 @@ proc balance {order} {
             set left [lindex $rest [expr {$i - 1}]]
             set right [lindex $rest [expr {$i + 1}]]
             if {$i == 0 || $i == [llength $rest] - 1 || [complement $left] eq $right} {
-                return [lreplace $rest $i $i ap $net an]
+                lappend candidates [lreplace $rest $i $i ap $net an] [lreplace $rest $i $i an $net ap]
             }
         }
     }
-    return $order
+    return $candidates
 }
 
 # bus order of a channel: where a stub from below meets one of another net from above,
@@ -319,15 +320,20 @@ proc bus_order {channel stubs clear} {
         lappend order $next
     }
 
-    set balanced [balance $order]
-    foreach net $balanced {
-        foreach earlier [dict get $before $net] {
-            if {[lsearch $balanced $earlier] > [lsearch $balanced $net]} {
-                return $order
+    foreach balanced [balance $order] {
+        set valid 1
+        foreach net $balanced {
+            foreach earlier [dict get $before $net] {
+                if {[lsearch $balanced $earlier] > [lsearch $balanced $net]} {
+                    set valid 0
+                }
             }
         }
+        if {$valid} {
+            return $balanced
+        }
     }
-    return $balanced
+    return $order
 }
 
 set row_count [llength $rows]

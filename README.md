@@ -93,7 +93,7 @@ The tests (unit tests of the measurement scripts and of the counter, the layout,
 |---|---|
 | circuits/ | one SPICE subcircuit a block: integ_term, integ_l, integ_c3, out_stage, bias, testsw, cmfb_in, negres, osc_comp, and the top level lpf |
 | benches/ | ngspice decks, one a figure group (tune, channels, integ, testcode, dr, power), their shared fixture, and the Tcl measurement scripts |
-| layout/ | the Magic script that draws the int3 core (integ_c3 with its capacitor) |
+| layout/ | the Magic script that draws the int3 core (integ_c3 with its capacitor and lead resistor), and the KLayout Python step that adds the resistor's EXTBlock |
 | rtl/ | the counter and its co-simulation wrapper, with their build rules |
 | signoff/ | the sign-off configurations (the filter, and the drawn int3 core alone), the copies of the locked limits, and the pending list |
 | tests/ | unit tests of the measurement scripts and of the counter, and the planted faults |
