@@ -38,7 +38,7 @@ Every port label sits at the left end of its bus.
 
 The triode columns are in common centroid along the row. The left half takes the eight triode devices in turn, alternating between the two halves of the pair, each for half its fingers, and the right half is its mirror image. Every triode device, and with them both halves of the pair, therefore has its centroid at the centre of the row. All fingers have their drain on the same side, so the current runs the same way in every finger. A dummy column with every terminal on the rail ends each row on both sides. The capacitor quarters are in the order ABBA, so ap and lead each carry the top plate of two quarters and the bottom plate of the other two.
 
-Magic's extraction (capacitance only) gives 2929 fF of wiring capacitance in all. The integrating nodes carry 253.3 fF (ap) and 166.3 fF (an), and lead 65.1 fF. To vss they have 112.9, 56.0 and 27.7 fF, so ap carries 29 fF more to vss than an and lead together; between ap and an lie 30.3 fF, and 37.1 fF between ap and lead, across the resistor's lead network. Each node has about 28 fF to each of tdp and tdn, and ap 28.1 fF to hdn. The bus-order rule could not put ap and an between complementary nets in the channels under and over the upper cascodes, which is the likely source of the imbalance; it is not yet isolated.
+Magic's extraction (capacitance only) gives 2930 fF of wiring capacitance in all. The integrating nodes carry 253.9 fF (ap) and 144.3 fF (an), and lead 65.1 fF. To vss they have 113.2, 85.1 and 27.7 fF, so ap has as much to vss as an and lead together. Between ap and an lie 30.3 fF, and 37.1 fF between ap and lead, across the resistor. ap also has 28.8 fF to tdp and 28.1 fF to hdn, which an does not match: in the channel over the lower cascodes its bus lies between tdp and vss and an's between vss and the channel's edge, and in the channel over the PMOS cascodes no balanced place meets the stub rule.
 
 These design failures came up while the core was drawn, each with its fix.
 
@@ -62,15 +62,17 @@ Latch-up spacing (LU.a, LU.b). The 3.2 um PMOS fingers and the 4 um booster load
 
 Gain bench without the bias block. The integ bench includes the bias schematic, which the configuration of int3 alone needs, since the bias block is no cell there. The include was lost from benches/integ.sp, and every gain run stopped with "unknown subckt ... bias". It is back.
 
-Ripple at the 2.5 MHz setting with the extracted core. With the extracted int3 in the ladder the channels bench gives 1.58 dB of ripple at the 2.5 MHz setting at ss_hot, over the 1.5 dB limit, against 1.11 dB with the schematic int3 on the same revision; the 0.87 MHz setting rises from 0.88 to 1.06 dB. Every net has a full-width bus in each channel it reaches, and the booster gate nodes (g), which reach three channels, carry 155 to 200 fF of wiring, several times their device load. This slows each booster loop and adds phase lag to its branch near 2.5 MHz, which is the likely cause; the integrating nodes' extra 166 to 253 fF against the schematic's 40 fF estimate a side adds to it. It is not fixed. A floorplan with the booster, the upper cascode and the booster load in adjacent rows, so that g stays in one channel, is the next step.
+Unbalanced integrating nodes. The bus order took only the first place between complementary nets, and fell back to the stub order when that place broke the stub rule. In the channel over the lower cascodes an then lay between tdn and tdp, with 29.0 and 28.4 fF to them, and ap between tdp and vss. The script now tries every balanced place, with ap or an first, and there the two now lie around vss; an's couplings to the t nodes are gone and its capacitance to vss rose from 56.0 to 85.1 fF.
 
-`signoff run signoff/integ.toml` on 2026-12-23 (revision 7045c36 with this note) gave drc, lvs, pex, spec and faults all passing:
+Ripple at the 2.5 MHz setting with the extracted core. With the extracted int3 in the ladder the channels bench gave 1.59 dB of ripple at the 2.5 MHz setting at ss_hot, over the 1.5 dB limit, against 1.11 dB with the schematic int3 on the same revision, and 1.06 against 0.88 dB at the 0.87 MHz setting. Scratch copies of the schematic with parts of the extracted wiring added as capacitors, in the same bench, did not reproduce it: 155 to 200 fF on each booster gate node gave 1.09 dB, the integrating nodes' capacitance to vss 0.97 dB, the couplings between ap, an and lead 1.03 dB, and ap's and an's couplings to the t and h nodes 1.11 dB. The cause is therefore not yet found; what remains to try is the extracted devices' own junction areas, since every finger is its own cell with both diffusions unshared, and the whole wiring at once. It is not fixed.
+
+`signoff run signoff/integ.toml` on 2026-12-23, on revision 552e8a7, whose layout this note describes, gave SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck (density and antenna rules not run) |
 | lvs | 51 devices and 14 ports match (after parallel devices are merged) |
-| pex | 2929 fF of wiring, capacitance only |
+| pex | 2930 fF of wiring, capacitance only |
 | faults | cross_gate caught by lvs |
 | area | 27975 um2 |
 
@@ -85,8 +87,8 @@ With the extracted core in the ladder, on the same revision and date (the schema
 
 | command | figure | extracted int3 | schematic |
 |---|---|---|---|
-| `signoff sim signoff/lpf.toml tune --corner tt --samples 0` | fc_min, fc_max | 0.349, 3.536 MHz | 0.360, 3.60 MHz (bias note) |
-| `signoff sim signoff/lpf.toml channels --corner ss_hot --samples 0` | ripple at 0.51, 0.87, 2.5 MHz | 0.81, 1.06, 1.58 dB | 0.81, 0.88, 1.11 dB |
+| `signoff sim signoff/lpf.toml tune --corner tt --samples 0` | fc_min, fc_max | 0.349, 3.538 MHz | 0.360, 3.60 MHz (bias note) |
+| `signoff sim signoff/lpf.toml channels --corner ss_hot --samples 0` | ripple at 0.51, 0.87, 2.5 MHz | 0.82, 1.06, 1.59 dB | 0.81, 0.88, 1.11 dB |
 | same | attenuation at 0.51, 0.87, 2.5 MHz | 45.0, 45.8, 46.8 dB | 44.7, 45.5, 45.9 dB |
 
 tests/faults/cross_gate.patch changes one entry of the column order so that the n half's cross triode fingers have their gates on an instead of ap. `signoff run signoff/integ.toml --only faults` applies it, remakes the layout with `make layout`, and LVS must fail.
