@@ -25,7 +25,7 @@ set tap_every 4
 set column_space 0.5
 set stub_w 0.3
 set bus_w 0.3
-set bus_pitch 0.7
+set bus_pitch 1.2
 set riser_w 0.3
 set channel_margin 0.5
 set via 0.2
