@@ -17,13 +17,13 @@ The core is a grid of columns. Each column is one finger of one whole branch, st
 
 The switch row holds fingers only in the columns of output branch 1 and its end dummies; the other columns are empty there. The booster sits under the lower cascode rather than next to the upper one, because its source (s) then shares a channel with the triode and its gate (t) with the lower cascode's gate, which leaves 19 buses in the widest channel; next to the upper cascode it would leave 25.
 
-Every finger is its own single-finger cell, so all fingers of a row are the same cell in the same orientation. Between the rows lie channels of Metal2 buses, one for each net that the rows on either side bring into it. Each terminal reaches its bus in a Metal1 stub with one Via1. Where a stub from below and a stub of another net from above share a position, the lower stub's bus is placed lower in the channel, so the two never overlap. Nets on more than one channel and the capacitor nodes ap and an have Metal3 risers; the 27 risers stand one a column from the second column on.
+Every finger is its own single-finger cell, so all fingers of a row are the same cell in the same orientation. Between the rows lie channels of Metal2 buses, 0.3 um wide at a 1.2 um pitch, one for each net that the rows on either side bring into it. Each terminal reaches its bus in a Metal1 stub with one Via1. Where a stub from below and a stub of another net from above share a position, the lower stub's bus is placed lower in the channel, so the two never overlap. Nets on more than one channel and the capacitor nodes ap and an have Metal3 risers; the 27 risers stand one a column from the second column on.
 
 The capacitor is four quarters of side cap_side/2 in a row above the transistors, with the top plates on ap, lead, lead and ap. Each quarter's bottom plate reaches a Metal4 line for its node in a Metal5 tab, and its top plate in a TopMetal1 tab down to a TopVia1 pad clear of the bottom plate. The rppd resistor (2 um by 1.09 um, no guard ring, 'bar 0') stands between the top channel and the Metal4 lines, on the an riser: its lower end takes that riser through a Via2, and its upper end a Metal3 strap up to the lead line.
 
 Substrate taps and NWell taps stand in tap columns at both ends of every row and after every four branch columns, within the 20 um that latch-up rules LU.a and LU.b allow at the 5.8 um pitch. One NWell covers all four PMOS rows. The pitch is set by the 4 um booster load.
 
-With four fingers a unit branch and a 47.8 um capacitor the core is 249.4 um by 112.2 um (27975 um2), with 43 columns at a pitch of 5.8 um.
+With four fingers a unit branch and a 47.8 um capacitor the core is 249.4 um by 148.2 um (36954 um2), with 43 columns at a pitch of 5.8 um.
 
 | port | layer | place |
 |---|---|---|
@@ -38,7 +38,7 @@ Every port label sits at the left end of its bus.
 
 The triode columns are in common centroid along the row. The left half takes the eight triode devices in turn, alternating between the two halves of the pair, each for half its fingers, and the right half is its mirror image. Every triode device, and with them both halves of the pair, therefore has its centroid at the centre of the row. All fingers have their drain on the same side, so the current runs the same way in every finger. A dummy column with every terminal on the rail ends each row on both sides. The capacitor quarters are in the order ABBA, so ap and lead each carry the top plate of two quarters and the bottom plate of the other two.
 
-Magic's extraction (capacitance only) gives 2930 fF of wiring capacitance in all. The integrating nodes carry 253.9 fF (ap) and 144.3 fF (an), and lead 65.1 fF. To vss they have 113.2, 85.1 and 27.7 fF, so ap has as much to vss as an and lead together. Between ap and an lie 30.3 fF, and 37.1 fF between ap and lead, across the resistor. ap also has 28.8 fF to tdp and 28.1 fF to hdn, which an does not match: in the channel over the lower cascodes its bus lies between tdp and vss and an's between vss and the channel's edge, and in the channel over the PMOS cascodes no balanced place meets the stub rule.
+Magic's extraction (capacitance only) gives 2051 fF of wiring capacitance in all. The integrating nodes carry 185.3 fF (ap) and 102.3 fF (an), and lead 65.1 fF. To vss they have 88.2, 56.4 and 27.7 fF, so ap has about as much to vss as an and lead together. Between ap and an lie 14.8 fF, and 37.1 fF between ap and lead, across the resistor. ap also has 13.1 fF to tdp and 12.3 fF to hdn, which an does not match: in the channel over the lower cascodes its bus lies between tdp and vss and an's between vss and the channel's edge, and in the channel over the PMOS cascodes no balanced place meets the stub rule. Each output node (o1p and the like) carries about 76 fF, half of it to the t and h nodes of its own branch and of one other, and each booster gate node about 110 fF.
 
 These design failures came up while the core was drawn, each with its fix.
 
@@ -62,19 +62,19 @@ Latch-up spacing (LU.a, LU.b). The 3.2 um PMOS fingers and the 4 um booster load
 
 Gain bench without the bias block. The integ bench includes the bias schematic, which the configuration of int3 alone needs, since the bias block is no cell there. The include was lost from benches/integ.sp, and every gain run stopped with "unknown subckt ... bias". It is back.
 
-Unbalanced integrating nodes. The bus order took only the first place between complementary nets, and fell back to the stub order when that place broke the stub rule. In the channel over the lower cascodes an then lay between tdn and tdp, with 29.0 and 28.4 fF to them, and ap between tdp and vss. The script now tries every balanced place, with ap or an first, and there the two now lie around vss; an's couplings to the t nodes are gone and its capacitance to vss rose from 56.0 to 85.1 fF.
+Unbalanced integrating nodes. The bus order took only the first place between complementary nets, and fell back to the stub order when that place broke the stub rule. In the channel over the lower cascodes an then lay between tdn and tdp, with 29.0 and 28.4 fF to them (0.7 um pitch), and ap between tdp and vss. The script now tries every balanced place, with ap or an first, and there the two now lie around vss; an's couplings to the t nodes are gone and, at the 0.7 um bus pitch of the time, its capacitance to vss rose from 56.0 to 85.1 fF.
 
-Ripple at the 2.5 MHz setting with the extracted core. With the extracted int3 in the ladder the channels bench gave 1.59 dB of ripple at the 2.5 MHz setting at ss_hot, over the 1.5 dB limit, against 1.11 dB with the schematic int3 on the same revision, and 1.06 against 0.88 dB at the 0.87 MHz setting. Scratch copies of the schematic with parts of the extracted wiring added as capacitors, in the same bench, did not reproduce it: 155 to 200 fF on each booster gate node gave 1.09 dB, the integrating nodes' capacitance to vss 0.97 dB, the couplings between ap, an and lead 1.03 dB, and ap's and an's couplings to the t and h nodes 1.11 dB. The cause is therefore not yet found; what remains to try is the extracted devices' own junction areas, since every finger is its own cell with both diffusions unshared, and the whole wiring at once. It is not fixed.
+Ripple at the 2.5 MHz setting with the extracted core. With the buses at a 0.7 um pitch, the extracted int3 in the ladder gave 1.59 dB of ripple at the 2.5 MHz setting at ss_hot (channels bench), over the 1.5 dB limit, against 1.11 dB with the schematic int3, and 1.06 against 0.88 dB at the 0.87 MHz setting. Scratch runs of the same bench found the cause in the coupling between neighbouring buses, about 28 fF for each pair along the 249 um width, which tied every output and integrating node to the t and h nodes of its own and of other branches. The extracted netlist without its wiring capacitance gave 1.11 dB, and with only the output nodes' couplings removed 1.33 dB; the same wiring as capacitance to vss alone (on the booster gates, the integrating nodes or the outputs) gave 0.97 to 1.09 dB. The buses are now at a 1.2 um pitch, which halves those couplings and gives 1.02 dB (a 1.6 um pitch gave 0.92 dB), for 32% more area.
 
-`signoff run signoff/integ.toml` on 2026-12-23, on revision 552e8a7, whose layout this note describes, gave SIGNOFF PASS:
+`signoff run signoff/integ.toml` on 2026-12-23, on revision c4ac35d, whose layout this note describes, gave SIGNOFF PASS:
 
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck (density and antenna rules not run) |
 | lvs | 51 devices and 14 ports match (after parallel devices are merged) |
-| pex | 2930 fF of wiring, capacitance only |
+| pex | 2051 fF of wiring, capacitance only |
 | faults | cross_gate caught by lvs |
-| area | 27975 um2 |
+| area | 36954 um2 |
 
 The gain rows, from the integ bench on the extracted core at each corner in the same run:
 
@@ -87,10 +87,10 @@ With the extracted core in the ladder, on the same revision and date (the schema
 
 | command | figure | extracted int3 | schematic |
 |---|---|---|---|
-| `signoff sim signoff/lpf.toml tune --corner tt --samples 0` | fc_min, fc_max | 0.349, 3.538 MHz | 0.360, 3.60 MHz (bias note) |
-| `signoff sim signoff/lpf.toml channels --corner ss_hot --samples 0` | ripple at 0.51, 0.87, 2.5 MHz | 0.82, 1.06, 1.59 dB | 0.81, 0.88, 1.11 dB |
-| same | attenuation at 0.51, 0.87, 2.5 MHz | 45.0, 45.8, 46.8 dB | 44.7, 45.5, 45.9 dB |
+| `signoff sim signoff/lpf.toml tune --corner tt --samples 0` | fc_min, fc_max | 0.353, 3.556 MHz | 0.360, 3.60 MHz (bias note) |
+| `signoff sim signoff/lpf.toml channels --corner ss_hot --samples 0` | ripple at 0.51, 0.87, 2.5 MHz | 0.73, 0.85, 1.02 dB | 0.81, 0.88, 1.11 dB |
+| same | attenuation at 0.51, 0.87, 2.5 MHz | 44.8, 45.5, 46.3 dB | 44.7, 45.5, 45.9 dB |
 
 tests/faults/cross_gate.patch changes one entry of the column order so that the n half's cross triode fingers have their gates on an instead of ap. `signoff run signoff/integ.toml --only faults` applies it, remakes the layout with `make layout`, and LVS must fail.
 
-The unit branch's finger count must stay even, since the triode row is mirrored finger by finger. The ripple row at the 2.5 MHz setting with the extracted core, the wiring on the booster gate nodes and the imbalance between ap and an are open.
+The unit branch's finger count must stay even, since the triode row is mirrored finger by finger. ap still couples to tdp and hdn where an has no match, and the buses of a channel still run the whole width even for nets that use only part of it.
