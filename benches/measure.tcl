@@ -212,8 +212,10 @@ proc measure::read_raw_point {path} {
 
 # integrated output noise by device class, from the totals of a noise summary.
 # a device's own line does not equal the sum of its source lines (_flicker, _idid, ...)
-# for the kit's compiled mos models, so a device's sources are summed where it has any
-proc measure::noise_classes {totals} {
+# for the kit's compiled mos models, so a device's sources are summed where it has any.
+# an extracted cell's devices are numbered (x0, x1, ...), so gates, a dict of
+# instance/device and gate net, classes those by the net on their gate
+proc measure::noise_classes {totals {gates {}}} {
     set total ""
     set lines {}
     foreach {name value} $totals {
@@ -261,7 +263,20 @@ proc measure::noise_classes {totals} {
         set at [lsearch -regexp $path {^x(int\d|out)$}]
         if {$at >= 0 && $at + 1 < [llength $path]} {
             set leaf [lindex $path [expr {$at + 1}]]
-            if {[string match xps* $leaf]} {
+            set device [lindex $path $at]/$leaf
+            if {[regexp {^x\d+$} $leaf]} {
+                if {![dict exists $gates $device]} {
+                    error "no gate net for the extracted device $device"
+                }
+                set gate [dict get $gates $device]
+                if {$gate in {vbp vbp_n vbp_t vbp_cm}} {
+                    set class pmos_source
+                } elseif {$gate in {vbpc vcas vcas_n vcas_t vcas_cm} || [string match g* $gate]} {
+                    set class cascode
+                } elseif {$gate in {ap an}} {
+                    set class triode
+                }
+            } elseif {[string match xps* $leaf]} {
                 set class pmos_source
             } elseif {[regexp {^x(pc|nu|nl)} $leaf]} {
                 set class cascode
@@ -276,6 +291,35 @@ proc measure::noise_classes {totals} {
         error "device noise adds up to [format %.4g [expr {sqrt($sum)}]], not to the total $total"
     }
     return [dict create total $total powers $classes]
+}
+
+# gate net of every numbered device of each instance of the top level, from the cell netlist
+# (d g s b after the device name) and the top level's instance lines (cell name last before parameters)
+proc measure::extracted_gates {cells top} {
+    set gates_of {}
+    set cell ""
+    foreach line [split $cells \n] {
+        set words [split [string tolower [string trim $line]]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set cell [lindex $words 1]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && [regexp {^x\d+$} [lindex $words 0]]} {
+            dict set gates_of $cell [lindex $words 0] [lindex $words 2]
+        }
+    }
+    set gates {}
+    foreach line [split $top \n] {
+        set words [lsearch -all -inline -not -glob [split [string tolower [string trim $line]]] *=*]
+        set words [lsearch -all -inline -not -exact $words {}]
+        set cell [lindex $words end]
+        if {[string match x* [lindex $words 0]] && [dict exists $gates_of $cell]} {
+            dict for {device gate} [dict get $gates_of $cell] {
+                dict set gates [lindex $words 0]/$device $gate
+            }
+        }
+    }
+    return $gates
 }
 
 # time after start at which a record last leaves a band around its final value, or around

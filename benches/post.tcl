@@ -92,7 +92,14 @@ proc dr {folder} {
     figure noise_na [expr {$noise * 1e9}]
     figure dr_db [expr {20.0 * log10($full_scale / sqrt(2.0) / $noise)}]
 
-    set breakdown [measure::noise_classes [measure::read_raw_point [file join $folder dr_noise_devices.raw]]]
+    set channel [open [file join $folder cells.spice]]
+    set cells [read $channel]
+    close $channel
+    set channel [open circuits/lpf.spice]
+    set top [read $channel]
+    close $channel
+    set gates [measure::extracted_gates $cells $top]
+    set breakdown [measure::noise_classes [measure::read_raw_point [file join $folder dr_noise_devices.raw]] $gates]
     set total [dict get $breakdown total]
     figure noise_devices_na [expr {$total * 1e9}]
     dict for {class power} [dict get $breakdown powers] {

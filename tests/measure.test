@@ -295,4 +295,34 @@ test margin-low-gain {a loop gain under 0 db at the lowest frequency fails} -bod
     measure::phase_margin {*}[two_pole 0.5 1e3 1e6]
 } -returnCodes error -match glob -result "*below 0 db*"
 
+set extracted_cells {.subckt integ_c3 vdd vss ap an vbp vbpc vcas
+X0 hdp vbp vdd vdd sg13_lv_pmos w=3.2u l=2u
+X1 sdp an vss vss sg13_lv_nmos w=0.4u l=2u
+X2 tdp vcas sdp vss sg13_lv_nmos w=2u l=1u
+.ends integ_c3}
+set top_level {.subckt lpf vdd vss
+xint3 vdd vss a3p a3n a2p a2n vbp vbpc vcas integ_c3
+xint2 vdd vss a2p a2n vbp vbpc vcas integ_l fingers=5 cw=31.5u
+.ends lpf}
+
+test gates-extracted {each numbered device of an instance gets its gate net} -body {
+    measure::extracted_gates $extracted_cells $top_level
+} -result {xint3/x0 vbp xint3/x1 an xint3/x2 vcas}
+
+test noise-classes-extracted {numbered devices are classed by their gate net} -body {
+    set gates [measure::extracted_gates $extracted_cells $top_level]
+    set breakdown [measure::noise_classes {
+        onoise_total 3.741657
+        onoise_total_n.xlpf.xint3.x1.nsg13_lv_nmos 3
+        onoise_total_n.xlpf.xint3.x0.nsg13_lv_pmos 2
+        onoise_total_n.xlpf.xint3.x2.nsg13_lv_nmos 1
+    } $gates]
+    set total [dict get $breakdown total]
+    lmap {class power} [dict get $breakdown powers] {format %.1f [expr {100.0 * $power / ($total * $total)}]}
+} -result {28.6 64.3 7.1 0.0}
+
+test noise-classes-unknown-device {a numbered device with no gate net fails} -body {
+    measure::noise_classes {onoise_total 1.0 onoise_total_n.xlpf.xint3.x9.nsg13_lv_nmos 1.0} {}
+} -returnCodes error -match glob -result "no gate net*"
+
 cleanupTests

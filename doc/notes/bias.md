@@ -71,4 +71,4 @@ A 10 us supply ramp with the whole ladder settles vcas and the replica VDS at ev
 - At ss_hot and vctrl = 0.1 V, vcas sits at 0.60 V and the OTA has little gain left, so the main loop gain is only 5 dB there. The cutoff there still meets 2.75 MHz (2.91 MHz).
 - The second replica carries more current than the first and degenerates differently, so the pair reads a branch's g_eff within 4% at the top of the range but 15 to 23% low at the bottom, at every corner alike (scratch lock runs on the final revision).
 - cmfb_in keeps the first cut's fixed cascode gate (vbpc_aux), because its 10 uA trims would leave saturation under the tracking vbpc.
-- The whole filter's operating point at ff_cold converges only through ngspice's transient fallback (Integrator gain stack, Open points).
+- The whole filter's operating point at ff_cold converged only through ngspice's transient fallback until int1 got its common-mode load (see the ladder note). The start-up pull-up on vcas is described in the note on loops and start-up.

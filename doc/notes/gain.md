@@ -43,5 +43,5 @@ The gain figures are from `signoff sim signoff/lpf.toml integ --corner ss_hot` o
 
 ## Open points
 
-- Since the booster change, the whole filter's operating point at ff_cold converges only through ngspice's transient fallback, at every control voltage. The bias block alone, and the bias block with int3, converge directly. A start-up from a 10 us supply ramp reaches the same state within 3 mV of replica VDS at vctrl = 0.1 V and exactly at 1.0 V. Leaving out the boosters of int2 and int4 restores direct convergence. The cause is not found yet.
+- Since the booster change, the whole filter's operating point at ff_cold converged only through ngspice's transient fallback, at every control voltage, while the bias block alone, and the bias block with int3, converged directly. The cause was the ladder's common-mode null, which the lower output conductance of the regulated stacks made worse. The common-mode load on int1 removed it (see the ladder note).
 - At the ss_hot top the PMOS stack now carries the whole of the node's loss. Its headroom with the node at the top of its swing (vref + 0.2 V at 1.08 V) has not been simulated.

@@ -30,4 +30,6 @@ The first cut reaches 50.6 dB at the 2.5 MHz setting at tt (full scale 7.6 uA rm
 
 ## Operating point in the control-voltage search
 
-At ss_cold, one operating point of the bt search (an intermediate vctrl near 0.19 V) converged only through ngspice's transient fallback, after gmin and source stepping failed, and signoff notes it for the channels bench. The final responses at that corner converged normally. The cause is not found yet, so a node that floats during that step cannot be ruled out.
+At ss_cold, one operating point of the bt search (an intermediate vctrl near 0.19 V) converged only through ngspice's transient fallback, after gmin and source stepping failed, and signoff notes it for the channels bench. An operating-point scan over the control range at ss_cold failed at isolated control voltages (0.11 and 0.36 V) and always landed on the same solution, so no second state was involved. Removing cmfb_in made every point converge directly, removing negres did not.
+
+The cause is the ladder's common-mode null. With a1 held only by its diode device and the input common-mode loop, the common-mode conductance matrix of the five node pairs is close to singular, and Newton's method stalls on it from some starting points. The regulated cascodes lowered every branch's output conductance and made it worse: the ff_cold operating point then converged only through the fallback at 8 of 10 control voltages. A common-mode load on int1 (the diode and cross pair that int5 has) gives a1 its own common-mode conductance, and the same scan then converged directly at all ten control voltages at every corner (opscan, 2026-12-23). A slow start-up state of the bias loop could also be captured by the fallback as an operating point; that is described in the note on loops and start-up.

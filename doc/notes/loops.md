@@ -17,7 +17,9 @@ The margin is the least angle between T and -1 at any crossing of 0 dB, up or do
 
 The first loop runs on the first whole-circuit revision gave bias_pm_lo 40.3 deg and cmfb_pm_hi 7.2 deg at tt (cmfb_pm_hi 9.8 deg at ss_hot). The opened input common-mode loop had a loop phase that rose from 0 to 189 degrees while its gain fell, which is the sign of a right-half-plane pole. Every coupling branch adds +g in common mode, and a1 holds only the diode device of int1, so with the trim gates cut the ladder's common mode is unstable on its own. The closed loop still settled in the start-up bench, but its gain crossed -180 degrees only 3.4 dB above unity near 2.5 MHz.
 
-A common-mode load on int1 (the diode and cross pair that int5 already has, two fingers) removes the pole. In a scratch copy of the ladder at tt, the margins became bias_pm_lo 89.8, bias_pm_hi 91.3, cmfb_pm_lo 57.4 and cmfb_pm_hi 128.9 deg, and every loop phase started at 0 and fell. The bias loop gained as well, because vcas moves the common mode of every branch and so closed a second path through the ladder.
+A common-mode load on int1 (the diode and cross pair that int5 already has, two fingers) removed the pole on that revision. In a scratch copy of the ladder at tt, the margins became bias_pm_lo 89.8, bias_pm_hi 91.3, cmfb_pm_lo 57.4 and cmfb_pm_hi 128.9 deg, and every loop phase started at 0 and fell.
+
+On the revision with the replica-pair map and the regulated stacks, with int3 as a schematic, the margins at tt were bias 139.5 and 75.6 deg, step converter 81.4 and 59.6 deg, and input common mode 74.1 and 92.2 deg. With the extracted int3 in its place, the input common-mode margins fell to 8 to 16 deg at all four corners, while the bias and step-converter margins stayed at 53.7 deg or more (loops bench, 2026-12-23). Opened at the trim gates, the loop again has a real right-half-plane pole near 2 kHz (its phase rises from 100 Hz on) and a complex pair near 150 kHz, so its phase crosses 180 degrees above unity gain and the margin read at the 0 dB crossing says little. The closed loop is well damped: a common-mode current into a1 gives a response that peaks only 1.5 to 3 dB above its DC value at tt and ss_cold, with int3 extracted or as a schematic, and the start-up bench settles within 10 us at every corner. More common-mode load at the ends (three fingers on int1, four on int5) did not move the extracted margins (12.2 and 8.4 deg at tt). The rows cmfb_pm_lo and cmfb_pm_hi stay pending until the ladder's common mode is stable with the loop opened.
 
 ## Start-up
 
