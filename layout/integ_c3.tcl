@@ -18,7 +18,7 @@ set switch_w 0.5
 set switch_l 1.0
 set cap_side 47.8
 set res_w 2.0
-set res_l 1.09
+set res_l 3.2
 
 # floorplan rules
 set tap_every 4

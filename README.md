@@ -15,33 +15,41 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
-| fc_min_tt, lowest cutoff, at vctrl = 1.0 V | at most 0.5 MHz | 0.360 MHz | | yes |
-| fc_max_tt, highest cutoff, at vctrl = 0.1 V | at least 2.5 MHz | 3.60 MHz | | yes |
-| fc_min, every corner | at most 0.5 MHz | 0.360 MHz | 0.427 MHz (ff_cold) | yes |
-| fc_max, every corner | at least 2.5 MHz | 3.60 MHz | 2.91 MHz (ss_hot) | yes |
-| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.60 MHz | | yes |
-| ripple_bt, 0.51 MHz | at most 1.5 dB | 0.82 dB | 0.87 dB (ff_cold) | yes |
-| ripple_dect, 0.87 MHz | at most 1.5 dB | 0.91 dB | 0.99 dB (ff_cold) | yes |
-| ripple_wcdma, 2.5 MHz | at most 1.5 dB | 0.97 dB | 1.11 dB (ff_cold) | yes |
-| att_bt, at 2 fc | at least 40 dB | 44.9 dB | 44.7 dB (ss_hot) | yes |
-| att_dect | at least 40 dB | 45.7 dB | 45.4 dB (ss_hot) | yes |
-| att_wcdma | at least 40 dB | 46.4 dB | 45.9 dB (ss_hot) | yes |
-| ripple_*_mc, eight seeds at tt | at most 1.5 dB | | 1.17, 0.99, 1.42 dB | yes |
-| att_*_mc, eight seeds at tt | at least 40 dB | | 43.1, 44.8, 46.3 dB | yes |
+| fc_min_tt, lowest cutoff (vctrl = 1.0 V) | at most 0.5 MHz | 0.353 MHz | | yes |
+| fc_max_tt, highest cutoff (vctrl = 0.1 V) | at least 2.5 MHz | 3.56 MHz | | yes |
+| fc_min, every corner | at most 0.5 MHz | 0.353 MHz | 0.417 MHz (ff_cold) | yes |
+| fc_max, every corner | at least 2.5 MHz | 3.56 MHz | 2.89 MHz (ss_hot) | yes |
+| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.56 MHz | | yes |
+| ripple_bt, ripple_dect, ripple_wcdma | at most 1.5 dB | see below | | |
+| att_bt, att_dect, att_wcdma, at 2 fc | at least 40 dB | see below | | |
 | integ_gain_lo, int3 at the lowest cutoff | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
 | integ_gain_hi, int3 at the highest cutoff | at least 36 dB | 57.8 dB | 43.4 dB (ss_hot) | yes |
-| code_bt, test code against AC cutoff | +-5% | -4.1% | -9.4% (ss_cold) | no |
-| code_dect | +-5% | -3.5% | -6.5% (ff_cold) | no |
-| code_wcdma | +-5% | -3.8% | -5.1% (ff_cold) | no |
-| dr_wcdma, 2.5 MHz | at least 60 dB | 50.6 dB | 48.5 dB (ss_hot) | no |
-| power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.60 mW | | yes |
-| osc_mc, model_*, bias_pm_*, cmfb_pm_*, startup, counter_*, flow_* | | | | benches not built |
+| code_bt, test code against AC cutoff | +-5% | -3.3% | -5.3% (ff_cold) | no |
+| code_dect | +-5% | -2.7% | -4.3% (ff_cold); no figure at ff_cold with the extracted int3 | no |
+| code_wcdma | +-5% | -4.4% | -7.9% (ss_hot) | no |
+| osc, test oscillation against 0.634 fc at 2.5 MHz (osc_mc holds it under mismatch) | +-5% | -1.0% | -2.1% (ff_cold) | yes |
+| osc_open, the same with the source open | +-5% | -1.1% | -2.1% (ff_cold) | yes |
+| dr_wcdma, 2.5 MHz | at least 60 dB | 52.2 dB | 50.7 dB (ss_hot) | no |
+| power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.63 mW | | yes |
+| bias_pm_lo, bias_pm_hi | at least 45 deg | 126, 76 deg | 54 deg (ss_cold, 1.0 V) | yes |
+| cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 10, 8 deg | 8 deg | no |
+| startup, settling after a 10 us supply ramp | at most 20 us | 6.2 us | 9.6 us (ss_hot) | yes |
+| model_*, counter_*, flow_* | | | | not built |
 
-Every figure is from the transistor schematic with estimated wire loads, each bench at the corner named (ss_cold 1.08 V -40 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -40 C, with the matching MIM and resistor corners). The fc, ripple, att and integ_gain rows come from single-bench runs (`signoff sim`, without mismatch samples) at all four corners, and the power row from one at tt, on 2026-12-23 after the revision of the tuning map and the integrator stack. The mismatch, test-code and dynamic-range rows come from `signoff run signoff/lpf.toml` on 2026-12-22 and predate that revision, so they must be run again. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
+Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The testcode figures come from runs with int3 as a schematic (`--schematic`), because that bench takes about 15 minutes a corner. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
 
-Since that run, int3 is drawn, and every bench of the filter simulates its extracted netlist in place of its schematic and estimated wire loads. Its layout, its sign-off run and the ladder's cutoffs at tt with it are in the note on the int3 core layout.
+The channel rows, from the channels bench at each corner (worst of both signs of the common-mode current and both ends of the load window):
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons.
+| corner | ripple bt / dect / wcdma | attenuation bt / dect / wcdma |
+|---|---|---|
+| tt | 0.77 / 0.94 / 1.11 dB | 44.9 / 45.7 / 46.5 dB |
+| ss_cold | 0.67 / 0.79 / 0.88 dB | 44.8 / 45.6 / 46.1 dB |
+| ss_hot | 0.68 / 0.73 / 0.88 dB | 44.7 / 45.5 / 46.0 dB |
+| ff_cold | 0.82 / 0.99 / 1.23 dB | 44.9 / 45.7 / 46.6 dB |
+
+The limits are at most 1.5 dB of ripple and at least 40 dB of attenuation. The mismatch rows (ripple_*_mc, att_*_mc, osc_mc, eight fixed seeds at tt) are run by `signoff run signoff/lpf.toml` and are not quoted here.
+
+Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The datasheet-level notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its three recorded attempts, the test-mode blocks, the counter and the int3 layout.
 
 ## Ports
 
@@ -87,7 +95,7 @@ The tests (unit tests of the measurement scripts and of the counter, the layout,
 
 `bash .ci/run` installs the Debian packages it uses and runs the same test command, then prints the pending list.
 
-Two sweeps of the test oscillator stay outside the sign-off run, with their benches in benches/sweeps.toml. `make osc-amplitude` runs the oscillation frequency against its amplitude at tt with the negres tail swept, and `make settle` prints the period of every osc_out edge after test_en rises at four corners, from which the counter's number of ignored edges is chosen.
+Some benches stay outside the sign-off run, in benches/outside.toml, which adds them and three crossing corners to the sign-off configuration. `make osc-amplitude` runs the oscillation frequency against its amplitude at tt with the negres tail swept, and `make settle` prints the period of every osc_out edge after test_en rises at four corners, from which the counter's number of ignored edges is chosen. `make recovery` runs the bad inputs (vctrl at 0 V and at vdd, ten times the full-scale input, and test_en raised, each for 20 us) and prints the time the output takes to return to its undisturbed response. `make crossings` runs the tune, integ, startup, loops and osc benches at the crossings ff_hot_lv (ff, 1.08 V, 85 C), ss_hot_pb (ss with best-case passives) and ff_cold_pw (ff with worst-case passives). Their results are in the notes.
 
 ## Layout of the repository
 

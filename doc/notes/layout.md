@@ -66,6 +66,8 @@ Unbalanced integrating nodes. The bus order took only the first place between co
 
 Ripple at the 2.5 MHz setting with the extracted core. With the buses at a 0.7 um pitch, the extracted int3 in the ladder gave 1.59 dB of ripple at the 2.5 MHz setting at ss_hot (channels bench), over the 1.5 dB limit, against 1.11 dB with the schematic int3, and 1.06 against 0.88 dB at the 0.87 MHz setting. Scratch runs of the same bench found the cause in the coupling between neighbouring buses, about 28 fF for each pair along the 249 um width, which tied every output and integrating node to the t and h nodes of its own and of other branches. The extracted netlist without its wiring capacitance gave 1.11 dB, and with only the output nodes' couplings removed 1.33 dB; the same wiring as capacitance to vss alone (on the booster gates, the integrating nodes or the outputs) gave 0.97 to 1.09 dB. The buses are now at a 1.2 um pitch, which halves those couplings and gives 1.02 dB (a 1.6 um pitch gave 0.92 dB), for 32% more area.
 
+Peaking at the 2.5 MHz setting at tt. With that layout the channels bench at tt gave 1.46 dB of ripple at the 2.5 MHz setting against 0.97 dB with the schematic int3, because the response rose 0.59 dB above its DC value at 2.24 MHz instead of 0.07 dB, while ss_hot stayed at 1.01 dB. A shorter lead resistor made it worse (1.54 dB at 0.6 um) and a longer one better (1.34 dB at 1.8 um, 1.21 dB at 2.6 um, 1.11 dB at 3.2 um), so the drawn core adds excess phase lag, which a longer lead resistor offsets. The resistor is now 3.2 um long (`channels --corner tt` and ff_cold, 2026-12-23, 1.23 dB at ff_cold), in the script and in the schematic, and the tables below are from the 1.09 um layout.
+
 `signoff run signoff/integ.toml` on 2026-12-23, on revision c4ac35d, whose layout this note describes, gave SIGNOFF PASS:
 
 | check | result |

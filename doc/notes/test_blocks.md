@@ -126,6 +126,19 @@ Bias nets driven by behavioural loops in the transient stopped the run with "tim
 
 The ladder has about 0.17 pF per side on a1 and on a2 from its own devices. At the 0.51 MHz setting this lowered the test frequency by 6 %, because C1 and C2 are only a few pF there. The stand-in subtracts the measured node capacitance from C1 and C2, so the remaining error belongs to the test blocks.
 
+## On the ladder with the regulated stacks
+
+The figures above were made before the ladder got its regulated stacks, its lead resistors and the common-mode load on int1. On the ladder as it stands (2026-12-23, `signoff sim`), the osc bench gives -1.0, +0.1, -1.8 and -2.1% at tt, ss_cold, ss_hot and ff_cold with the 500 kohm source, and -1.1, 0.0, -2.1 and -2.1% with the source open, with int3 extracted. The testcode bench, with int3 as a schematic, gives the following.
+
+| corner | code_bt | code_dect | code_wcdma |
+|---|---|---|---|
+| tt | -3.27% | -2.69% | -4.37% |
+| ss_cold | -3.13% | -1.91% | -1.02% |
+| ss_hot | -2.52% | -2.45% | -7.90% |
+| ff_cold | -5.34% | -4.35% | -3.99% |
+
+code_bt at ff_cold and code_wcdma at ss_hot are short again. At ss_hot the osc bench puts the settled oscillation at the 2.5 MHz setting only 1.8% slow, while the counter reads 7.9% slow, so the two ignored edges that were enough at 0.51 MHz leave unsettled periods in the count there, where the start-up margin is 1.7. The settle sweep has to be run at the 2.5 MHz setting at every corner before the edge count is set again.
+
 ## Open issues
 
-Every code row is met at the four corners, but ff_cold keeps only 0.6% of the limit at the 0.51 MHz setting, and with the source open the oscillation there runs 5.9% slow. The excess of negative conductance in that case is 4.2 uS against 2.0 uS at ss_hot with the source, and it is set by the rest of the loss on a1, which negres does not see. An amplitude loop that trims the tail to the loss would remove the excess at every corner. The a2 amplitude at the 2.5 MHz setting exceeds 0.1 V (110 mV at tt with the source, 126 mV open), where the excess is 5.8 uS at tt against 2.7 uS at 0.51 MHz. A smaller tracking part of the tail would lower it, at the cost of the start-up margin at 2.5 MHz, which is 1.7 at ss_hot.
+On the earlier ladder every code row was met at the four corners, but ff_cold kept only 0.6% of the limit at the 0.51 MHz setting, and with the source open the oscillation there ran 5.9% slow. The excess of negative conductance in that case is 4.2 uS against 2.0 uS at ss_hot with the source, and it is set by the rest of the loss on a1, which negres does not see. An amplitude loop that trims the tail to the loss would remove the excess at every corner. The a2 amplitude at the 2.5 MHz setting exceeds 0.1 V (110 mV at tt with the source, 126 mV open), where the excess is 5.8 uS at tt against 2.7 uS at 0.51 MHz. A smaller tracking part of the tail would lower it, at the cost of the start-up margin at 2.5 MHz, which is 1.7 at ss_hot.
