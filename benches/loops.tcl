@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 # each loop is cut at one net of one cell, whose listed devices move to the loop side of the
 # cut; driver is the flattened name of the net, loop that of the new net on the devices' side
 set loops {
-    bias {cell bias    net vcas     devices {xmrl xmbl2 xmbl} driver xlpf.vcas loop xlpf.xbias.vcas_loop}
+    bias {cell bias    net vcas     devices {xmrl_1 xmrl_2 xmrl_3 xmrl_4 xmbl2_1 xmbl2_2 xmbl2_3 xmbl2_4 xmbl} driver xlpf.vcas loop xlpf.xbias.vcas_loop}
     step {cell bias    net step_out devices {xmvn} driver xlpf.xbias.step_out loop xlpf.xbias.step_out_loop}
     cmfb {cell cmfb_in net control  devices {xm9 xm21 xm10 xm22} driver xlpf.xcmfb.control loop xlpf.xcmfb.control_loop}
 }

@@ -95,8 +95,8 @@ xrs4 rs3 rs4 vss rhigh w=0.5u l=10u
 xrs5 rs4 vref vss rhigh w=0.5u l=10u
 
 * reference current into the second replica
-xmset1 node_b pbias set_middle vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units in series, 0.625 ua
-xmset2 set_middle pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmset1 node_b pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units, 2.5 ua, 0.625 ua for each replica unit
+xmset2 node_b pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrb node_b vbp vss rhigh w=0.5u l=40u $ lowers the node_b gain, carries no dc current in lock
 
 * level shift of the compared nodes
@@ -125,7 +125,7 @@ xmfc2 vcas ncas fold2 vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.6
 * the leg reaches vcas through the resistor, which with its capacitor shapes the loop above 1 mhz
 xrshift shift vcas vss rppd w=0.5u l=115u
 xcshift shift vcas cap_cmim w=26u l=26u
-xccomp vcas vss cap_cmim w=73u l=73u $ 8 pf, the replica boosters add a pole near the crossover
+xccomp vcas vss cap_cmim w=146u l=146u $ 32 pf, the replica boosters add a pole near the crossover and four units a side give four times the loop gain
 
 * output mirror
 xmlm1 leg leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ simple mirror, one device of headroom at the top
@@ -141,19 +141,62 @@ xmsu vcas start_sense vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2
 * replica pair, the integrators' unit of five fingers
 * the loop holds node_b at vbp, where the pair's current difference equals the reference current,
 * so g_eff of a unit is 0.625 ua over the gate step
-xmrs source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmrc vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
-xmru vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
-xbboost boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
-xlboost boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
-xmrl middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
-xmrt drain vref vss vss sg13_lv_nmos w=2u l=2u ng=5
-xmbs source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmbc node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
-xmbu2 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
-xbboost_b boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
-xlboost_b boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
-xmbl2 middle_b vcas drain_b vss sg13_lv_nmos w=10u l=1u ng=5
-xmbt2 drain_b gate_b vss vss sg13_lv_nmos w=2u l=2u ng=5
+* four units on each side, so that the mismatch of the pair weighs half as much against the reference current
+xmrs_1 source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmrc_1 vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmru_1 vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_1 boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_1 boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmrl_1 middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
+xmrt_1 drain vref vss vss sg13_lv_nmos w=8u l=8u ng=5
+xmrs_2 source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmrc_2 vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmru_2 vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_2 boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_2 boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmrl_2 middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
+xmrt_2 drain vref vss vss sg13_lv_nmos w=8u l=8u ng=5
+xmrs_3 source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmrc_3 vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmru_3 vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_3 boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_3 boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmrl_3 middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
+xmrt_3 drain vref vss vss sg13_lv_nmos w=8u l=8u ng=5
+xmrs_4 source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmrc_4 vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmru_4 vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_4 boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_4 boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmrl_4 middle vcas drain vss sg13_lv_nmos w=10u l=1u ng=5
+xmrt_4 drain vref vss vss sg13_lv_nmos w=8u l=8u ng=5
+xmbs_1 source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmbc_1 node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbu2_1 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_b_1 boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_b_1 boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmbl2_1 middle_b vcas drain_b vss sg13_lv_nmos w=10u l=1u ng=5
+xmbt2_1 drain_b gate_b vss vss sg13_lv_nmos w=8u l=8u ng=5
+xmbs_2 source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmbc_2 node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbu2_2 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_b_2 boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_b_2 boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmbl2_2 middle_b vcas drain_b vss sg13_lv_nmos w=10u l=1u ng=5
+xmbt2_2 drain_b gate_b vss vss sg13_lv_nmos w=8u l=8u ng=5
+xmbs_3 source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmbc_3 node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbu2_3 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_b_3 boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_b_3 boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmbl2_3 middle_b vcas drain_b vss sg13_lv_nmos w=10u l=1u ng=5
+xmbt2_3 drain_b gate_b vss vss sg13_lv_nmos w=8u l=8u ng=5
+xmbs_4 source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
+xmbc_4 node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbu2_4 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
+xbboost_b_4 boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
+xlboost_b_4 boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
+xmbl2_4 middle_b vcas drain_b vss sg13_lv_nmos w=10u l=1u ng=5
+xmbt2_4 drain_b gate_b vss vss sg13_lv_nmos w=8u l=8u ng=5
 
 .ends bias

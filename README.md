@@ -15,11 +15,11 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
-| fc_min_tt, lowest cutoff (vctrl = 1.0 V) | at most 0.5 MHz | 0.353 MHz | | yes |
-| fc_max_tt, highest cutoff (vctrl = 0.1 V) | at least 2.5 MHz | 3.56 MHz | | yes |
-| fc_min, every corner | at most 0.5 MHz | 0.353 MHz | 0.417 MHz (ff_cold) | yes |
-| fc_max, every corner | at least 2.5 MHz | 3.56 MHz | 2.89 MHz (ss_hot) | yes |
-| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.56 MHz | | yes |
+| fc_min_tt, lowest cutoff (vctrl = 1.0 V) | at most 0.5 MHz | 0.331 MHz | | yes |
+| fc_max_tt, highest cutoff (vctrl = 0.1 V) | at least 2.5 MHz | 3.49 MHz | | yes |
+| fc_min, every corner | at most 0.5 MHz | 0.331 MHz | 0.380 MHz (ff_cold) | yes |
+| fc_max, every corner | at least 2.5 MHz | 3.49 MHz | 2.72 MHz (ss_hot) | yes |
+| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.49 MHz | | yes |
 | ripple_bt, ripple_dect, ripple_wcdma | at most 1.5 dB | see below | | |
 | att_bt, att_dect, att_wcdma, at 2 fc | at least 40 dB | see below | | |
 | integ_gain_lo, int3 at the lowest cutoff | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
@@ -31,12 +31,12 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | osc_open, the same with the source open | +-5% | -1.1% | -2.1% (ff_cold) | yes |
 | dr_wcdma, 2.5 MHz | at least 60 dB | 52.2 dB | 50.7 dB (ss_hot) | no |
 | power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.63 mW | | yes |
-| bias_pm_lo, bias_pm_hi | at least 45 deg | 126, 76 deg | 54 deg (ss_cold, 1.0 V) | yes |
-| cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 10, 8 deg | 8 deg | no |
-| startup, settling after a 10 us supply ramp | at most 20 us | 6.2 us | 9.6 us (ss_hot) | yes |
+| bias_pm_lo, bias_pm_hi | at least 45 deg | 105, 114 deg | 58 deg (ss_cold, 1.0 V) | yes |
+| cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 11, 8 deg | 8 deg | no |
+| startup, settling after a 10 us supply ramp | at most 20 us | 9.7 us | 14.8 us (ss_hot) | yes |
 | model_*, counter_*, flow_* | | | | not built |
 
-Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The testcode figures come from runs with int3 as a schematic (`--schematic`), because that bench takes about 15 minutes a corner. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
+Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side with 8 um triode fingers, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. On that revision the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot) and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz; the other rows above were not run again and come from the revision before. The testcode figures come from runs with int3 as a schematic (`--schematic`), because that bench takes about 15 minutes a corner. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
 
 The channel rows, from the channels bench at each corner (worst of both signs of the common-mode current and both ends of the load window):
 

@@ -72,3 +72,7 @@ A 10 us supply ramp with the whole ladder settles vcas and the replica VDS at ev
 - The second replica carries more current than the first and degenerates differently, so the pair reads a branch's g_eff within 4% at the top of the range but 15 to 23% low at the bottom, at every corner alike (scratch lock runs on the final revision).
 - cmfb_in keeps the first cut's fixed cascode gate (vbpc_aux), because its 10 uA trims would leave saturation under the tracking vbpc.
 - The whole filter's operating point at ff_cold converged only through ngspice's transient fallback until int1 got its common-mode load (see the ladder note). The start-up pull-up on vcas is described in the note on loops and start-up.
+
+## Mismatch of the replica pair
+
+At the top of the range the gate step is only about 10 mV, so the threshold mismatch of the two replicas' triode devices, about 2.5 mV for a unit of five 0.4u/2u fingers, moves the lock by a quarter. Over eight seeds at tt the highest cutoff spread from 2.04 to 4.76 MHz around 3.56 MHz, and two seeds could not reach the 2.5 MHz setting, so the channels and osc benches found no control voltage for them (`signoff sim signoff/lpf.toml channels --corner tt`, 2026-12-23). Each side of the pair is now four units in parallel, with triode fingers of 1.6u/8u (the branch finger's W/L), and the reference current four times 0.625 uA. The loop gain rose fourfold with the units, so the vcas capacitor went from 8 to 32 pF (bias margins 105 and 114 deg at tt, 96 and 58 deg at ss_cold). The highest cutoff of seven seeds then lay between 3.18 and 4.59 MHz around 3.49 MHz. Longer devices in the step converter narrowed it further (3.05 to 4.06 MHz) but cut its loop margin to 20 to 30 deg, and the start-up bench then did not settle, so they were not kept.
