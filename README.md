@@ -28,7 +28,7 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | code_dect | +-5% | -2.7% | -4.3% (ff_cold); no figure at ff_cold with the extracted int3 | no |
 | code_wcdma | +-5% | -4.4% | -7.9% (ss_hot) | no |
 | osc, test oscillation against 0.634 fc at 2.5 MHz (osc_mc holds it under mismatch) | +-5% | -1.0% | -2.1% (ff_cold) | yes |
-| osc_open, the same with the source open | +-5% | -1.1% | -2.1% (ff_cold) | yes |
+| osc_open, the same with the source open | +-5% | -1.1% | +8.5% (ss_hot, after the replica change) | no |
 | dr_wcdma, 2.5 MHz | at least 60 dB | 52.2 dB | 50.7 dB (ss_hot) | no |
 | power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.63 mW | | yes |
 | bias_pm_lo, bias_pm_hi | at least 45 deg | 105, 114 deg | 58 deg (ss_cold, 1.0 V) | yes |
