@@ -2,6 +2,7 @@ channels: ripple and attenuation at the three channel settings
 .include circuits/lpf.spice
 .include benches/fixture.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 .csparam search_first=0
 .control

@@ -2,6 +2,7 @@ dr: dynamic range at the 2.5 mhz setting, 1% thd full scale over .noise up to th
 .include circuits/lpf.spice
 .include benches/fixture.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 .csparam search_first=2
 .control

@@ -2,6 +2,7 @@ integ: dc current gain of the int3 integrator at both ends of the control range
 .include circuits/lpf.spice
 .include circuits/bias.spice
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 vdd vdd 0 {vdd}
 iref vdd iref 5u

@@ -52,7 +52,7 @@ proc deck {header netlist directory} {
     set text "loops: bias and input common-mode loop gains\n"
     append text ".include $header\n.include $netlist\n"
     append text ".include circuits/lpf.spice\n.include benches/fixture.inc\n"
-    append text ".options method=gear reltol=1e-4\n\n"
+    append text ".options method=gear reltol=1e-4\n.include benches/op.inc\n\n"
     foreach {name loop} $::loops {
         append text "vprobe_$name [dict get $loop loop] [dict get $loop driver] dc 0 ac 0\n"
         append text "iprobe_$name 0 [dict get $loop driver] dc 0 ac 0\n"

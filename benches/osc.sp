@@ -2,6 +2,7 @@ osc: test oscillation against 0.634 fc at the 2.5 mhz setting, source at 500 koh
 .include circuits/lpf.spice
 .include benches/ports.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 * supply, reference and control
 * test_en rises in the transient only, so the ac search runs with the test mode off

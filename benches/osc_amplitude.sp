@@ -2,6 +2,7 @@ osc_amplitude: test oscillation against its amplitude, negres tail swept
 .include circuits/lpf.spice
 .include benches/ports.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 * the negres tail resistor, the setting (0 bt, 1 dect, 2 wcdma) and the source resistance
 * are set by signoff sim --at

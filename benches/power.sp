@@ -2,6 +2,7 @@ power: idle supply power at the 2.5 mhz setting, from a transient
 .include circuits/lpf.spice
 .include benches/fixture.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 .csparam search_first=2
 .control

@@ -2,6 +2,7 @@ recovery: return to the response after bad inputs at the 2.5 mhz setting
 .include circuits/lpf.spice
 .include benches/ports.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 * a 2 ua tone throughout; each bad input lasts from 30 to 50 us
 .param vset=0.5 vbad=0.5 testbad=0 burst=0

@@ -2,6 +2,7 @@ settle: period of each rising edge of osc_out after test_en rises, 0.51 mhz sett
 .include circuits/lpf.spice
 .include benches/ports.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 * supply, reference and control
 * test_en rises in the transient only, so the ac search runs with the test mode off

@@ -2,6 +2,7 @@ startup: settling of every node pair's common mode and vcas after a 10 us supply
 .include circuits/lpf.spice
 .include benches/ports.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 * supply and reference ramp up together from zero, so the transient starts from a dead circuit
 vdd vdd 0 pwl(0 0 10u {vdd})

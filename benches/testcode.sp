@@ -2,6 +2,7 @@ testcode: test code against the ac cutoff, whole filter with the counter
 .include circuits/lpf.spice
 .include benches/ports.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 * the counter is left out of the ac searches, because one process can run its
 * icarus simulation only once, and it is switched in by alterparam and reset

@@ -2,6 +2,7 @@ tune: cutoff at both ends of the control range
 .include circuits/lpf.spice
 .include benches/fixture.inc
 .options method=gear reltol=1e-4
+.include benches/op.inc
 
 .control
 set num_threads=1
