@@ -58,6 +58,9 @@ proc deck {header netlist directory} {
         append text "iprobe_$name 0 [dict get $loop driver] dc 0 ac 0\n"
     }
     append text "\n.control\nset num_threads=1\n"
+    # the fixture's input pair carries the ac drive of the response benches. It is switched off,
+    # since any unbalance would turn its differential response into common mode at the cut
+    append text "alter iinp ac=0\nalter iinn ac=0\n"
     foreach {name loop} $::loops {
         foreach {end vctrl} $::ends {
             append text "alter vctl dc=$vctrl\n"

@@ -32,4 +32,15 @@ test cut-parameter {a parameter value equal to the net's name is left alone} -bo
     lindex [split [break_net ".subckt cell net\nxm1 net b sg13_lv_nmos l=net\n.ends cell" cell net {xm1}] \n] 1
 } -result {xm1 net_loop b sg13_lv_nmos l=net}
 
+test deck-quiet-input {the fixture's input drive is off before the first ac run} -body {
+    set text [deck header.spice cut.spice out]
+    set first [string first "\nac " $text]
+    set quiet {}
+    foreach source {iinp iinn} {
+        set at [string first "alter $source ac=0" $text]
+        lappend quiet [expr {$at >= 0 && $at < $first}]
+    }
+    set quiet
+} -result {1 1}
+
 cleanupTests
