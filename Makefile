@@ -40,9 +40,9 @@ recovery: layout
 osc-amplitude: layout
 	$(SIGNOFF) sim benches/outside.toml osc_amplitude --corner tt --at tail=70u,100u,130u,140u,200u -j 3 --out build/osc_amplitude
 
-# period of each osc_out edge after test_en rises, 0.51 MHz setting
+# period of each osc_out edge after test_en rises, at the three settings
 settle: layout
-	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold -j 3 --out build/settle
+	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold --at setting=0,1,2 -j 3 --out build/settle
 
 # each block's shortest bench at the crossings, three corners at a time
 CROSSINGS := ff_hot_lv ss_hot_pb ff_cold_pw

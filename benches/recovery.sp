@@ -5,12 +5,15 @@ recovery: return to the response after bad inputs at the 2.5 mhz setting
 .include benches/op.inc
 
 * a 2 ua tone throughout; each bad input lasts from 30 to 50 us
-.param vset=0.5 vbad=0.5 testbad=0 burst=0
+* the search alters vctl alone, and vrun stays at zero until alterparam sets it, because a
+* transient fallback of an operating point takes a pwl source at its first point
+.param vset=0 vbad=0 testbad=0 burst=0
 .csparam search_first=2
 .csparam supply={vdd}
 vdd vdd 0 {vdd}
 iref vdd iref 5u
-vctl vctl 0 pwl(0 {vset} 30u {vset} 30.01u {vbad} 50u {vbad} 50.01u {vset})
+vctl vctl_search 0 0
+vrun vctl vctl_search pwl(0 {vset} 30u {vset} 30.01u {vbad} 50u {vbad} 50.01u {vset})
 rctl vctl vctrl 1k
 vtest test_en 0 pwl(0 0 30u 0 30.01u {testbad} 50u {testbad} 50.01u 0)
 

@@ -1,4 +1,4 @@
-settle: period of each rising edge of osc_out after test_en rises, 0.51 mhz setting
+settle: period of each rising edge of osc_out after test_en rises
 .include circuits/lpf.spice
 .include benches/ports.inc
 .options method=gear reltol=1e-4
@@ -6,7 +6,9 @@ settle: period of each rising edge of osc_out after test_en rises, 0.51 mhz sett
 
 * supply, reference and control
 * test_en rises in the transient only, so the ac search runs with the test mode off
-.param test_at=1u stop=110u
+* the setting (0 bt, 1 dect, 2 wcdma) is set by signoff sim --at
+.param setting=0 test_at=1u stop=110u
+.csparam setting={setting}
 .csparam stop={stop}
 vdd vdd 0 {vdd}
 iref vdd iref 5u
@@ -16,13 +18,13 @@ vtest test_src 0 pwl(0 0 {test_at} 0 {test_at+1n} {vdd})
 rtest test_src test_en 1k
 cosc osc_out 0 10f
 
-.csparam search_first=0
+.csparam search_first={setting}
 .control
 set num_threads=1
 .endc
 .include benches/search.inc
 .control
-let vsetting = const.found[0]
+let vsetting = const.found[$&setting]
 echo "vctrl_v = $&vsetting"
 alter vctl dc=vsetting
 

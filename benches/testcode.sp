@@ -7,7 +7,7 @@ testcode: test code against the ac cutoff, whole filter with the counter
 * the counter is left out of the ac searches, because one process can run its
 * icarus simulation only once, and it is switched in by alterparam and reset
 .param cosim=0
-.param vctrl_bt=0.3 vctrl_dect=0.45 vctrl_wcdma=0.8
+.param vctrl_bt=0 vctrl_dect=0 vctrl_wcdma=0
 
 * transient segments, one for each channel, each with reset, test_en and start
 * a segment holds the counter's edges (2 ignored and 9 counted) and one more at 1.13 times
@@ -23,11 +23,13 @@ testcode: test code against the ac cutoff, whole filter with the counter
 .csparam stop={stop}
 
 * supply, reference and control
-* vctl has no dc value, because ngspice would take it for the transient operating
-* point too, and the ac searches set one with alter, which reset clears
+* the ac searches alter vctl alone, and vrun stays at zero until alterparam sets its steps,
+* because a transient fallback of an operating point takes a pwl source at its first point
+* while newton takes the altered dc value
 vdd vdd 0 {vdd}
 iref vdd iref 5u
-vctl vctl_src 0 pwl(0 {vctrl_bt} {seg_dect} {vctrl_bt} {seg_dect+10n} {vctrl_dect}
+vctl vctl_search 0 0
+vrun vctl_src vctl_search pwl(0 {vctrl_bt} {seg_dect} {vctrl_bt} {seg_dect+10n} {vctrl_dect}
 + {seg_wcdma} {vctrl_dect} {seg_wcdma+10n} {vctrl_wcdma})
 rctl vctl_src vctrl 1k
 

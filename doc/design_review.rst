@@ -155,3 +155,15 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
      - A common-mode load on int1, the same diode and cross pair that int5 has, gives a1 its own common-mode conductance.
      - loops bench (cmfb_pm_lo, cmfb_pm_hi); the operating points of every bench at every corner
      - yes
+   * - 22
+     - Where Newton fails, ngspice's default transient fallback stops with "timestep too small" at tt and ff_cold, and at the top of the control range it ends before the bias loop has settled (vcas up to 68 mV short at ss_hot). A bench that falls back then reads a wrong cutoff or no figure at all, as the channels and testcode benches did in a clean-clone sign-off run.
+     - high
+     - Every bench sets the fallback to a 20 ns first step and 60 us, which matched the Newton solution within 0.24 mV at 76 control voltages and corners (see the note on the operating point). No circuit change removed the Newton failures themselves.
+     - channels bench at ff_cold; every bench through `signoff run`
+     - yes
+   * - 23
+     - The loops bench left the fixture's differential input drive on during its AC runs. With the extracted int3, whose halves carry unequal wiring capacitance, part of the filter's differential response reached the cut as common mode, and the input common-mode margins read 8 to 16 deg with what looked like a right-half-plane pole.
+     - high
+     - The loops deck sets the input drive to zero before its first AC run. The input common-mode margins with the extracted int3 are 52.2 deg or more at the four corners, with one 0 dB crossing each (see the note on the loops).
+     - loops bench at every corner; unit test of the generated deck (tests/loops.test)
+     - yes
