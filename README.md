@@ -27,8 +27,8 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | code_bt, test code against AC cutoff | +-5% | -3.3% | -5.3% (ff_cold) | no |
 | code_dect | +-5% | -2.7% | -4.3% (ff_cold); no figure at ff_cold with the extracted int3 | no |
 | code_wcdma | +-5% | -4.4% | -7.9% (ss_hot) | no |
-| osc, test oscillation against 0.634 fc at 2.5 MHz (osc_mc holds it under mismatch) | +-5% | -1.0% | -2.1% (ff_cold) | yes |
-| osc_open, the same with the source open | +-5% | -1.1% | +8.5% (ss_hot, after the replica change) | no |
+| osc, test oscillation against 0.634 fc at 2.5 MHz (osc_mc holds it under mismatch) | +-5% | -0.50% | -1.76% (ff_cold) | yes |
+| osc_open, the same with the source open | +-5% | -0.59% | -1.79% (ff_cold) | yes |
 | dr_wcdma, 2.5 MHz | at least 60 dB | 52.2 dB | 50.7 dB (ss_hot) | no |
 | power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.63 mW | | yes |
 | bias_pm_lo, bias_pm_hi | at least 45 deg | 105, 114 deg | 58 deg (ss_cold, 1.0 V) | yes |
@@ -36,7 +36,7 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | startup, settling after a 10 us supply ramp | at most 20 us | 9.7 us | 14.8 us (ss_hot) | yes |
 | model_*, counter_*, flow_* | | | | not built |
 
-Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side with 8 um triode fingers, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. On that revision the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot) and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz; the other rows above were not run again and come from the revision before. The testcode figures come from runs with int3 as a schematic (`--schematic`), because that bench takes about 15 minutes a corner. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
+Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. In a first cut each unit's triode device was five 1.6u/8u fingers. On that cut the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot), and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz. Those long fingers overfed the branches, and each unit's triode device is now four series levels of twenty branch fingers. On this device only the osc and osc_open rows were run again, at the four corners. The other rows above were not run again and come from the revision before the replica change. The testcode figures come from runs with int3 as a schematic (`--schematic`), because that bench takes about 15 minutes a corner. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
 
 The channel rows, from the channels bench at each corner (worst of both signs of the common-mode current and both ends of the load window):
 

@@ -75,4 +75,6 @@ A 10 us supply ramp with the whole ladder settles vcas and the replica VDS at ev
 
 ## Mismatch of the replica pair
 
-At the top of the range the gate step is only about 10 mV, so the threshold mismatch of the two replicas' triode devices, about 2.5 mV for a unit of five 0.4u/2u fingers, moves the lock by a quarter. Over eight seeds at tt the highest cutoff spread from 2.04 to 4.76 MHz around 3.56 MHz, and two seeds could not reach the 2.5 MHz setting, so the channels and osc benches found no control voltage for them (`signoff sim signoff/lpf.toml channels --corner tt`, 2026-12-23). Each side of the pair is now four units in parallel, with triode fingers of 1.6u/8u (the branch finger's W/L), and the reference current four times 0.625 uA. The loop gain rose fourfold with the units, so the vcas capacitor went from 8 to 32 pF (bias margins 105 and 114 deg at tt, 96 and 58 deg at ss_cold). The highest cutoff of seven seeds then lay between 3.18 and 4.59 MHz around 3.49 MHz. Longer devices in the step converter narrowed it further (3.05 to 4.06 MHz) but cut its loop margin to 20 to 30 deg, and the start-up bench then did not settle, so they were not kept.
+At the top of the range the gate step is only about 10 mV, so the threshold mismatch of the two replicas' triode devices, about 2.5 mV for a unit of five 0.4u/2u fingers, moves the lock by a quarter. Over eight seeds at tt the highest cutoff spread from 2.04 to 4.76 MHz around 3.56 MHz, and two seeds could not reach the 2.5 MHz setting, so the channels and osc benches found no control voltage for them (`signoff sim signoff/lpf.toml channels --corner tt`, 2026-12-23). Each side of the pair is now four units in parallel, and the reference current four times 0.625 uA. The first cut of this change drew each unit's triode device as five fingers of 1.6u/8u (the branch finger's W/L), and the figures in the rest of this paragraph come from it. The loop gain rose fourfold with the units, so the vcas capacitor went from 8 to 32 pF (bias margins 105 and 114 deg at tt, 96 and 58 deg at ss_cold). The highest cutoff of seven seeds then lay between 3.18 and 4.59 MHz around 3.49 MHz. Longer devices in the step converter narrowed it further (3.05 to 4.06 MHz) but cut its loop margin to 20 to 30 deg, and the start-up bench then did not settle, so they were not kept.
+
+A 1.6u/8u finger is not the branch's device, and at the same bias it carries more current than five 0.4u/2u fingers. Because the first replica sets vbp, every branch was overfed and the a2 pair sat 33 to 90 mV above vref at the 2.5 MHz setting over the four corners. At ss_hot this put the branches' PMOS sources and cascodes in triode and made the test oscillation run 8.5% fast (see "Test-mode blocks", section "Long replica fingers at the 2.5 MHz setting"). Each unit's triode device is now four series levels of twenty 0.4u/2u fingers. That is the W/L of one unit and the gate area of the 1.6u/8u fingers, built from the branch's own finger. The pairs a2 to a5 are back within 7 mV of vref at the four corners (osc bench, 2026-12-23), and the cutoff at vctrl = 0.1 V rose from 2.71 to 3.20 MHz at ss_hot. The mismatch runs over seven seeds and the tune, loops and start-up benches were not run again on the stacked device.

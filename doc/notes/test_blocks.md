@@ -139,6 +139,33 @@ The figures above were made before the ladder got its regulated stacks, its lead
 
 code_bt at ff_cold and code_wcdma at ss_hot are short again. At ss_hot the osc bench puts the settled oscillation at the 2.5 MHz setting only 1.8% slow, while the counter reads 7.9% slow, so the two ignored edges that were enough at 0.51 MHz leave unsettled periods in the count there, where the start-up margin is 1.7. The settle sweep has to be run at the 2.5 MHz setting at every corner before the edge count is set again.
 
+## Long replica fingers at the 2.5 MHz setting
+
+After the replica pair of the bias block became four units a side with 1.6u/8u triode fingers, the osc bench at ss_hot ran 8.68% fast with the 500 kohm source and 8.48% fast with the source open (clean-clone sign-off run, 2026-12-23), which misses the osc_open row (limit +-5%). The other corners moved the same way. A rerun at ss_hot (`signoff sim signoff/lpf.toml osc --corner ss_hot`, 2026-12-23) gave the same figures, with the operating point solved by Newton and vctrl = 0.110 V.
+
+The error is static. The first periods after test_en rises, at 8 mV on a2, already run at 1.702 MHz (+7.4%), and the rise to 1.722 MHz comes with the amplitude. Over the counted window the frequency moves by only 0.08%. A probe deck, a copy of the osc deck at ss_hot with negres disabled, reads the operating point of both modes and the AC zero of the test loop at the control voltage found by the bench's own search. In it vcas and vbp differ by less than 2 uV between the two modes, and testsw loads them only with gate capacitance, so the bias does not move when test_en rises. The AC zero lies 8.4% above 0.634 fc.
+
+A 1.6u/8u finger has the W/L of a branch finger but is a different device, and at the same bias it carries more current than five 0.4u/2u fingers. The first replica sets vbp, so every branch's PMOS source delivered the long finger's current, and the branches' triode devices could only take it with their gates above vref. At the 2.5 MHz setting the a2 pair sat 45 mV above vref at tt, 90 mV at ss_cold, 61 mV at ss_hot and 33 mV at ff_cold. At ss_hot, with 1.08 V, this left the branches' PMOS sources and cascodes in triode (in int2, 167 mV across the cascode against a vdsat of 208 mV, with 52 uS of output conductance against 12 uS). The ladder's nodes become lossy, the response droops toward the edge (2.2 dB of ripple at the 2.5 MHz setting, channels bench at ss_hot in the clean-clone sign-off run), and the search reaches 2.5 MHz only with the triode devices' gm 10% higher than the lossless ladder needs. In test mode negres makes up the loss on a1, so the oscillator runs at that higher gm over C.
+
+Each replica unit's triode device is now four series levels of twenty 0.4u/2u fingers. It has the W/L of one unit and the gate area of the 1.6u/8u fingers, so its area against mismatch is kept, but it is built from the branch's own finger. The probe deck gives the figures below, with the a1 conductance defined as under "Start-up margin".
+
+| replica triode device, ss_hot, 2026-12-23 | vctrl for 2.5 MHz | cutoff at vctrl = 0.1 V | a2 against vref | AC zero against 0.634 fc | a1 conductance at the zero |
+|---|---|---|---|---|---|
+| five 1.6u/8u fingers | 0.110 V | 2.71 MHz | +61 mV | +8.4% | 6.8 uS |
+| five 0.4u/2u fingers (probe only) | 0.123 V | 3.14 MHz | -6 mV | -0.75% | 3.3 uS |
+| four levels of twenty 0.4u/2u fingers | 0.125 V | 3.20 MHz | -6 mV | -0.67% | 3.4 uS |
+
+Test oscillation at the 2.5 MHz setting, osc bench (`signoff sim signoff/lpf.toml osc --corner C --samples 0`), before the change from the clean-clone sign-off run and after it from single runs, 2026-12-23:
+
+| corner | error, 500 kohm, before / after | a2, before / after | error, source open, before / after | a2 open, before / after |
+|---|---|---|---|---|
+| tt | +0.72% / -0.50% | 123 / 109 mV | +0.51% / -0.59% | 139 / 124 mV |
+| ss_cold | +3.52% / +0.73% | 113 / 96 mV | +3.22% / +0.62% | 125 / 109 mV |
+| ss_hot | +8.68% / -1.33% | 68 / 105 mV | +8.48% / -1.56% | 81 / 121 mV |
+| ff_cold | -0.33% / -1.76% | 102 / 91 mV | -0.45% / -1.79% | 114 / 102 mV |
+
+At ff_cold the operating point fell back to the transient in five steps of the search and in both transients, as it did in the clean-clone run. With the stacked device the pairs a2 to a5 sit within 7 mV of vref at all four corners, and every error lies within 1.8% of 0.634 fc. The a2 amplitude exceeds 0.1 V at every corner with the source open, and at tt and ss_hot with the source as well. The osc_mc row (eight seeds at tt), the channels, tune, loops, start-up and testcode benches were not run on the stacked device.
+
 ## Open issues
 
 On the earlier ladder every code row was met at the four corners, but ff_cold kept only 0.6% of the limit at the 0.51 MHz setting, and with the source open the oscillation there ran 5.9% slow. The excess of negative conductance in that case is 4.2 uS against 2.0 uS at ss_hot with the source, and it is set by the rest of the loss on a1, which negres does not see. An amplitude loop that trims the tail to the loss would remove the excess at every corner. The a2 amplitude at the 2.5 MHz setting exceeds 0.1 V (110 mV at tt with the source, 126 mV open), where the excess is 5.8 uS at tt against 2.7 uS at 0.51 MHz. A smaller tracking part of the tail would lower it, at the cost of the start-up margin at 2.5 MHz, which is 1.7 at ss_hot.
