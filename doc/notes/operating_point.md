@@ -17,4 +17,6 @@ With the 10 ns fallback, `signoff sim signoff/lpf.toml channels --corner ff_cold
 
 ## Test code without a figure
 
-The same failure left the testcode bench without a code at tt, ss_cold and ff_cold in that clean-clone run. Its logs show the 10 us fallback at work: at ff_cold the cutoff at vctrl = 0.1 V read 1.15 MHz instead of 3.81 MHz, so the search found the 2.5 MHz setting outside the control range; at tt and ss_cold three runs at nearly the same control voltage returned different cutoffs and the search for 0.87 MHz gave up after twelve steps.
+The same clean-clone run left the testcode bench without a code at tt, ss_cold and ff_cold. With the 20 ns fallback in place, the bench at ff_cold still read 1.15 MHz at vctrl = 0.1 V, where the channels bench reads 3.81 MHz. The testcode deck drove vctrl from one PWL source whose first point was a default of 0.3 V, and the searches set its DC value with alter. Newton takes that DC value, but the transient fallback evaluates the source's time function at its first point, so every search step that fell back saw 0.3 V whatever the search had set. That gave the wrong cutoff at the top of the range at ff_cold (the 2.5 MHz setting then seemed outside the range), and at tt and ss_cold three tries at different control voltages returned the same 1.05 or 0.88 MHz, and the search gave up after twelve steps.
+
+The testcode and recovery decks now put the searched voltage on a DC source (vctl) and the run's steps on a PWL source in series (vrun), whose levels stay at zero until alterparam sets them after the search. The testcode bench at ff_cold then found all three settings and printed codes of 1254, 732 and 260, errors of -1.33, -1.09 and -2.90% (`signoff sim signoff/lpf.toml testcode --corner ff_cold --samples 0`, 2026-12-23). It fell back six times in its searches and took 24 minutes.
