@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout layout-png response recovery crossings osc-amplitude settle pending clean
+.PHONY: all test unit signoff layout layout-png response recovery crossings osc-amplitude settle settle-step pending clean
 
 all: rtl
 
@@ -43,6 +43,11 @@ osc-amplitude: layout
 # period of each osc_out edge after test_en rises, at the three settings
 settle: layout
 	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold --at setting=0,1,2 -j 3 --out build/settle
+
+# the same after a control step from the setting above, as the testcode bench steps it
+settle-step: layout
+	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold --at setting=1 --at from=2 -j 3 --out build/settle_step_dect
+	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold --at setting=0 --at from=1 -j 3 --out build/settle_step_bt
 
 # each block's shortest bench at the crossings, three corners at a time
 CROSSINGS := ff_hot_lv ss_hot_pb ff_cold_pw

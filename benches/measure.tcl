@@ -423,6 +423,30 @@ proc measure::edge_periods {crossings} {
     return $periods
 }
 
+# crossing from which every later period lies within a tolerance of the settled period
+# (the mean of the last ones); at least as many settled periods again must follow the last
+# period outside it, or the record has not settled
+proc measure::settled_after {crossings counted tolerance} {
+    set periods [measure::edge_periods $crossings]
+    set count [llength $periods]
+    if {$count < 2 * $counted} {
+        error "$count periods, fewer than [expr {2 * $counted}]"
+    }
+    set settled [expr {[tcl::mathop::+ {*}[lrange $periods end-[expr {$counted - 1}] end]] / double($counted)}]
+    set last -1
+    set index 0
+    foreach p $periods {
+        if {abs($p / $settled - 1.0) > $tolerance} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last >= $count - 2 * $counted} {
+        error "period [expr {$last + 1}] of $count lies outside [expr {$tolerance * 100}]% of the settled period"
+    }
+    return [lindex $crossings [expr {$last + 1}]]
+}
+
 # fewest edges a counter must ignore so that each of the next periods it counts
 # lies within a tolerance of the settled period (the mean of the last ones);
 # periods[i] belongs to edge i + 2, and ignoring k edges counts edges k + 2 to k + 1 + counted

@@ -194,13 +194,15 @@ proc osc_amplitude {folder} {
     figure amp_mv [expr {[dict get $result amplitude] * 1e3}]
 }
 
-# period of each rising edge of osc_out after test_en rises, and the edges a count
-# of eight periods must ignore to read every period within 0.5% of the settled one
+# period of each rising edge of osc_out after test_en rises, the edges a count of eight
+# periods must ignore to read every period within 0.5% of the settled one, and the time
+# from the start of the record after which every period is within it
 proc settle {folder} {
     lassign [record [file join $folder settle_osc_out.dat]] times values
     lassign [record [file join $folder settle_vdd.dat]] supply_times supplies
     set half [expr {[lindex $supplies 0] / 2.0}]
-    set periods [measure::edge_periods [measure::rising_crossings $times $values $half]]
+    set crossings [measure::rising_crossings $times $values $half]
+    set periods [measure::edge_periods $crossings]
     set settled [expr {[tcl::mathop::+ {*}[lrange $periods end-7 end]] / 8.0}]
     set edge 2
     foreach period $periods {
@@ -209,6 +211,7 @@ proc settle {folder} {
     }
     figure period_settled_us [expr {$settled * 1e6}]
     figure settle_edges [measure::settle_edges $periods 8 0.005]
+    figure settled_after_us [expr {[measure::settled_after $crossings 8 0.005] * 1e6}]
 }
 
 set bench [lindex $argv 0]

@@ -9,17 +9,19 @@ testcode: test code against the ac cutoff, whole filter with the counter
 .param cosim=0
 .param vctrl_bt=0 vctrl_dect=0 vctrl_wcdma=0
 
-* transient segments, one for each channel, each with reset, test_en and start
+* transient segments, one for each channel from the top of the range down, each with reset,
+* test_en and start. the first starts from the operating point at its control voltage, the
+* others from a control step, and their start waits out the step (settle bench, from setting)
 * a segment holds the counter's edges (2 ignored and 9 counted) and one more at 1.13 times
 * the period at 0.634 of the target cutoff after start, so an oscillation more than about
 * 13% slow prints no figure
-.param edges=12 slack=1.13 start_at=3u
-.param seg_dect={start_at + edges * slack / (0.634 * 0.51e6)}
-.param seg_wcdma={seg_dect + start_at + edges * slack / (0.634 * 0.87e6)}
-.param stop={seg_wcdma + start_at + edges * slack / (0.634 * 2.5e6)}
+.param edges=12 slack=1.13 start_first=3u start_step=10u
+.param seg_dect={start_first + edges * slack / (0.634 * 2.5e6)}
+.param seg_bt={seg_dect + start_step + edges * slack / (0.634 * 0.87e6)}
+.param stop={seg_bt + start_step + edges * slack / (0.634 * 0.51e6)}
 .param rst_at=0.5u test_at=1u
 .csparam seg_dect={seg_dect}
-.csparam seg_wcdma={seg_wcdma}
+.csparam seg_bt={seg_bt}
 .csparam stop={stop}
 
 * supply, reference and control
@@ -29,30 +31,32 @@ testcode: test code against the ac cutoff, whole filter with the counter
 vdd vdd 0 {vdd}
 iref vdd iref 5u
 vctl vctl_search 0 0
-vrun vctl_src vctl_search pwl(0 {vctrl_bt} {seg_dect} {vctrl_bt} {seg_dect+10n} {vctrl_dect}
-+ {seg_wcdma} {vctrl_dect} {seg_wcdma+10n} {vctrl_wcdma})
+vrun vctl_src vctl_search pwl(0 {vctrl_wcdma} {seg_dect} {vctrl_wcdma} {seg_dect+10n} {vctrl_dect}
++ {seg_bt} {vctrl_dect} {seg_bt+10n} {vctrl_bt})
 rctl vctl_src vctrl 1k
 
 * test mode
 vtest test_src 0 pwl(0 0 {test_at} 0 {test_at+1n} {vdd} {seg_dect} {vdd} {seg_dect+1n} 0
-+ {seg_dect+test_at} 0 {seg_dect+test_at+1n} {vdd} {seg_wcdma} {vdd} {seg_wcdma+1n} 0
-+ {seg_wcdma+test_at} 0 {seg_wcdma+test_at+1n} {vdd})
++ {seg_dect+test_at} 0 {seg_dect+test_at+1n} {vdd} {seg_bt} {vdd} {seg_bt+1n} 0
++ {seg_bt+test_at} 0 {seg_bt+test_at+1n} {vdd})
 rtest test_src test_en 1k
 ctest test_en 0 10f
 
 cosc osc_out 0 10f
 
 * counter clock, reset and start
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
+* a sine clock keeps the pulse's four breakpoints a period out of the transient, which tripled
+* its run time, and the bridge squares it at vdd/2 as an input buffer would
+vclk clk_src 0 sin({vdd/2} {vdd/2} 50meg)
 rclk clk_src clk_a 100
 vrst rst_src 0 pwl(0 0 {rst_at} 0 {rst_at+1n} {vdd} {seg_dect} {vdd} {seg_dect+1n} 0
-+ {seg_dect+rst_at} 0 {seg_dect+rst_at+1n} {vdd} {seg_wcdma} {vdd} {seg_wcdma+1n} 0
-+ {seg_wcdma+rst_at} 0 {seg_wcdma+rst_at+1n} {vdd})
++ {seg_dect+rst_at} 0 {seg_dect+rst_at+1n} {vdd} {seg_bt} {vdd} {seg_bt+1n} 0
++ {seg_bt+rst_at} 0 {seg_bt+rst_at+1n} {vdd})
 rrst rst_src rst_a 1k
 crst rst_a 0 20f
-vstart start_src 0 pwl(0 0 {start_at} 0 {start_at+1n} {vdd} {start_at+1u} {vdd} {start_at+1u+1n} 0
-+ {seg_dect+start_at} 0 {seg_dect+start_at+1n} {vdd} {seg_dect+start_at+1u} {vdd} {seg_dect+start_at+1u+1n} 0
-+ {seg_wcdma+start_at} 0 {seg_wcdma+start_at+1n} {vdd} {seg_wcdma+start_at+1u} {vdd} {seg_wcdma+start_at+1u+1n} 0)
+vstart start_src 0 pwl(0 0 {start_first} 0 {start_first+1n} {vdd} {start_first+1u} {vdd} {start_first+1u+1n} 0
++ {seg_dect+start_step} 0 {seg_dect+start_step+1n} {vdd} {seg_dect+start_step+1u} {vdd} {seg_dect+start_step+1u+1n} 0
++ {seg_bt+start_step} 0 {seg_bt+start_step+1n} {vdd} {seg_bt+start_step+1u} {vdd} {seg_bt+start_step+1u+1n} 0)
 rstart start_src start_a 1k
 cstart start_a 0 20f
 
@@ -71,7 +75,7 @@ set num_threads=1
 .endc
 .include benches/search.inc
 .control
-compose sample values $&seg_dect $&seg_wcdma $&stop
+compose sample values $&seg_dect $&seg_bt $&stop
 let sample = sample - 20n
 let k = 0
 foreach name bt dect wcdma
@@ -94,9 +98,9 @@ let code = (v(code0) gt half) + 2 * (v(code1) gt half) + 4 * (v(code2) gt half) 
 
 * code at the end of each segment, against the cutoff found above
 let k = 0
-foreach name bt dect wcdma
+foreach name wcdma dect bt
   let at = const.sample[k]
-  let fc = const.cutoff[k]
+  let fc = const.cutoff[2 - k]
   let done_at = -1
   let code_at = -1
   meas tran done_at find v(done_a) at=$&at

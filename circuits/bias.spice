@@ -3,6 +3,7 @@
 * reference
 xmref iref iref vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long diode, 5 ua sets vref
 xrref iref vref vss rppd w=0.5u l=10u $ ties the vref port to the diode, carries no dc current
+xciref iref vss cap_cmim w=30u l=30u $ about 1.4 pf, without it the node had only the diode's gate and transients from a dead circuit stalled there
 
 * pmos mirror gate
 xmpref pbias vref vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one iref copy

@@ -167,3 +167,15 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
      - The loops deck sets the input drive to zero before its first AC run. The input common-mode margins with the extracted int3 are 52.2 deg or more at the four corners, with one 0 dB crossing each (see the note on the loops).
      - loops bench at every corner; unit test of the generated deck (tests/loops.test)
      - yes
+   * - 24
+     - With the stacked replica triode, the 20 ns transient fallback stopped with "timestep too small" at one control voltage of the channels search at ff_cold. It starts from a dead circuit with the reference current applied at once, and the iref node carried only the gate of the reference diode.
+     - high
+     - A 1.4 pF MIM capacitor from iref to vss in the bias block. The channels bench at ff_cold then fell back 17 times without a failure (see the note on the operating point).
+     - channels bench at ff_cold; every bench through `signoff run`
+     - yes
+   * - 25
+     - After a control step the bias loop takes 6 to 21 us to settle, and the testcode bench started the counter 3 us after its steps, so code_wcdma read 6.5% slow at tt and 12.9% slow at ss_hot.
+     - high
+     - The testcode bench runs its channels from the top of the range down, the first from its own operating point, and starts the later counts 10 us after each step. The settle bench takes a starting setting and prints the settling time after a step (see the note on the test-mode blocks).
+     - testcode bench at every corner; settle bench with a starting setting (`make settle-step`)
+     - yes

@@ -244,6 +244,57 @@ test settle-never {a record still moving in its last fifth fails} -body {
     measure::settle_time $times $values 0.01 10e-6
 } -returnCodes error -match glob -result "no settling*"
 
+# rising edges whose first periods are given in us, then settled ones of 1 us
+proc edges {first settled} {
+    set t 0.0
+    set crossings [list $t]
+    foreach p [concat $first [lrepeat $settled 1.0]] {
+        set t [expr {$t + $p * 1e-6}]
+        lappend crossings $t
+    }
+    return $crossings
+}
+
+proc periods_of {crossings} {
+    return [measure::edge_periods $crossings]
+}
+
+test settled-after-known {three long periods end 3.32 us into the record} -body {
+    format %.2f [expr {1e6 * [measure::settled_after [edges {1.2 1.1 1.02} 30] 8 0.005]}]
+} -result 3.32
+
+test settled-after-short {short periods are outside the band as well} -body {
+    format %.2f [expr {1e6 * [measure::settled_after [edges {0.8 0.9 0.98} 30] 8 0.005]}]
+} -result 2.68
+
+test settled-after-inside {periods inside the band from the start give the first edge} -body {
+    format %.2f [expr {1e6 * [measure::settled_after [edges {1.004 0.997} 30] 8 0.005]}]
+} -result 0.00
+
+test settled-after-late {a period outside the band near the end has not settled} -body {
+    measure::settled_after [edges [concat [lrepeat 20 1.0] 1.02] 10] 8 0.005
+} -returnCodes error -match glob -result "period 21 of 31 lies outside*"
+
+test settled-after-few {a record with fewer periods than two windows fails} -body {
+    measure::settled_after [edges {} 10] 8 0.005
+} -returnCodes error -match glob -result "10 periods, fewer than 16"
+
+test settle-edges-known {three unsettled periods make three ignored edges} -body {
+    measure::settle_edges [periods_of [edges {1.2 1.1 1.02} 30]] 8 0.005
+} -result 3
+
+test settle-edges-late-worst {the worst period last in a window} -body {
+    measure::settle_edges [periods_of [edges {1.0 1.0 1.02} 30]] 8 0.005
+} -result 3
+
+test settle-edges-early-worst {the worst period first in a window} -body {
+    measure::settle_edges [periods_of [edges {1.02 1.0 1.0} 30]] 8 0.005
+} -result 1
+
+test settle-edges-few {a record with fewer periods than two windows fails} -body {
+    measure::settle_edges [periods_of [edges {} 12]] 8 0.005
+} -returnCodes error -match glob -result "12 periods, fewer than 16"
+
 # loop gain a0 / ((1 + s/p1)(1 + s/p2)) in db and degrees on a log grid
 proc two_pole {a0 p1 p2} {
     set freqs {}

@@ -24,9 +24,9 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | att_bt, att_dect, att_wcdma, at 2 fc | at least 40 dB | see below | | |
 | integ_gain_lo, int3 at the lowest cutoff | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
 | integ_gain_hi, int3 at the highest cutoff | at least 36 dB | 57.8 dB | 43.4 dB (ss_hot) | yes |
-| code_bt, test code against AC cutoff | +-5% | -2.3% | -2.3% (tt; ss_hot -1.7%, ff_cold -1.3% on the earlier replica device; ss_cold not run) | yes at the corners run |
-| code_dect | +-5% | -1.8% | -1.8% (tt; ss_hot -1.7%, ff_cold -1.1% on the earlier replica device; ss_cold not run) | yes at the corners run |
-| code_wcdma | +-5% | -6.5% | -12.9% (ss_hot) | no |
+| code_bt, test code against AC cutoff | +-5% | -2.4% | -4.5% (ff_cold) | yes |
+| code_dect | +-5% | -1.8% | -3.4% (ff_cold) | yes |
+| code_wcdma | +-5% | -0.6% | -1.7% (ss_hot, ff_cold) | yes |
 | osc, test oscillation against 0.634 fc at 2.5 MHz (osc_mc holds it under mismatch) | +-5% | -0.50% | -1.76% (ff_cold) | yes |
 | osc_open, the same with the source open | +-5% | -0.59% | -1.79% (ff_cold) | yes |
 | dr_wcdma, 2.5 MHz | at least 60 dB | 52.2 dB | 50.7 dB (ss_hot) | no |
@@ -36,7 +36,7 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | startup, settling after a 10 us supply ramp | at most 20 us | 9.7 us | 14.8 us (ss_hot) | yes |
 | model_*, counter_*, flow_* | | | | not built |
 
-Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. In a first cut each unit's triode device was five 1.6u/8u fingers. On that cut the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot), and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz. Those long fingers overfed the branches, and each unit's triode device is now four series levels of twenty branch fingers. On this device the osc and osc_open rows were run again at the four corners, the channels bench with its eight mismatch seeds at tt (every ripple and attenuation row met, ripple at most 1.18 dB), the testcode bench at tt and ss_hot and the loops bench at ss_cold. The code figures at ff_cold and the input common-mode margins at tt, ss_hot and ff_cold come from the 1.6u/8u cut, after the operating-point fallback and the loop bench's input drive were corrected (notes on the operating point and on the loops). The other rows above were not run again and come from the revision before the replica change. The testcode bench runs with int3 extracted and takes 21 to 24 minutes a corner. The test-code figures are from the whole filter and the counter co-simulated in ngspice.
+Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. In a first cut each unit's triode device was five 1.6u/8u fingers. On that cut the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot), and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz. Those long fingers overfed the branches, and each unit's triode device is now four series levels of twenty branch fingers. On this device the osc and osc_open rows were run again at the four corners, the channels bench with its eight mismatch seeds at tt (every ripple and attenuation row met, ripple at most 1.18 dB), the testcode bench at tt and ss_hot and the loops bench at ss_cold. The code figures at ff_cold and the input common-mode margins at tt, ss_hot and ff_cold come from the 1.6u/8u cut, after the operating-point fallback and the loop bench's input drive were corrected (notes on the operating point and on the loops). The other rows above were not run again and come from the revision before the replica change. The code rows come from the testcode bench at the four corners on this revision, after it was changed to run its channels from the top of the range down with the later counts started 10 us after each control step, and to clock the counter with a sine (notes on the test-mode blocks and on the counter). It runs with int3 extracted and took 709 to 883 s a corner, and 1608 s at ff_cold, where ten operating points fell back to the transient. The test-code figures are from the whole filter and the counter co-simulated in ngspice. A 1.4 pF capacitor on the iref node was added after the other rows were run. It has no effect on a DC solution, and of the filter benches only the channels bench at ff_cold and the testcode bench were run with it before the whole sign-off run.
 
 The channel rows, from the channels bench at each corner (worst of both signs of the common-mode current and both ends of the load window):
 

@@ -30,11 +30,22 @@ Period of each edge against the settled period, settle bench (2026-12-23), 500 k
 
 Two ignored edges are therefore enough at every corner run. The count then covers the periods that end on edges 4 to 11 when start comes with test_en, and later edges when start comes later, as it does in the test-code bench.
 
+At the 2.5 MHz setting the oscillation takes more periods to settle (settle bench, `--at setting=2`, on the stacked replica triode, 2026-12-23).
+
+| corner | edge 3 | edge 4 | edge 5 | edge 6 | ignored edges needed | within 0.5% after |
+|---|---|---|---|---|---|---|
+| tt | +12.0% | +9.0% | +0.64% | +0.44% | 4 | 3.11 us |
+| ss_cold | +12.9% | +17.8% | +0.96% | +0.54% | 5 | 3.77 us |
+| ss_hot | +8.0% | +23.9% | +0.66% | +0.53% | 5 | 3.83 us |
+| ff_cold | +16.6% | +1.79% | +0.91% | +0.43% | 4 | 3.12 us |
+
+The times count from the start of the record, and test_en rises at 1 us. With start together with test_en, two ignored edges leave unsettled periods in the count at this setting. Start must therefore come at least 2 us after test_en rises, so that the first counted period begins at least 3.26 us after test_en, later than the 2.83 us the slowest corner needs. The testcode bench starts 2 us after test_en. A counter that ignores five edges would remove this condition, and it is not built yet.
+
 ## Problems met
 
 **One Icarus run per ngspice process.** A second analysis with the d_cosim instance fails with "This VVP simulation has already run and can not be reused". An AC analysis counts, because its operating point starts the co-simulation. The testcode bench therefore keeps the counter out of the circuit (.if on the parameter cosim) during the AC searches, switches it in with alterparam and reset, and measures the three channels in one transient with a reset, test_en and start for each.
 
-**Clock cost in the transient.** The first bench had a 20 fF capacitor behind the clock's source resistance and a 1 ns maximum step, and took about 60 timepoints per clock period, because every pulse corner started a fast RC transient. With the source resistance alone and a 5 ns maximum step it takes about 23. The 280 us transient of the whole filter took about 21 minutes at tt (reltol 1e-4, nothing else running), and about 29 minutes in a whole sign-off run with reltol 1e-3, where it was the longest bench. With two ignored edges the transient is 84 us long, and the bench took 502 to 585 s a corner with two other simulations running, and 544 s at tt with none.
+**Clock cost in the transient.** The first bench had a 20 fF capacitor behind the clock's source resistance and a 1 ns maximum step, and took about 60 timepoints per clock period, because every pulse corner started a fast RC transient. With the source resistance alone and a 5 ns maximum step it takes about 23. The 280 us transient of the whole filter took about 21 minutes at tt (reltol 1e-4, nothing else running), and about 29 minutes in a whole sign-off run with reltol 1e-3, where it was the longest bench. With two ignored edges the transient is 84 us long, and the bench took 502 to 585 s a corner with two other simulations running, and 544 s at tt with none. On the later ladder the same transient took about 18 minutes of a 21 to 24 minute bench. The pulse's four corners a period are breakpoints, and ngspice cuts its step after each one. The clock is now a 50 MHz sine of full swing behind the same 100 ohm, which the input bridge squares at vdd/2. At tt the bench then took 704 s against 1295 s with the pulse, with the same three codes (1266, 737 and 270; `signoff sim` of a copy of the testcode deck with either clock, both runs side by side, 2026-12-23).
 
 **Operating point of a PWL source with a DC value.** ngspice takes the DC value for the transient operating point too, so vctrl started at the AC value. vctl has no DC value in the netlist, and the AC searches set it with alter, which reset clears.
 

@@ -20,3 +20,14 @@ With the 10 ns fallback, `signoff sim signoff/lpf.toml channels --corner ff_cold
 The same clean-clone run left the testcode bench without a code at tt, ss_cold and ff_cold. With the 20 ns fallback in place, the bench at ff_cold still read 1.15 MHz at vctrl = 0.1 V, where the channels bench reads 3.81 MHz. The testcode deck drove vctrl from one PWL source whose first point was a default of 0.3 V, and the searches set its DC value with alter. Newton takes that DC value, but the transient fallback evaluates the source's time function at its first point, so every search step that fell back saw 0.3 V whatever the search had set. That gave the wrong cutoff at the top of the range at ff_cold (the 2.5 MHz setting then seemed outside the range), and at tt and ss_cold three tries at different control voltages returned the same 1.05 or 0.88 MHz, and the search gave up after twelve steps.
 
 The testcode and recovery decks now put the searched voltage on a DC source (vctl) and the run's steps on a PWL source in series (vrun), whose levels stay at zero until alterparam sets them after the search. The testcode bench at ff_cold then found all three settings and printed codes of 1254, 732 and 260, errors of -1.33, -1.09 and -2.90% (`signoff sim signoff/lpf.toml testcode --corner ff_cold --samples 0`, 2026-12-23). It fell back six times in its searches and took 24 minutes.
+
+## Transient fallback that stalled on the reference node
+
+With the triode device of each replica unit built as four series levels, the clean-clone sign-off run again gave no ripple or attenuation figures at ff_cold. In the dect search of the channels bench, at one control voltage, Newton, gmin stepping and source stepping failed, and the 20 ns fallback stopped with "Transient op failed, timestep too small" and NaN on every node. The search alone (`signoff sim` of a copy of the channels deck that runs only the search, ff_cold, 2026-12-23) repeats the failure at the same step. The fallback starts from a dead circuit and applies the 5 uA reference current at once, and the iref node then carried only the gate of the reference diode, the same node that the earlier 100 ns fallback had stalled on.
+
+Fix: a 1.4 pF MIM capacitor (xciref) from iref to vss in the bias block. With it, the same search fell back nine times and finished every time, and `signoff sim signoff/lpf.toml channels --corner ff_cold --samples 0` fell back 17 times, failed none, and gave 0.82, 1.00 and 1.23 dB of ripple and 44.9, 45.7 and 46.6 dB of attenuation in 1073 s (2026-12-23). The capacitor has no effect on any DC solution, so the Newton failures themselves remain. A ramp of the fallback's sources (`optran 1 1 1 20n 60u 10u`) was also tried at one point. It finished, but with vref at 0.247 V against 0.496 V from the run without the ramp, so the ramp is not used.
+
+## Overload transients of the dr bench at ss_cold
+
+At ss_cold the dr bench's transients at 15 and 20 uA of input, about twice the full scale, stop with "Timestep too small" and "trouble with node iref" at 2.79 and 3.17 us. The operating points of these runs converged without the fallback. The stop stays at the same time with the 1.4 pF capacitor on iref and with the reference resistor shorted (vref and iref one net), so the node only names where Newton gave up. Its cause was not traced. The dr row is open, and the 2 to 11 uA transients, which bracket the 1% full scale, finish.
+

@@ -83,6 +83,7 @@ Each run time is the wall time of `signoff sim` with two other simulations runni
 | 4 | linear loss and pair gm three times, pair W = 8u, tail at 34u | osc_amplitude, ff_cold, 0.51 MHz | -4.75%, -6.2% | -6.4%, -8.6% (reverted) |
 | 5 | beta-multiplier tail at 130u, linear loss as in attempt 3 | settle, 0.51 MHz, 500 kohm | -3.4% (ss_cold), -4.75% (ff_cold), attempt 3 | -2.2% (tt), -2.6% (ss_cold), +0.02% (ss_hot), -4.45% (ff_cold) |
 | 6 | attempt 5 with two ignored edges and the shorter testcode | testcode, four corners | code_bt -4.1% (tt), -9.4% (ss_cold), -9.3% (ff_cold) | code_bt -2.2% (tt), -2.6% (ss_cold), -0.05% (ss_hot), -4.4% (ff_cold), every code row met |
+| 7 | channels run from the top of the range down, later counts started 10 us after each control step, sine clock | testcode, ss_hot | code_wcdma -12.9% (clean-clone sign-off run, stacked replica triode) | -1.72% |
 
 The settle bench reads the settled period of osc_out, not the counter's code, so attempts 1 and 5 are compared with the code rows through 0.634 fc only.
 
@@ -137,7 +138,7 @@ The figures above were made before the ladder got its regulated stacks, its lead
 | ss_hot | -2.52% | -2.45% | -7.90% |
 | ff_cold | -5.34% | -4.35% | -3.99% |
 
-code_bt at ff_cold and code_wcdma at ss_hot are short again. At ss_hot the osc bench puts the settled oscillation at the 2.5 MHz setting only 1.8% slow, while the counter reads 7.9% slow, so the two ignored edges that were enough at 0.51 MHz leave unsettled periods in the count there, where the start-up margin is 1.7. The settle sweep has to be run at the 2.5 MHz setting at every corner before the edge count is set again.
+code_bt at ff_cold and code_wcdma at ss_hot are short again. At ss_hot the osc bench puts the settled oscillation at the 2.5 MHz setting only 1.8% slow, while the counter reads 7.9% slow, which was taken then for unsettled periods after test_en. The section "Control steps in the test-code run" below gives the cause that was found, the control step before that segment.
 
 ## Long replica fingers at the 2.5 MHz setting
 
@@ -165,6 +166,31 @@ Test oscillation at the 2.5 MHz setting, osc bench (`signoff sim signoff/lpf.tom
 | ff_cold | -0.33% / -1.76% | 102 / 91 mV | -0.45% / -1.79% | 114 / 102 mV |
 
 At ff_cold the operating point fell back to the transient in five steps of the search and in both transients, as it did in the clean-clone run. With the stacked device the pairs a2 to a5 sit within 7 mV of vref at all four corners, and every error lies within 1.8% of 0.634 fc. The a2 amplitude exceeds 0.1 V at every corner with the source open, and at tt and ss_hot with the source as well. The osc_mc row (eight seeds at tt), the channels, tune, loops, start-up and testcode benches were not run on the stacked device.
+
+## Control steps in the test-code run
+
+On the stacked device the testcode bench read code_wcdma 6.5% slow at tt and 12.9% slow at ss_hot (clean-clone sign-off run, 2026-12-23), while the osc bench put the settled oscillation at that setting within 1.4%. The bench then ran its channels from the bottom of the range up, so the 2.5 MHz segment began with a control step from the 0.87 MHz setting and started the counter 3 us later. After that step the bias loop takes about 20 us to settle at ss_hot. For the first microseconds node_b sits about 35 mV off vbp and the OTA moves vcas by about 30 mV/us, and the last part decays with a time constant of about 4 us. The osc period follows vcas. At the 2.5 MHz setting with no step, the oscillation is within 0.5% 3.2 us after the transient starts (test_en at 1 us, ss_hot).
+
+The settle bench now takes a setting to start from (`make settle-step`), with vctrl stepped to the setting 10 ns into the transient and test_en at 1 us. It prints the time after which every period lies within 0.5% of the settled one (settled_after_us).
+
+| step, settle bench, 2026-12-23 | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 2.5 to 0.87 MHz setting | 6.3 us | 8.0 us | 10.2 us | 5.0 us |
+| 0.87 to 0.51 MHz setting | not run | not run | 4.6 us | not run |
+| 0.87 to 2.5 MHz setting | not run | not run | 21.2 us | not run |
+
+The testcode bench now runs the channels from the top of the range down. The 2.5 MHz segment starts from the operating point at its own control voltage, and in the two later segments start comes 10 us after the control step, so the first counted period begins at least 13.7 us after it. With the sine clock (counter note) the bench at ss_hot gave -1.72, -1.70 and -1.67% at the 2.5, 0.87 and 0.51 MHz settings (codes 257, 739 and 1258) in 709 s, with other runs beside it (`signoff sim signoff/lpf.toml testcode --corner ss_hot --samples 0`, 2026-12-23).
+
+| corner, testcode bench, 2026-12-23 | code_wcdma | code_dect | code_bt | run time |
+|---|---|---|---|---|
+| tt | -0.60% (254) | -1.79% (737) | -2.35% (1267) | 883 s |
+| ss_cold | +0.22% (252) | -1.10% (733) | -2.14% (1264) | 787 s |
+| ss_hot | -1.72% (257) | -1.70% (739) | -1.67% (1258) | 709 s |
+| ff_cold | -1.75% (257) | -3.41% (750) | -4.45% (1295) | 1608 s |
+
+The tt, ss_cold and ff_cold runs ran side by side (`signoff sim signoff/lpf.toml testcode --corner tt,ss_cold,ff_cold --samples 0 -j 3`). At ff_cold the operating point fell back to the transient ten times, which accounts for most of the longer run.
+
+A measurement after a control step that raises the cutoff must wait longer, 21 us at ss_hot to the 2.5 MHz setting. No row holds that case, and the testcode bench does not run it.
 
 ## Open issues
 
