@@ -31,3 +31,5 @@ Fix: a 1.4 pF MIM capacitor (xciref) from iref to vss in the bias block. With it
 
 At ss_cold the dr bench's transients at 15 and 20 uA of input, about twice the full scale, stop with "Timestep too small" and "trouble with node iref" at 2.79 and 3.17 us. The operating points of these runs converged without the fallback. The stop stays at the same time with the 1.4 pF capacitor on iref and with the reference resistor shorted (vref and iref one net), so the node only names where Newton gave up. Its cause was not traced. The dr row is open, and the 2 to 11 uA transients, which bracket the 1% full scale, finish.
 
+In the clean-clone sign-off run of the revision with the iref capacitor (2026-12-23), the dr bench at ff_cold also stopped, in one of its transients at 21.9 us of 24 us, again naming iref. The run before the capacitor had given 50.9 dB at ff_cold. Whether the capacitor caused this stop was not tested, because the dr row is open in any case, and ff_cold prints no dr figure on this revision.
+
