@@ -5,6 +5,7 @@ channels: ripple and attenuation at the three channel settings
 .include benches/op.inc
 
 .csparam search_first=0
+.csparam search_tolerance=0.002
 .control
 set num_threads=1
 .endc
@@ -23,7 +24,7 @@ foreach name bt dect wcdma
       alter icmn dc=$icm
       alter vlp dc=$vload
       alter vln dc=$vload
-      ac dec 100 1k 20meg
+      ac dec 100 10k 20meg
       let gain = db(v(senp)-v(senn))
       wrdata ch_{$name}_{$icm}_{$vload}.dat gain
     end

@@ -5,6 +5,8 @@ dr: dynamic range at the 2.5 mhz setting, 1% thd full scale over .noise up to th
 .include benches/op.inc
 
 .csparam search_first=2
+* the noise is taken up to the cutoff found, so 1% of the setting is close enough
+.csparam search_tolerance=0.01
 .control
 set num_threads=1
 .endc
@@ -37,7 +39,7 @@ set filetype=ascii
 write dr_noise_devices.raw
 
 * 500 khz at rising amplitude, the last four of twelve periods kept
-foreach amplitude 2u 4u 6u 8u 11u 15u 20u
+foreach amplitude 2u 4u 6u 8u 11u 13u
   alter @iinp[sin] = [ 0 $amplitude 500k ]
   alter @iinn[sin] = [ 0 -$amplitude 500k ]
   tran 5n 24u 16u 5n

@@ -423,6 +423,14 @@ proc measure::edge_periods {crossings} {
     return $periods
 }
 
+# settled period, the mean of the last ones
+proc measure::settled_period {periods counted} {
+    if {$counted < 1 || [llength $periods] < $counted} {
+        error "[llength $periods] periods, fewer than $counted"
+    }
+    return [expr {[tcl::mathop::+ {*}[lrange $periods end-[expr {$counted - 1}] end]] / double($counted)}]
+}
+
 # crossing from which every later period lies within a tolerance of the settled period
 # (the mean of the last ones); at least as many settled periods again must follow the last
 # period outside it, or the record has not settled
@@ -432,7 +440,7 @@ proc measure::settled_after {crossings counted tolerance} {
     if {$count < 2 * $counted} {
         error "$count periods, fewer than [expr {2 * $counted}]"
     }
-    set settled [expr {[tcl::mathop::+ {*}[lrange $periods end-[expr {$counted - 1}] end]] / double($counted)}]
+    set settled [measure::settled_period $periods $counted]
     set last -1
     set index 0
     foreach p $periods {
@@ -455,7 +463,7 @@ proc measure::settle_edges {periods counted tolerance} {
     if {$count < 2 * $counted} {
         error "$count periods, fewer than [expr {2 * $counted}]"
     }
-    set settled [expr {[tcl::mathop::+ {*}[lrange $periods end-[expr {$counted - 1}] end]] / double($counted)}]
+    set settled [measure::settled_period $periods $counted]
     for {set k 0} {$k + $counted <= $count - $counted} {incr k} {
         set worst 0.0
         foreach p [lrange $periods $k [expr {$k + $counted - 1}]] {

@@ -16,6 +16,8 @@ vtest test_src 0 pwl(0 0 {test_at} 0 {test_at+1n} {vdd})
 rtest test_src test_en 1k
 
 .csparam search_first=2
+* the figures are taken against the cutoff found, so 1% of the setting is close enough
+.csparam search_tolerance=0.01
 .control
 set num_threads=1
 .endc
@@ -29,14 +31,18 @@ alter vctl dc=vsetting
 
 * source at 500 kohm, then open (5 mohm a side)
 save v(xlpf.a2p) v(xlpf.a2n)
-tran 2n $&stop
+tran 5n $&stop
 let a2 = v(xlpf.a2p) - v(xlpf.a2n)
 wrdata osc_a2.dat a2
 
+* reset, so the operating point does not start from the end of the first transient, where
+* the fallback failed at ff_cold while it finished from a fresh circuit
+reset
+alter vctl dc=vsetting
 alter rsp 5meg
 alter rsn 5meg
 save v(xlpf.a2p) v(xlpf.a2n)
-tran 2n $&stop
+tran 5n $&stop
 let a2 = v(xlpf.a2p) - v(xlpf.a2n)
 wrdata osc_a2_open.dat a2
 .endc

@@ -24,6 +24,7 @@ alterparam negres tail_length=$&tail
 reset
 .endc
 .csparam search_first={setting}
+.csparam search_tolerance=0.002
 .include benches/search.inc
 .control
 let vsetting = const.found[$&setting]

@@ -203,7 +203,7 @@ proc settle {folder} {
     set half [expr {[lindex $supplies 0] / 2.0}]
     set crossings [measure::rising_crossings $times $values $half]
     set periods [measure::edge_periods $crossings]
-    set settled [expr {[tcl::mathop::+ {*}[lrange $periods end-7 end]] / 8.0}]
+    set settled [measure::settled_period $periods 8]
     set edge 2
     foreach period $periods {
         figure [format "period_%02d_dev_pct" $edge] [expr {($period / $settled - 1.0) * 100.0}]

@@ -5,6 +5,7 @@ power: idle supply power at the 2.5 mhz setting, from a transient
 .include benches/op.inc
 
 .csparam search_first=2
+.csparam search_tolerance=0.002
 .control
 set num_threads=1
 .endc

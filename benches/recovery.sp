@@ -9,6 +9,7 @@ recovery: return to the response after bad inputs at the 2.5 mhz setting
 * transient fallback of an operating point takes a pwl source at its first point
 .param vset=0 vbad=0 testbad=0 burst=0
 .csparam search_first=2
+.csparam search_tolerance=0.002
 .csparam supply={vdd}
 vdd vdd 0 {vdd}
 iref vdd iref 5u

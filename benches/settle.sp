@@ -22,6 +22,7 @@ rtest test_src test_en 1k
 cosc osc_out 0 10f
 
 .csparam search_first={from >= 0 ? min(setting, from) : setting}
+.csparam search_tolerance=0.002
 .control
 set num_threads=1
 .endc

@@ -12,10 +12,10 @@ testcode: test code against the ac cutoff, whole filter with the counter
 * transient segments, one for each channel from the top of the range down, each with reset,
 * test_en and start. the first starts from the operating point at its control voltage, the
 * others from a control step, and their start waits out the step (settle bench, from setting)
-* a segment holds the counter's edges (2 ignored and 9 counted) and one more at 1.13 times
+* a segment holds the counter's edges (5 ignored and 9 counted) and one more at 1.13 times
 * the period at 0.634 of the target cutoff after start, so an oscillation more than about
 * 13% slow prints no figure
-.param edges=12 slack=1.13 start_first=3u start_step=10u
+.param edges=15 slack=1.13 start_first=3u start_step=10u
 .param seg_dect={start_first + edges * slack / (0.634 * 2.5e6)}
 .param seg_bt={seg_dect + start_step + edges * slack / (0.634 * 0.87e6)}
 .param stop={seg_bt + start_step + edges * slack / (0.634 * 0.51e6)}
@@ -70,6 +70,8 @@ adac [c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] [code10 code9 code8 code7 code6 co
 .endif
 
 .csparam search_first=0
+* the figures are taken against the cutoff found, so 1% of the setting is close enough
+.csparam search_tolerance=0.01
 .control
 set num_threads=1
 .endc

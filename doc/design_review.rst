@@ -179,3 +179,15 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
      - The testcode bench runs its channels from the top of the range down, the first from its own operating point, and starts the later counts 10 us after each step. The settle bench takes a starting setting and prints the settling time after a step (see the note on the test-mode blocks).
      - testcode bench at every corner; settle bench with a starting setting (`make settle-step`)
      - yes
+   * - 26
+     - At the 2.5 MHz setting the oscillation needs 4 ignored edges at tt and ff_cold and 5 at ss_cold and ss_hot before its periods lie within 0.5% of the settled one, when start comes with test_en. The counter ignored two, which held only with start at least 2 us after test_en.
+     - medium
+     - The counter ignores five edges, so start may come with test_en. The testcode segments hold 15 edges, and its transient grew from 98.1 to 116.8 us.
+     - counter testbench (tests/rtl); testcode bench at every corner; settle bench at the three settings (`make settle`)
+     - yes
+   * - 27
+     - In the osc bench the operating point of the source-open transient started from the end of the first transient. At ff_cold, with the control voltage that a 1% search tolerance found, its fallback then stopped with "timestep too small" at inp, while the same operating point from a fresh circuit finished with first steps of 10, 20 and 30 ns.
+     - high
+     - The osc bench resets the circuit before the source-open transient. The search tolerance itself did not cause the stop, which follows the starting state (see the note on the operating point).
+     - osc bench at ff_cold
+     - yes

@@ -7,7 +7,7 @@ module fc_counter (
     output logic        done
 );
 
-    localparam int SettleEdges = 2;
+    localparam int SettleEdges = 5;
     localparam int Periods = 8;
     localparam int TimeoutCycles = 4096;
     localparam logic [10:0] CodeMax = 11'h7ff;

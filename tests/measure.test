@@ -255,10 +255,6 @@ proc edges {first settled} {
     return $crossings
 }
 
-proc periods_of {crossings} {
-    return [measure::edge_periods $crossings]
-}
-
 test settled-after-known {three long periods end 3.32 us into the record} -body {
     format %.2f [expr {1e6 * [measure::settled_after [edges {1.2 1.1 1.02} 30] 8 0.005]}]
 } -result 3.32
@@ -280,20 +276,28 @@ test settled-after-few {a record with fewer periods than two windows fails} -bod
 } -returnCodes error -match glob -result "10 periods, fewer than 16"
 
 test settle-edges-known {three unsettled periods make three ignored edges} -body {
-    measure::settle_edges [periods_of [edges {1.2 1.1 1.02} 30]] 8 0.005
+    measure::settle_edges [measure::edge_periods [edges {1.2 1.1 1.02} 30]] 8 0.005
 } -result 3
 
 test settle-edges-late-worst {the worst period last in a window} -body {
-    measure::settle_edges [periods_of [edges {1.0 1.0 1.02} 30]] 8 0.005
+    measure::settle_edges [measure::edge_periods [edges {1.0 1.0 1.02} 30]] 8 0.005
 } -result 3
 
 test settle-edges-early-worst {the worst period first in a window} -body {
-    measure::settle_edges [periods_of [edges {1.02 1.0 1.0} 30]] 8 0.005
+    measure::settle_edges [measure::edge_periods [edges {1.02 1.0 1.0} 30]] 8 0.005
 } -result 1
 
 test settle-edges-few {a record with fewer periods than two windows fails} -body {
-    measure::settle_edges [periods_of [edges {} 12]] 8 0.005
+    measure::settle_edges [measure::edge_periods [edges {} 12]] 8 0.005
 } -returnCodes error -match glob -result "12 periods, fewer than 16"
+
+test settled-period-known {the mean of the last periods only} -body {
+    measure::settled_period {5.0 1.0 2.0 3.0} 3
+} -result 2.0
+
+test settled-period-few {fewer periods than the mean takes fails} -body {
+    measure::settled_period {1.0 2.0} 3
+} -returnCodes error -match glob -result "2 periods, fewer than 3"
 
 # loop gain a0 / ((1 + s/p1)(1 + s/p2)) in db and degrees on a log grid
 proc two_pole {a0 p1 p2} {

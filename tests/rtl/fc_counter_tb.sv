@@ -4,7 +4,7 @@ module fc_counter_tb;
 
     localparam real ClockPeriod = 20.0;
     localparam int TimeoutCycles = 4096;
-    localparam int SettleEdges = 2;
+    localparam int SettleEdges = 5;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;

@@ -24,19 +24,19 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | att_bt, att_dect, att_wcdma, at 2 fc | at least 40 dB | see below | | |
 | integ_gain_lo, int3 at the lowest cutoff | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
 | integ_gain_hi, int3 at the highest cutoff | at least 36 dB | 57.8 dB | 43.4 dB (ss_hot) | yes |
-| code_bt, test code against AC cutoff | +-5% | -2.4% | -4.5% (ff_cold) | yes |
-| code_dect | +-5% | -1.8% | -3.4% (ff_cold) | yes |
-| code_wcdma | +-5% | -0.6% | -1.7% (ss_hot, ff_cold) | yes |
-| osc, test oscillation against 0.634 fc at 2.5 MHz (osc_mc holds it under mismatch) | +-5% | -0.50% | -1.76% (ff_cold) | yes |
-| osc_open, the same with the source open | +-5% | -0.59% | -1.79% (ff_cold) | yes |
-| dr_wcdma, 2.5 MHz | at least 60 dB | 52.2 dB | 50.7 dB (ss_hot) | no |
+| code_bt, test code against AC cutoff | +-5% | -2.4% | -4.6% (ff_cold) | yes |
+| code_dect | +-5% | -1.5% | -3.2% (ff_cold) | yes |
+| code_wcdma | +-5% | -0.3% | -2.1% (ff_cold) | yes |
+| osc, test oscillation against 0.634 fc at 2.5 MHz (osc_mc holds it under mismatch) | +-5% | -0.52% | -1.73% (ff_cold) | yes |
+| osc_open, the same with the source open | +-5% | -0.61% | -1.75% (ff_cold) | yes |
+| dr_wcdma, 2.5 MHz | at least 60 dB | 52.5 dB | 50.7 dB (ss_hot) | no |
 | power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.63 mW | | yes |
 | bias_pm_lo, bias_pm_hi | at least 45 deg | 105, 114 deg | 58 deg (ss_cold, 1.0 V) | yes |
 | cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 112, 59 deg | 54.5 deg (ss_cold, stacked replica triode); 52.2 deg (ff_cold, earlier replica device) | yes |
 | startup, settling after a 10 us supply ramp | at most 20 us | 9.7 us | 14.8 us (ss_hot) | yes |
 | model_*, counter_*, flow_* | | | | not built |
 
-Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. In a first cut each unit's triode device was five 1.6u/8u fingers. On that cut the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot), and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz. Those long fingers overfed the branches, and each unit's triode device is now four series levels of twenty branch fingers. On this device the osc and osc_open rows were run again at the four corners, the channels bench with its eight mismatch seeds at tt (every ripple and attenuation row met, ripple at most 1.18 dB), the testcode bench at tt and ss_hot and the loops bench at ss_cold. The code figures at ff_cold and the input common-mode margins at tt, ss_hot and ff_cold come from the 1.6u/8u cut, after the operating-point fallback and the loop bench's input drive were corrected (notes on the operating point and on the loops). The other rows above were not run again and come from the revision before the replica change. The code rows come from the testcode bench at the four corners on this revision, after it was changed to run its channels from the top of the range down with the later counts started 10 us after each control step, and to clock the counter with a sine (notes on the test-mode blocks and on the counter). It runs with int3 extracted and took 709 to 883 s a corner, and 1608 s at ff_cold, where ten operating points fell back to the transient. The test-code figures are from the whole filter and the counter co-simulated in ngspice. A 1.4 pF capacitor on the iref node was added after the other rows were run. It has no effect on a DC solution, and of the filter benches only the channels bench at ff_cold and the testcode bench were run with it before the whole sign-off run.
+Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. In a first cut each unit's triode device was five 1.6u/8u fingers. On that cut the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot), and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz. Those long fingers overfed the branches, and each unit's triode device is now four series levels of twenty branch fingers. On this device the osc and osc_open rows were run again at the four corners, the channels bench with its eight mismatch seeds at tt (every ripple and attenuation row met, ripple at most 1.18 dB), the testcode bench at tt and ss_hot and the loops bench at ss_cold. The code figures at ff_cold and the input common-mode margins at tt, ss_hot and ff_cold come from the 1.6u/8u cut, after the operating-point fallback and the loop bench's input drive were corrected (notes on the operating point and on the loops). The other rows above were not run again and come from the revision before the replica change. The code rows come from the testcode bench on this revision, with the counter ignoring five edges and the control-voltage search shared between the settings, at tt, ss_hot and ff_cold (ss_cold was last run with two ignored edges, +0.22, -1.10 and -2.14%). It runs with int3 extracted and took 747 to 1363 s a corner (note on the test-mode blocks). The osc rows at tt and ff_cold come from the osc bench with its 5 ns step and its reset before the source-open case, and the channels bench was run again with the shared search at tt, and at ff_cold before the search's interpolation moved to ln(vctrl), and its figures moved by at most 0.01 dB. The dr bench now runs amplitudes up to 13 uA, and gives 52.5 dB at ss_cold and 50.9 dB at ff_cold, where it printed no figure before, while tt (52.5 dB) was run with amplitudes up to 20 uA (note on the dynamic range). The test-code figures are from the whole filter and the counter co-simulated in ngspice. A 1.4 pF capacitor on the iref node was added after the other rows were run. It has no effect on a DC solution, and of the filter benches only the channels bench at ff_cold and the testcode bench were run with it before the whole sign-off run.
 
 The channel rows, from the channels bench at each corner (worst of both signs of the common-mode current and both ends of the load window):
 
@@ -71,7 +71,7 @@ The counter (rtl/fc_counter.sv) has its own ports:
 | rst_n | in | asynchronous reset, active low |
 | start | in | synchronous to clk; a rising edge starts a measurement and clears done on the next clock; ignored during a measurement |
 | osc_in | in | osc_out of the filter |
-| code[10:0] | out | clk cycles over eight oscillation periods after two ignored edges, saturating at 2047; held until the next result |
+| code[10:0] | out | clk cycles over eight oscillation periods after five ignored edges, saturating at 2047; held until the next result |
 | done | out | valid flag, held until the next start; a timeout of 4096 cycles gives done with 2047 |
 
 The cutoff is predicted as fc = 630.9 MHz / code.

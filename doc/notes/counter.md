@@ -1,6 +1,6 @@
 # Cutoff counter
 
-fc_counter measures the test oscillation of the filter against the 50 MHz clock. osc_in passes a two-flop synchroniser and a rising-edge detector. A rising edge of start begins a run, which ignores the first two rising edges while the oscillation settles. The third edge opens the count and the eleventh edge closes it, so the code is the number of clock cycles in eight periods, and the cutoff is predicted as 630.9 MHz / code.
+fc_counter measures the test oscillation of the filter against the 50 MHz clock. osc_in passes a two-flop synchroniser and a rising-edge detector. A rising edge of start begins a run, which ignores the first five rising edges while the oscillation settles. The sixth edge opens the count and the fourteenth edge closes it, so the code is the number of clock cycles in eight periods, and the cutoff is predicted as 630.9 MHz / code.
 
 | event | result |
 |---|---|
@@ -8,16 +8,16 @@ fc_counter measures the test oscillation of the filter against the 50 MHz clock.
 | start during a run | ignored |
 | start held high | one run only |
 | start already high when reset ends | not taken as a request |
-| eleventh rising edge | code is loaded and done is asserted |
+| fourteenth rising edge | code is loaded and done is asserted |
 | more than 2047 cycles | code saturates at 2047 |
 | no result 4096 cycles (81.92 us) after start | done is asserted with code 2047 |
 | rst_n low | code and done are cleared at once and the run is abandoned |
 
-The timeout is 16 periods of the oscillation that reads 2047 (5.12 us), while a run that ends below saturation lasts at most 11 such periods after start (the opening edge can come up to one period late), so every such run ends before it. code keeps its old value during a run.
+The timeout is 16 periods of the oscillation that reads 2047 (5.12 us), while a run that ends below saturation lasts at most 14 such periods after start (the opening edge can come up to one period late), so every such run ends before it. code keeps its old value during a run.
 
 ## Settling
 
-The number of ignored edges comes from the settle bench (`make settle`), which records the period of every rising edge of osc_out after test_en rises at the 0.51 MHz setting. The first edge is followed within about 55 ns by a second one, and the first whole period is 14 to 22% long. From the fourth edge on, every period lies within 0.06% of the settled one.
+The number of ignored edges comes from the settle bench (`make settle`), which records the period of every rising edge of osc_out after test_en rises at each setting. At the 0.51 MHz setting the first edge is followed within about 55 ns by a second one, and the first whole period is 14 to 22% long. From the fourth edge on, every period lies within 0.06% of the settled one.
 
 Period of each edge against the settled period, settle bench (2026-12-23), 500 kohm source:
 
@@ -28,7 +28,7 @@ Period of each edge against the settled period, settle bench (2026-12-23), 500 k
 | ss_hot | -98.5% | +20.1% | +0.05% | within 0.007% | 3.093 us | 2 |
 | ff_cold | -98.3% | +13.8% | +0.02% | within 0.003% | 3.243 us | 2 |
 
-Two ignored edges are therefore enough at every corner run. The count then covers the periods that end on edges 4 to 11 when start comes with test_en, and later edges when start comes later, as it does in the test-code bench.
+Two ignored edges would be enough at this setting.
 
 At the 2.5 MHz setting the oscillation takes more periods to settle (settle bench, `--at setting=2`, on the stacked replica triode, 2026-12-23).
 
@@ -39,7 +39,7 @@ At the 2.5 MHz setting the oscillation takes more periods to settle (settle benc
 | ss_hot | +8.0% | +23.9% | +0.66% | +0.53% | 5 | 3.83 us |
 | ff_cold | +16.6% | +1.79% | +0.91% | +0.43% | 4 | 3.12 us |
 
-The times count from the start of the record, and test_en rises at 1 us. With start together with test_en, two ignored edges leave unsettled periods in the count at this setting. Start must therefore come at least 2 us after test_en rises, so that the first counted period begins at least 3.26 us after test_en, later than the 2.83 us the slowest corner needs. The testcode bench starts 2 us after test_en. A counter that ignores five edges would remove this condition, and it is not built yet.
+The times count from the start of the record, and test_en rises at 1 us. The counter ignores five edges, the most that any corner needs, so start may come together with test_en. With two ignored edges, as in the first counter, start had to come at least 2 us after test_en. The five edges add 18.8 us to the testcode transient over the three settings (116.8 us in all).
 
 ## Problems met
 

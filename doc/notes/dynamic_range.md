@@ -1,6 +1,6 @@
 # Dynamic range
 
-The dynamic range at the 2.5 MHz setting is the full scale at 1% THD of a 500 kHz input over the output noise from 10 kHz to the cutoff. The dr bench prints both, the THD at each input amplitude (thd_2u_pct to thd_20u_pct, peak input current per side), and the integrated noise split by device class from a `.noise` summary (noise_pmos_source_pct, noise_triode_pct, noise_cascode_pct, noise_rest_pct). A device's own line in the summary does not equal the sum of its source lines for the kit's compiled MOS models, so the bench sums each device's source lines and checks that the classes add up to the total within 2%.
+The dynamic range at the 2.5 MHz setting is the full scale at 1% THD of a 500 kHz input over the output noise from 10 kHz to the cutoff. The dr bench prints both, the THD at each input amplitude (thd_2u_pct to thd_13u_pct, peak input current per side), and the integrated noise split by device class from a `.noise` summary (noise_pmos_source_pct, noise_triode_pct, noise_cascode_pct, noise_rest_pct). A device's own line in the summary does not equal the sum of its source lines for the kit's compiled MOS models, so the bench sums each device's source lines and checks that the classes add up to the total within 2%.
 
 ## Budget at ss_hot
 
@@ -18,6 +18,8 @@ These come from `signoff sim signoff/lpf.toml dr --schematic` on 2026-12-23, on 
 | input, peak per side | 2 uA | 4 uA | 6 uA | 8 uA | 11 uA | 15 uA | 20 uA |
 |---|---|---|---|---|---|---|---|
 | THD at tt | 0.045% | 0.20% | 0.50% | 1.08% | 3.3% | 12.0% | 22.8% |
+
+The bench now stops at 13 uA. At ss_cold the transients at 15 and 20 uA, about twice the full scale, stopped with "timestep too small" (note on the operating point), so the bench printed no figure there, and at ff_cold one transient stopped in the same way. With 2, 4, 6, 8, 11 and 13 uA the 1% point lies between two amplitudes run, below 11 uA, at tt, ss_cold and ff_cold (ss_hot, whose full scale is the lowest, was not run with this list), and the bench gives 52.5 dB at ss_cold (full scale 9.01 uA rms, 21.3 nA of noise) and 50.9 dB at ff_cold (7.80 uA rms, 22.2 nA), where the 1% point lies between 6 and 8 uA (`signoff sim signoff/lpf.toml dr --corner CORNER --samples 0`, 2026-12-23, int3 extracted).
 
 ## Attempts
 

@@ -24,6 +24,8 @@ Every integrating capacitor now has an rppd resistor in series, sized for a time
 
 Plain false position on ln(fc) kept one end of the bracket fixed and needed more than twelve steps at the 0.87 MHz setting. The Illinois variant halves the retained end's value when the same end is kept twice, and converges in four to six AC runs.
 
+The search is written once (benches/search.inc) and included by every deck that needs a setting. It keeps every control voltage it has tried with its cutoff, runs the two ends of the range once for all settings, and starts each setting from the closest tries below and above it. Each deck sets the tolerance of the cutoff. It is 0.2% where the figures belong to the setting itself (channels, power and the benches outside CI), and 1% where they are taken against the cutoff that the search found (testcode, osc and dr). The search's AC runs span 10 kHz to 10 MHz at 40 points a decade, enough for the highest cutoff of the range at ff_cold (3.8 MHz). The cutoff goes nearly as 1 / vctrl over the range, so the false position runs on ln(vctrl). At tt the channels bench then runs 24 operating points and AC analyses in place of 34, its figures stay within 0.01 dB of the run before, and the testcode bench's search needs 8 AC runs in place of 18 (`signoff sim signoff/lpf.toml channels --corner tt --samples 0` and the same for testcode, 2026-12-23).
+
 ## Dynamic range
 
 The first cut reaches 50.6 dB at the 2.5 MHz setting at tt (full scale 7.6 uA rms at 1% THD, 22.5 nA rms of output noise from 10 kHz to the cutoff), and 48.5 dB at ss_hot. The white floor is about 11.5 pA per root hertz at the output, and flicker noise below 100 kHz adds about 14 nA rms. At 0.56 mW there is power for about 2 dB more by impedance scaling, so the 60 dB row needs a lower-noise branch, not only more current. The row dr_wcdma stays on the pending list.

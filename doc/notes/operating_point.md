@@ -31,5 +31,28 @@ Fix: a 1.4 pF MIM capacitor (xciref) from iref to vss in the bias block. With it
 
 At ss_cold the dr bench's transients at 15 and 20 uA of input, about twice the full scale, stop with "Timestep too small" and "trouble with node iref" at 2.79 and 3.17 us. The operating points of these runs converged without the fallback. The stop stays at the same time with the 1.4 pF capacitor on iref and with the reference resistor shorted (vref and iref one net), so the node only names where Newton gave up. Its cause was not traced. The dr row is open, and the 2 to 11 uA transients, which bracket the 1% full scale, finish.
 
-In the clean-clone sign-off run of the revision with the iref capacitor (2026-12-23), the dr bench at ff_cold also stopped, in one of its transients at 21.9 us of 24 us, again naming iref. The run before the capacitor had given 50.9 dB at ff_cold. Whether the capacitor caused this stop was not tested, because the dr row is open in any case, and ff_cold prints no dr figure on this revision.
+In the clean-clone sign-off run of the revision with the iref capacitor (2026-12-23), the dr bench at ff_cold also stopped, in one of its transients at 21.9 us of 24 us, again naming iref. The run before the capacitor had given 50.9 dB at ff_cold. Whether the capacitor caused this stop was not tested. The dr bench now runs amplitudes up to 13 uA, and its transients finish at ss_cold and ff_cold (note on the dynamic range).
 
+
+## Cost of the operating point at ff_cold
+
+The whole-circuit operating point rarely converges by Newton's method alone. At tt, dynamic gmin stepping finishes it in 5 to 12 s (16 of 19 operating points of one testcode search). At ff_cold, Newton and gmin stepping both fail at almost every control voltage below about 0.6 V, and the operating point costs 55 to 80 s, of which about 35 s go to the failed gmin stepping before source stepping and the fallback finish. This is most of the run time of every bench at ff_cold. Scratch scans of `op` over the control range (a throw-away deck with the filter and the fixture, `signoff sim` at tt and ff_cold, 2026-12-23) tried the following, and none is used.
+
+| change | result |
+|---|---|
+| itl1 = 1000 | ff_cold: one fallback fewer in six points |
+| gminsteps = 100, srcsteps = 100, or gminsteps = 4 | spice3 gmin stepping fails at every point at both corners, 38 to 50 s each |
+| gminfactor = 2 or 3 | ff_cold: every point falls back, 54 to 73 s |
+| gmin = 1e-10 or 1e-11 | ff_cold: every point falls back, and 1e-10 moves vcas by 0.6 mV |
+| rshunt = 1e12 | ff_cold: every point falls back |
+| reltol = 1e-3 for the operating point | Newton still fails at tt and at ff_cold |
+| nodesets on 34 bias and ladder nodes from the previous control voltage | Newton still fails at tt |
+| no gmin stepping (`optran 1 0 1`) | ff_cold: 40 to 55 s a point, but at tt every point falls back |
+| no source stepping (`optran 1 1 0` or `1 0 0`) | the fallback fails (NaN) |
+| KLU in place of Sparse 1.3 | Newton 40% faster at tt, but the fallback failed at 2 of 13 points at ff_cold and once in a testcode search at tt |
+
+The fallback starts from the state that source stepping leaves, which is why it fails without source stepping. With KLU, a direct fallback (`optran 0 0 0`) and 1 Tohm from every node finished at 8 of 8 points, but a transient step on KLU took 22 ms against 21 ms on Sparse 1.3 (6 us of test oscillation at tt), so KLU gains nothing in the transients either.
+
+## Fallback after a transient
+
+The osc bench ran its source-open transient right after the one with the 500 kohm source, so that transient's operating point started from the end of the first one. At ff_cold, at the control voltage found with a 1% search tolerance (0.1585 V), the fallback then stopped with "timestep too small" and "trouble with node inp" (`signoff sim signoff/lpf.toml osc --corner ff_cold --samples 0`, 2026-12-23). The same operating point in a fresh circuit (a scratch deck with the filter, the fixture, the 5 Mohm source and that control voltage) finished with first steps of 10, 20 and 30 ns, in 94, 64 and 52 s. The osc bench now resets the circuit before the source-open transient.

@@ -93,7 +93,7 @@ The test cross device's PMOS source and cascode are now 2.35u and 0.59u long, th
 
 ## Comparator edge at enable
 
-When test_en rises, osc_out gives a rising edge about 55 ns before the first true one, and the first whole period is 14 to 22% long (settle bench, four corners). Its cause in osc_comp has not been traced. The counter ignores two edges, which covers both (see the counter note).
+When test_en rises, osc_out gives a rising edge about 55 ns before the first true one, and the first whole period is 14 to 22% long (settle bench, four corners). Its cause in osc_comp has not been traced. The counter ignores five edges, which covers both (see the counter note).
 
 ## Failures met on the stand-in
 
@@ -191,6 +191,30 @@ The testcode bench now runs the channels from the top of the range down. The 2.5
 The tt, ss_cold and ff_cold runs ran side by side (`signoff sim signoff/lpf.toml testcode --corner tt,ss_cold,ff_cold --samples 0 -j 3`). At ff_cold the operating point fell back to the transient ten times, which accounts for most of the longer run.
 
 A measurement after a control step that raises the cutoff must wait longer, 21 us at ss_hot to the 2.5 MHz setting. No row holds that case, and the testcode bench does not run it.
+
+## Run time of the test-code bench
+
+The testcode bench must stay within 12 minutes a corner. With five ignored edges its transient is 116.8 us long, and at tt the transient alone takes about 12 minutes with other runs beside it. Every attempt below is a `signoff sim signoff/lpf.toml testcode --samples 0` run on 2026-12-23, with two to six other simulations running.
+
+| attempt | change | corner | before | after |
+|---|---|---|---|---|
+| 1 | 50 MHz sine clock in place of the pulse (counter note) | tt | 1295 s | 704 s |
+| 2 | the filter's transient run alone and recorded, then replayed into the counter in a second transient, so the filter's transient carries no clock | tt | 704 s | 707 s, and the three codes no longer come from the filter and the counter running together, so it was not kept |
+| 3 | KLU in place of Sparse 1.3 for the filter's transient | tt | 21 ms a step | 22 ms a step, and its operating point failed (see the note on the operating point), not kept |
+| 4 | search shared between the settings, interpolated on ln(vctrl), 1% tolerance | tt | 17 operating points, 882 s | 9 operating points, 846 s |
+| 4 | the same | ff_cold | 17 operating points, 1447 s | 9 operating points, 1363 s |
+
+With five ignored edges and the shared search the bench gives the following codes (`signoff sim signoff/lpf.toml testcode --corner CORNER --samples 0`, 2026-12-23; ss_cold was not run on this revision).
+
+| corner | code_wcdma | code_dect | code_bt | run time |
+|---|---|---|---|---|
+| tt | -0.33% (253) | -1.49% (739) | -2.43% (1275) | 846 s |
+| ss_hot | -1.31% (258) | -1.51% (739) | -1.77% (1264) | 747 s |
+| ff_cold | -2.07% (258) | -3.19% (754) | -4.57% (1303) | 1363 s |
+
+The transient is bounded by its 5 ns step, which the sine clock needs so that the input bridge sees every clock edge, and each step costs about 20 ms. The row testcode_time stays on the pending list.
+
+The osc bench's two transients now take a 5 ns step in place of 2 ns. At tt the error moved from -0.50 to -0.52% and the amplitude by 0.05 mV, where a 10 ns step moved the error to -0.75%, and the bench took 299 s against 473 s (`signoff sim signoff/lpf.toml osc --corner tt --samples 0`, 2026-12-23, other runs beside each).
 
 ## Open issues
 
