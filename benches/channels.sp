@@ -18,8 +18,12 @@ foreach name bt dect wcdma
   alter vctl dc=vsetting
 
   * both signs of the common-mode current, both ends of the load window
+  * each from a fresh circuit: at ff_cold the transient fallback of one of these operating
+  * points failed after the search and seven other load cases had run in the same circuit
   foreach icm 2e-6 -2e-6
     foreach vload 0.45 0.70
+      reset
+      alter vctl dc=vsetting
       alter icmp dc=$icm
       alter icmn dc=$icm
       alter vlp dc=$vload

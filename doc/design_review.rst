@@ -191,3 +191,9 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
      - The osc bench resets the circuit before the source-open transient. The search tolerance itself did not cause the stop, which follows the starting state (see the note on the operating point).
      - osc bench at ff_cold
      - yes
+   * - 28
+     - In the channels bench at ff_cold, the transient fallback of one load case's operating point stopped with "timestep too small" after the search and seven other load cases had run in the same circuit, and the clean-clone sign-off run lost every ripple and attenuation figure at that corner.
+     - high
+     - The channels bench resets the circuit before each of its twelve load cases (see the note on the operating point).
+     - channels bench at ff_cold; every bench through `signoff run`
+     - yes

@@ -36,7 +36,7 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 | startup, settling after a 10 us supply ramp | at most 20 us | 9.7 us | 14.8 us (ss_hot) | yes |
 | model_*, counter_*, flow_* | | | | not built |
 
-Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. In a first cut each unit's triode device was five 1.6u/8u fingers. On that cut the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot), and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz. Those long fingers overfed the branches, and each unit's triode device is now four series levels of twenty branch fingers. On this device the osc and osc_open rows were run again at the four corners, the channels bench with its eight mismatch seeds at tt (every ripple and attenuation row met, ripple at most 1.18 dB), the testcode bench at tt and ss_hot and the loops bench at ss_cold. The code figures at ff_cold and the input common-mode margins at tt, ss_hot and ff_cold come from the 1.6u/8u cut, after the operating-point fallback and the loop bench's input drive were corrected (notes on the operating point and on the loops). The other rows above were not run again and come from the revision before the replica change. The code rows come from the testcode bench on this revision, with the counter ignoring five edges and the control-voltage search shared between the settings, at tt, ss_hot and ff_cold (ss_cold was last run with two ignored edges, +0.22, -1.10 and -2.14%). It runs with int3 extracted and took 747 to 1363 s a corner (note on the test-mode blocks). The osc rows at tt and ff_cold come from the osc bench with its 5 ns step and its reset before the source-open case, and the channels bench was run again with the shared search at tt, and at ff_cold before the search's interpolation moved to ln(vctrl), and its figures moved by at most 0.01 dB. The dr bench now runs amplitudes up to 13 uA, and gives 52.5 dB at ss_cold and 50.9 dB at ff_cold, where it printed no figure before, while tt (52.5 dB) was run with amplitudes up to 20 uA (note on the dynamic range). The test-code figures are from the whole filter and the counter co-simulated in ngspice. A 1.4 pF capacitor on the iref node was added after the other rows were run. It has no effect on a DC solution, and of the filter benches only the channels bench at ff_cold and the testcode bench were run with it before the whole sign-off run.
+Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. In a first cut each unit's triode device was five 1.6u/8u fingers. On that cut the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot), and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz. Those long fingers overfed the branches, and each unit's triode device is now four series levels of twenty branch fingers. On this device the osc and osc_open rows were run again at the four corners, the channels bench with its eight mismatch seeds at tt (every ripple and attenuation row met, ripple at most 1.18 dB), the testcode bench at tt and ss_hot and the loops bench at ss_cold. The code figures at ff_cold and the input common-mode margins at tt, ss_hot and ff_cold come from the 1.6u/8u cut, after the operating-point fallback and the loop bench's input drive were corrected (notes on the operating point and on the loops). The other rows above were not run again and come from the revision before the replica change. The code rows come from the testcode bench on this revision, with the counter ignoring five edges and the control-voltage search shared between the settings, at tt, ss_hot and ff_cold (ss_cold was last run with two ignored edges, +0.22, -1.10 and -2.14%). It runs with int3 extracted and took 747 to 1363 s a corner (note on the test-mode blocks). The osc rows at tt and ff_cold come from the osc bench with its 5 ns step and its reset before the source-open case, and the channels bench was run again with the shared search at tt, and at ff_cold before the search's interpolation moved to ln(vctrl), and its figures moved by at most 0.01 dB. The channels bench now resets the circuit before each load case (note on the operating point). The dr bench now runs amplitudes up to 13 uA, and gives 52.5 dB at ss_cold and 50.9 dB at ff_cold, where it printed no figure before, while tt (52.5 dB) was run with amplitudes up to 20 uA (note on the dynamic range). The test-code figures are from the whole filter and the counter co-simulated in ngspice. A 1.4 pF capacitor on the iref node was added after the other rows were run. It has no effect on a DC solution, and of the filter benches only the channels bench at ff_cold and the testcode bench were run with it before the whole sign-off run.
 
 The channel rows, from the channels bench at each corner (worst of both signs of the common-mode current and both ends of the load window):
 

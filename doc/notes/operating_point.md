@@ -56,3 +56,5 @@ The fallback starts from the state that source stepping leaves, which is why it 
 ## Fallback after a transient
 
 The osc bench ran its source-open transient right after the one with the 500 kohm source, so that transient's operating point started from the end of the first one. At ff_cold, at the control voltage found with a 1% search tolerance (0.1585 V), the fallback then stopped with "timestep too small" and "trouble with node inp" (`signoff sim signoff/lpf.toml osc --corner ff_cold --samples 0`, 2026-12-23). The same operating point in a fresh circuit (a scratch deck with the filter, the fixture, the 5 Mohm source and that control voltage) finished with first steps of 10, 20 and 30 ns, in 94, 64 and 52 s. The osc bench now resets the circuit before the source-open transient.
+
+The clean-clone sign-off run of the revision with the shared search (2026-12-23, 2403 s) then lost every ripple and attenuation figure at ff_cold. In the channels bench, the operating point of the eighth load case (0.87 MHz setting, -2 uA of common-mode current, load at 0.70 V) fell back after the search and seven other load cases had run in the same circuit, and the fallback stopped with "timestep too small". A scratch deck that ran only the two load cases before it from a fresh circuit converged at both, with first steps of 10, 20 and 30 ns, so the failure could not be repeated without the bench's whole history. The cause is not known. Both failures came after other analyses in the same circuit, and the same operating points finished from a fresh circuit, while scans of up to thirteen operating points in one circuit never failed. The channels bench now resets the circuit before each of its twelve load cases, as the osc bench does before its source-open case, so that each starts as the scans did. The searches keep their history, because a reset before each of their AC runs was not tried.
