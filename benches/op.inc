@@ -4,6 +4,14 @@
 * A 20 ns first step and 60 us reach the Newton solution within 0.24 mV at all four corners;
 * 50 ns fails again at tt and ff_cold
 * (design notes, "Operating point").
+* at 1.32 V (ff_cold) Newton and gmin stepping fail at almost every control voltage below 0.6 V,
+* and the fallback that follows them has stopped at isolated points, while the fallback run
+* alone has finished at every point tried and takes less time, so there it runs alone
+.csparam op_vdd={vdd}
 .control
-optran 1 1 1 20n 60u 0
+if $&op_vdd gt 1.3
+  optran 0 0 0 20n 60u 0
+else
+  optran 1 1 1 20n 60u 0
+end
 .endc

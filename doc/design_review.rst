@@ -194,6 +194,6 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
    * - 28
      - In the channels bench at ff_cold, the transient fallback of one load case's operating point stopped with "timestep too small" after the search and seven other load cases had run in the same circuit, and the clean-clone sign-off run lost every ripple and attenuation figure at that corner.
      - high
-     - The channels bench resets the circuit before each of its twelve load cases (see the note on the operating point).
+     - At 1.32 V every operating point goes straight to the 20 ns, 60 us transient fallback, which has finished at every point tried, while Newton and gmin stepping stay first at the other corners. The channels bench also resets the circuit before each load case, which alone did not remove the stop (see the note on the operating point).
      - channels bench at ff_cold; every bench through `signoff run`
      - yes
