@@ -59,4 +59,4 @@ The osc bench ran its source-open transient right after the one with the 500 koh
 
 The clean-clone sign-off run of the revision with the shared search (2026-12-23, 2403 s) then lost every ripple and attenuation figure at ff_cold. In the channels bench, the operating point of the eighth load case (0.87 MHz setting, -2 uA of common-mode current, load at 0.70 V) fell back after the search and seven other load cases had run in the same circuit, and the fallback stopped with "timestep too small". A scratch deck that ran only the two load cases before it from a fresh circuit converged at both, with first steps of 10, 20 and 30 ns, so the failure could not be repeated without the bench's whole history. The cause is not known. Both failures came after other analyses in the same circuit, and the same operating points finished from a fresh circuit, while scans of up to thirteen operating points in one circuit never failed. The channels bench now resets the circuit before each of its twelve load cases, as the osc bench does before its source-open case. That did not help: in the next run at ff_cold a different load case (2.5 MHz setting, +2 uA, 0.70 V) stopped in the same way from a freshly reset circuit, while a scratch deck that ran the same operating point alone finished with first steps of 10, 20 and 30 ns, and with the fallback run alone (`optran 0 0 0`).
 
-Every failure met in this note came from a fallback that followed failed Newton, gmin and source stepping, and the fallback run alone has finished at every point tried: the 76 forced points of the first scan with 10, 20 and 30 ns, four control voltages at ff_cold and one at tt in the later scans, and the load case above. At ff_cold it also costs less, 30 to 35 s against 55 to 80 s. op.inc therefore runs the fallback alone when the supply is above 1.3 V, which is ff_cold and the crossing ff_cold_pw, and keeps Newton and gmin stepping first at the other corners, where gmin stepping finishes most operating points in 5 to 12 s. This rests on those trials, not on a known cause.
+Every failure met in this note came from a fallback that followed failed Newton, gmin and source stepping, and the fallback run alone has finished at every point tried: the 76 forced points of the first scan with 10, 20 and 30 ns, four control voltages at ff_cold in the later scans, and the load case above. At ff_cold it also costs less, 30 to 35 s against 55 to 80 s. op.inc therefore runs the fallback alone when the supply is above 1.3 V, which is ff_cold and the crossing ff_cold_pw, and keeps Newton and gmin stepping first at the other corners, where gmin stepping finishes most operating points in 5 to 12 s. This rests on those trials, not on a known cause.
