@@ -15,14 +15,13 @@ let k = 0
 foreach name bt dect wcdma
   let vsetting = const.found[k]
   echo "vctrl_{$name}_v = $&vsetting"
-  alter vctl dc=vsetting
 
-  * both signs of the common-mode current, both ends of the load window
-  * each from a fresh circuit: at ff_cold the transient fallback of one of these operating
-  * points failed after the search and seven other load cases had run in the same circuit
+  * the kept operating point moved to the setting, then each load case's operating point
+  * starts from it: both signs of the common-mode current, both ends of the load window
+  let const.ns_goal = vsetting
+.include benches/op_move.inc
   foreach icm 2e-6 -2e-6
     foreach vload 0.45 0.70
-      reset
       alter vctl dc=vsetting
       alter icmp dc=$icm
       alter icmn dc=$icm
@@ -33,10 +32,6 @@ foreach name bt dect wcdma
       wrdata ch_{$name}_{$icm}_{$vload}.dat gain
     end
   end
-  alter icmp dc=2e-6
-  alter icmn dc=2e-6
-  alter vlp dc=0.55
-  alter vln dc=0.55
   let const.k = const.k + 1
 end
 .endc

@@ -30,7 +30,10 @@ wrdata osc_cutoff.dat cutoff
 alter vctl dc=vsetting
 
 * source at 500 kohm, then open (5 mohm a side)
+* the transients at reltol 1e-3, as in the testcode bench: at tt the settled period moved
+* by 0.01% against 1e-4, with 31% fewer steps (note on the test-mode blocks)
 save v(xlpf.a2p) v(xlpf.a2n)
+option reltol=1e-3
 tran 5n $&stop
 let a2 = v(xlpf.a2p) - v(xlpf.a2n)
 wrdata osc_a2.dat a2
@@ -42,6 +45,7 @@ alter vctl dc=vsetting
 alter rsp 5meg
 alter rsn 5meg
 save v(xlpf.a2p) v(xlpf.a2n)
+option reltol=1e-3
 tran 5n $&stop
 let a2 = v(xlpf.a2p) - v(xlpf.a2n)
 wrdata osc_a2_open.dat a2

@@ -5,7 +5,9 @@
 * it must drive vctl and sense the output current as v(senp) - v(senn), as
 * benches/fixture.inc does.
 * every control voltage tried is kept with its cutoff, so the ends of the range are run
-* once, and each later setting starts from the closest pair of tries around it
+* once, and each later setting starts from the closest pair of tries around it; each try
+* (search_try.inc) moves the kept operating point to its control voltage (op_move.inc), which
+* resets the circuit, so the including deck alters its other sources after the search
 .control
 setplot const
 compose targets values 0.51e6 0.87e6 2.5e6
@@ -30,19 +32,8 @@ let search_tf = vector(64) * 0
 
 * both ends of the control range, which must bracket every setting
 while const.search_n lt 2
-  alter vctl dc=const.search_ends[const.search_n]
-  ac dec 40 10k 10meg
-  let gain = db(v(senp) - v(senn))
-  let edge = gain[0] - 3
-  let fc = -1
-  meas ac fc when gain=edge fall=1
-  if fc le 0
-    echo "search: no cutoff at the end of the control range"
-    quit 1
-  end
-  let const.search_tv[const.search_n] = const.search_ends[const.search_n]
-  let const.search_tf[const.search_n] = ln(fc)
-  let const.search_n = const.search_n + 1
+  let const.search_try = const.search_ends[const.search_n]
+.include benches/search_try.inc
 end
 
 while const.search_k lt length(const.targets)
@@ -91,21 +82,8 @@ while const.search_k lt length(const.targets)
     let search_u0 = ln(const.search_v[0])
     let search_u1 = ln(const.search_v[1])
     let const.search_try = exp(search_u0 - const.search_g[0] * (search_u1 - search_u0) / (const.search_g[1] - const.search_g[0]))
-    alter vctl dc=const.search_try
-    ac dec 40 10k 10meg
-    let gain = db(v(senp) - v(senn))
-    let edge = gain[0] - 3
-    let fc = -1
-    meas ac fc when gain=edge fall=1
-    if fc le 0
-      echo "search: no cutoff at vctrl = $&const.search_try"
-      quit 1
-    end
-    let const.search_fc = fc
-    let const.search_tv[const.search_n] = const.search_try
-    let const.search_tf[const.search_n] = ln(fc)
-    let const.search_n = const.search_n + 1
-    let deviation = ln(fc / const.search_goal)
+.include benches/search_try.inc
+    let deviation = ln(const.search_fc / const.search_goal)
     if deviation * const.search_g[0] gt 0
       let const.search_v[0] = const.search_try
       let const.search_g[0] = deviation

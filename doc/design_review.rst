@@ -194,6 +194,12 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
    * - 28
      - In the channels bench at ff_cold, the transient fallback of one load case's operating point stopped with "timestep too small" after the search and seven other load cases had run in the same circuit, and the clean-clone sign-off run lost every ripple and attenuation figure at that corner.
      - high
-     - At 1.32 V every operating point goes straight to the 20 ns, 60 us transient fallback, which has finished at every point tried, while Newton and gmin stepping stay first at the other corners. The channels bench also resets the circuit before each load case, which alone did not remove the stop (see the note on the operating point).
+     - At 1.32 V a bench's first operating point goes straight to the 20 ns, 60 us transient fallback, which has finished at every point tried, while Newton and gmin stepping stay first at the other corners. A reset before each load case did not remove the stop and was taken out again; the later operating points now start from nodesets (row 29; see the note on the operating point).
      - channels bench at ff_cold; every bench through `signoff run`
+     - yes
+   * - 29
+     - Newton never converged from a dead circuit, so every operating point took gmin stepping or the transient fallback, 5 to 80 s each, and they made up most of the sign-off run's 37 minutes (the channels bench about 5000 s of bench time over its twelve runs).
+     - medium
+     - Each bench keeps the nodes of an operating point as nodesets (parameters written by make from the schematic netlists) and moves them to each new control voltage in steps of at most 1.6 times, so later operating points converge by Newton in under a second. The channels bench at tt went from 380 to 116 s and at ff_cold from 972 to 131 s with the same figures (see the note on the operating point).
+     - channels, osc, dr and power benches at tt and ff_cold; tests/nodesets.test; every bench through `signoff run`
      - yes

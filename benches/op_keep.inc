@@ -1,0 +1,12 @@
+* operating point at the present sources, kept as the nodesets of every later one.
+* From a dead circuit Newton fails on the whole filter and gmin stepping or the transient
+* fallback take 5 to 80 s; from the nodes of a solution at up to 1.6 times the control
+* voltage it converges in under a second (design notes, "Operating point").
+* A reset applies the nodesets and undoes every alter, so the including deck alters its
+* sources again after this. Needs benches/op.inc and the vectors in plot const that it makes.
+op
+let const.ns_vctrl = @vctl[dc]
+.include build/nodesets/keep.inc
+* Newton first once the nodesets hold a solution, at every corner
+optran 1 1 1 20n 60u 0
+reset

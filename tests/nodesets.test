@@ -1,0 +1,74 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root benches nodesets.tcl]
+
+# a folder of netlists from name -> text, and the generator run on it
+proc netlists {name files} {
+    set folder [file join [temporaryDirectory] nodesets_$name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {file text} $files {
+        set channel [open [file join $folder $file] w]
+        puts $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+proc generate {folder} {
+    exec tclsh $::script [file join $folder out] $folder 2>@1
+    set channel [open [file join $folder out nodesets.inc]]
+    set text [read $channel]
+    close $channel
+    set nodes {}
+    foreach {-> node} [regexp -all -inline {\.nodeset v\(([^)]+)\)} $text] {
+        lappend nodes $node
+    }
+    return $nodes
+}
+
+set top {* top
+.subckt lpf vdd vss inp outp
+xa vdd vss inp mid blk
+xb vdd vss mid outp blk
+xm outp tail vss vss sg13_lv_nmos w=1u l=1u
++ ng=1
+.ends lpf}
+set block {* block, with a kit cell that is not entered
+.subckt blk vdd vss in out w=1u
+x1 out in vss vss sg13_lv_nmos w={w} l=1u
+x2 out bias vdd vdd sg13_lv_pmos w=2u l=1u
+xr bias vss rppd w=1u l=10u
+.ends blk}
+
+test nodesets-known {the inner nodes of the top cell and of each own subcell, ports left out} -body {
+    generate [netlists known [list top.spice $top blk.spice $block]]
+} -result {xlpf.mid xlpf.tail xlpf.xa.bias xlpf.xb.bias}
+
+test nodesets-keep {the control part copies each node into its own parameter} -body {
+    set folder [netlists keep [list top.spice $top blk.spice $block]]
+    generate $folder
+    set channel [open [file join $folder out keep.inc]]
+    set text [read $channel]
+    close $channel
+    list [regexp -all {let ns_v = v\(} $text] [regexp {let ns_v = v\(xlpf.xb.bias\)\nalterparam ns_3 = \$&ns_v} $text] \
+        [regexp {alterparam nodeset_on = 1\s*$} $text]
+} -result {4 1 1}
+
+test nodesets-no-top {a folder without the top cell fails} -body {
+    generate [netlists no_top [list blk.spice $block]]
+} -returnCodes error -match glob -result {*no subcircuit lpf*}
+
+test nodesets-garbled {an element that is not a subcircuit instance fails} -body {
+    generate [netlists garbled [list top.spice "$top\nr1 a b 1k" blk.spice $block]]
+} -returnCodes error -match glob -result {*element other than a subcircuit instance*}
+
+test nodesets-empty {a folder without netlists fails} -body {
+    generate [netlists empty {}]
+} -returnCodes error -match glob -result {*no files matched*}
+
+foreach name {known keep no_top garbled empty} {
+    file delete -force [file join [temporaryDirectory] nodesets_$name]
+}
+cleanupTests

@@ -89,7 +89,7 @@ The layout of the int3 core, from its script into build/layout/, and its picture
     make layout
     make layout-png
 
-The tests (unit tests of the measurement scripts and of the counter, the layout, then `signoff run` on every configuration in signoff/):
+The tests (unit tests of the measurement scripts, of the nodeset generator and of the counter, the layout and the benches' nodesets, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -102,7 +102,7 @@ Some benches stay outside the sign-off run, in benches/outside.toml, which adds 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: integ_term, integ_l, integ_c3, out_stage, bias, testsw, cmfb_in, negres, osc_comp, and the top level lpf |
-| benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared ports and fixture, the control-voltage search, the sweeps outside the sign-off run (osc_amplitude, settle), and the Tcl measurement scripts |
+| benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared ports and fixture, the control-voltage search, the operating-point set-up with its kept nodesets and their generator (nodesets.tcl), the sweeps outside the sign-off run (osc_amplitude, settle), and the Tcl measurement scripts |
 | layout/ | the Magic script that draws the int3 core (integ_c3 with its capacitor and lead resistor), and the KLayout Python step that adds the resistor's EXTBlock |
 | rtl/ | the counter and its co-simulation wrapper, with their build rules |
 | signoff/ | the sign-off configurations (the filter, and the drawn int3 core alone), the copies of the locked limits, and the pending list |

@@ -60,3 +60,35 @@ The osc bench ran its source-open transient right after the one with the 500 koh
 The clean-clone sign-off run of the revision with the shared search (2026-12-23, 2403 s) then lost every ripple and attenuation figure at ff_cold. In the channels bench, the operating point of the eighth load case (0.87 MHz setting, -2 uA of common-mode current, load at 0.70 V) fell back after the search and seven other load cases had run in the same circuit, and the fallback stopped with "timestep too small". A scratch deck that ran only the two load cases before it from a fresh circuit converged at both, with first steps of 10, 20 and 30 ns, so the failure could not be repeated without the bench's whole history. The cause is not known. Both failures came after other analyses in the same circuit, and the same operating points finished from a fresh circuit, while scans of up to thirteen operating points in one circuit never failed. The channels bench now resets the circuit before each of its twelve load cases, as the osc bench does before its source-open case. That did not help: in the next run at ff_cold a different load case (2.5 MHz setting, +2 uA, 0.70 V) stopped in the same way from a freshly reset circuit, while a scratch deck that ran the same operating point alone finished with first steps of 10, 20 and 30 ns, and with the fallback run alone (`optran 0 0 0`).
 
 Every failure met in this note came from a fallback that followed failed Newton, gmin and source stepping, and the fallback run alone has finished at every point tried: the 76 forced points of the first scan with 10, 20 and 30 ns, four control voltages at ff_cold in the later scans, and the load case above. At ff_cold it also costs less, 30 to 35 s against 55 to 80 s. op.inc therefore runs the fallback alone when the supply is above 1.3 V, which is ff_cold and the crossing ff_cold_pw, and keeps Newton and gmin stepping first at the other corners, where gmin stepping finishes most operating points in 5 to 12 s. This rests on those trials, not on a known cause.
+
+## Nodesets from the kept operating point
+
+Most of the sign-off run's time went into operating points: in the clean-clone run of 144a674 every operating point of every bench started with gmin stepping or the transient fallback, because Newton from a dead circuit never converged, and the channels bench alone spent about 5000 s of bench time over its twelve runs. A scratch deck at tt, vctrl = 0.5 V (`signoff sim` of a copy of the fixture, 2026-12-24) showed:
+
+| start of Newton | result |
+|---|---|
+| a dead circuit | fails; gmin and source stepping fail; the fallback finishes in 46 s |
+| a second `op` right after the first, same control voltage | the same: ngspice starts every operating point from a dead circuit and does not use the previous solution |
+| nodesets on every node of the filter, from the solution at 0.5 V | converges in 0.1 s |
+| the same nodesets, op at 0.45 V and at 0.3 V | converges in 0.1 s |
+| the same nodesets, op at 0.1 V | fails, then the fallback |
+| nodesets on the 31 nodes of the lpf cell itself, or on all nodes but one block's (the bias block, or the input common-mode, comparator and negative-conductance blocks) | fails |
+| nodesets on the resistors' thermal nodes alone | fails |
+
+So Newton needs a start near the solution on every node, and then converges over a factor of at least 1.67 in the control voltage. ngspice reads nodesets only when it parses the circuit, so they are parameters: `make nodesets` writes build/nodesets/nodesets.inc, with a parameter and a `.nodeset` for each of the 317 nodes inside xlpf (benches/nodesets.tcl, from the schematic netlists; the extracted int3 has one net more, which gets none), switched on by nodeset_on, and keep.inc, which copies the nodes of the current `op` into those parameters. benches/op_keep.inc runs `op`, keeps its nodes and resets the circuit, which applies them, and benches/op_move.inc moves the kept point to a new control voltage in steps of at most 1.6 times. Each try of the control-voltage search moves the kept point to its control voltage first, so its ac analysis starts from nodesets at its own solution; a try costs about 2.6 s at tt (0.45 s for the op, 0.25 s to keep, 1.1 s for the reset, 0.7 s for the ac run). Once a point is kept, op.inc's fallback-only mode at ff_cold gives way to Newton first.
+
+The channels bench no longer resets the circuit before each load case; each load case's operating point starts from the kept point at its setting. Its figures did not move: at tt 0.778, 0.943 and 1.105 dB of ripple and 44.93, 45.70 and 46.47 dB of attenuation, the same to four digits as in the sign-off run of 144a674, and at ff_cold 0.82, 1.00 and 1.23 dB and 44.9, 45.7 and 46.6 dB. Run times, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0` with up to six runs beside it (2026-12-24), against the same benches in the clean-clone sign-off run of 144a674 with seven beside them:
+
+| bench | corner | before | after | fallbacks after |
+|---|---|---|---|---|
+| channels | tt | 380 s | 116 s | 0 |
+| channels | ff_cold | 972 s | 131 s | 1 (the first op) |
+| osc | tt | 268 s | 283 s | 0 |
+| osc | ff_cold | 456 s | 296 s | 1 |
+| dr | tt | 406 s | 370 s | 0 |
+| power | tt | 81 s | 89 s | 0 |
+| dr | ff_cold | 763 s | 447 s | 1 |
+| testcode | ff_cold | 1084 s | 706 s | 1 |
+| channels, eight mismatch seeds and tt, six at a time | tt | 3209 s of bench time for the seeds | 244 s in all | 2 |
+
+The osc, dr and power benches are bounded by their transients, which the nodesets do not shorten. The osc, dr, power and testcode figures were the same as in that sign-off run (osc at ff_cold -1.78 and -1.80%, dr 52.49 dB at tt and 50.93 dB at ff_cold, power 0.728 mW, codes at ff_cold 258, 754 and 1303), and each seed's ripple and attenuation at the 0.51 MHz setting agreed with that run's within 0.0001 dB.

@@ -203,6 +203,9 @@ The testcode bench must stay within 12 minutes a corner. With five ignored edges
 | 3 | KLU in place of Sparse 1.3 for the filter's transient | tt | 21 ms a step | 22 ms a step, and its operating point failed (see the note on the operating point), not kept |
 | 4 | search shared between the settings, interpolated on ln(vctrl), 1% tolerance | tt | 17 operating points, 882 s | 9 operating points, 846 s |
 | 4 | the same | ff_cold | 17 operating points, 1447 s | 9 operating points, 1363 s |
+| 5 | the counter clocked by a digital 50 MHz source (XSPICE d_osc) in place of the sine and its input bridge, 5 ns step (2026-12-24, three runs beside it) | tt | 28365 time points, codes 253, 739 and 1275 | 28364 time points, codes 254, 739 and 1276, 447 s; the step count did not fall, because the 5 ns limit holds it |
+| 5 | the same with a 10 ns step | tt | | stopped at 106.9 us with "time reversal" in the Icarus shim: the digital clock's events run ahead of an analog step that is then cut back, which the co-simulated counter cannot follow; not kept |
+| 6 | operating points from nodesets kept from the one before (note on the operating point); the transient unchanged | ff_cold | 1363 s (1084 s in the sign-off run of 144a674) | 706 s, codes 258, 754 and 1303 as before |
 
 With five ignored edges and the shared search the bench gives the following codes (`signoff sim signoff/lpf.toml testcode --corner CORNER --samples 0`, 2026-12-23; ss_cold was not run on this revision).
 
@@ -213,6 +216,8 @@ With five ignored edges and the shared search the bench gives the following code
 | ff_cold | -2.07% (258) | -3.19% (754) | -4.57% (1303) | 1363 s |
 
 The transient is bounded by its 5 ns step, which the sine clock needs so that the input bridge sees every clock edge, and each step costs about 20 ms. The row testcode_time stays on the pending list.
+
+The osc bench's two transients run at reltol = 1e-3, as the testcode bench's transient does. At tt this moved the error from -0.500 to -0.513% and the source-open error from -0.591 to -0.600%, at ss_hot from -1.444 to -1.449% and from -1.679 to -1.684%, and the bench took 146 s against 283 s (`signoff sim signoff/lpf.toml osc --corner tt --samples 0`, 2026-12-24, up to six runs beside it; the 1e-4 figures at tt from the same command before the change, at ss_hot from the sign-off run of 144a674). A stop at 14 us in place of 20 us was tried with it and left 24 rising crossings, fewer than the 25 that the measure needs for its 12 periods and as many before them, so the stop stays at 20 us.
 
 The osc bench's two transients now take a 5 ns step in place of 2 ns. At tt the error moved from -0.50 to -0.52% and the amplitude by 0.05 mV, where a 10 ns step moved the error to -0.75%, and the bench took 299 s against 473 s (`signoff sim signoff/lpf.toml osc --corner tt --samples 0`, 2026-12-23, other runs beside each).
 
