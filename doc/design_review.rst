@@ -203,3 +203,9 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
      - Each bench keeps the nodes of an operating point as nodesets (parameters written by make from the schematic netlists) and moves them to each new control voltage in steps of at most 1.6 times, so later operating points converge by Newton in under a second. The channels bench at tt went from 380 to 116 s and at ff_cold from 972 to 131 s with the same figures (see the note on the operating point).
      - channels, osc, dr and power benches at tt and ff_cold; tests/nodesets.test; every bench through `signoff run`
      - yes
+   * - 30
+     - With int3 as its schematic the integ bench stops at ss_hot: the operating point at vctrl = 0.1 V fails Newton, gmin and source stepping, and the transient fallback stops at iref. The fallback run alone finishes, but the bench's 1e15 H servo inductors carry no current in a transient, so that operating point reads 1.5 dB less gain at the top of the range.
+     - low
+     - None yet. The rows judge the extracted core, which converges at every corner; the schematic figure at ss_hot stays on the pending list (integ_schematic_ss_hot; see the note on the operating point).
+     - `signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`
+     - no

@@ -13,43 +13,33 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 ## Results
 
+Every figure below comes from the clean-clone sign-off run of revision 507457d (`bash .ci/run` with an empty HOME, 2026-12-24, 24 minutes), at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
+
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
-| fc_min_tt, lowest cutoff (vctrl = 1.0 V) | at most 0.5 MHz | 0.331 MHz | | yes |
-| fc_max_tt, highest cutoff (vctrl = 0.1 V) | at least 2.5 MHz | 3.49 MHz | | yes |
-| fc_min, every corner | at most 0.5 MHz | 0.331 MHz | 0.380 MHz (ff_cold) | yes |
-| fc_max, every corner | at least 2.5 MHz | 3.49 MHz | 2.72 MHz (ss_hot) | yes |
-| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.49 MHz | | yes |
-| ripple_bt, ripple_dect, ripple_wcdma | at most 1.5 dB | see below | | |
-| att_bt, att_dect, att_wcdma, at 2 fc | at least 40 dB | see below | | |
-| integ_gain_lo, int3 at the lowest cutoff | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
-| integ_gain_hi, int3 at the highest cutoff | at least 36 dB | 57.8 dB | 43.4 dB (ss_hot) | yes |
+| fc_min_tt, lowest cutoff (vctrl = 1.0 V) | at most 0.5 MHz | 0.349 MHz | | yes |
+| fc_max_tt, highest cutoff (vctrl = 0.1 V) | at least 2.5 MHz | 3.73 MHz | | yes |
+| fc_min, every corner | at most 0.5 MHz | 0.349 MHz | 0.412 MHz (ff_cold) | yes |
+| fc_max, every corner | at least 2.5 MHz | 3.73 MHz | 3.20 MHz (ss_hot) | yes |
+| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.73 MHz | | yes |
+| ripple_bt, ripple_dect, ripple_wcdma | at most 1.5 dB | 0.78, 0.94, 1.10 dB | 1.23 dB (wcdma, ff_cold) | yes |
+| att_bt, att_dect, att_wcdma, at 2 fc | at least 40 dB | 44.9, 45.7, 46.5 dB | 44.7 dB (bt, ss_hot) | yes |
+| ripple and attenuation under mismatch (eight seeds, tt) | as above | | 1.24 dB, 44.3 dB | yes |
+| integ_gain_lo, int3 at the lowest cutoff (extracted) | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
+| integ_gain_hi, int3 at the highest cutoff (extracted) | at least 36 dB | 58.0 dB | 49.7 dB (ss_hot) | yes |
 | code_bt, test code against AC cutoff | +-5% | -2.4% | -4.6% (ff_cold) | yes |
 | code_dect | +-5% | -1.5% | -3.2% (ff_cold) | yes |
 | code_wcdma | +-5% | -0.3% | -2.1% (ff_cold) | yes |
-| osc, test oscillation against 0.634 fc at 2.5 MHz (osc_mc holds it under mismatch) | +-5% | -0.52% | -1.73% (ff_cold) | yes |
-| osc_open, the same with the source open | +-5% | -0.61% | -1.75% (ff_cold) | yes |
-| dr_wcdma, 2.5 MHz | at least 60 dB | 52.5 dB | 50.7 dB (ss_hot) | no |
-| power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.63 mW | | yes |
-| bias_pm_lo, bias_pm_hi | at least 45 deg | 105, 114 deg | 58 deg (ss_cold, 1.0 V) | yes |
-| cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 112, 59 deg | 54.5 deg (ss_cold, stacked replica triode); 52.2 deg (ff_cold, earlier replica device) | yes |
-| startup, settling after a 10 us supply ramp | at most 20 us | 9.7 us | 14.8 us (ss_hot) | yes |
+| osc_mc, test oscillation against 0.634 fc at 2.5 MHz, eight seeds | +-5% | -0.51% (no mismatch) | -1.03% (seed 5) | yes |
+| osc_open, the same with the source open | +-5% | -0.60% | -1.81% (ff_cold) | yes |
+| dr_wcdma, 2.5 MHz | at least 60 dB | 52.5 dB | 50.9 dB (ss_hot) | no |
+| power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.73 mW | | yes |
+| bias_pm_lo, bias_pm_hi | at least 45 deg | 107, 134 deg | 66 deg (hi, ss_cold) | yes |
+| cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 109, 58 deg | 51.6 deg (hi, ff_cold) | yes |
+| startup, settling after a 10 us supply ramp | at most 20 us | 9.8 us | 15.3 us (ss_hot) | yes |
 | model_*, counter_*, flow_* | | | | not built |
 
-Every figure comes from a single-bench run, `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0`, on this revision on 2026-12-23, at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The replica pair of the bias block was then enlarged to four units a side, because under mismatch its 10 mV gate step at the top of the range let the highest cutoff spread from 2.0 to 4.8 MHz over eight seeds at tt, so that two seeds could not reach the 2.5 MHz setting. In a first cut each unit's triode device was five 1.6u/8u fingers. On that cut the tune, startup and loops rows above were run again (the tune bench at the four corners, the loops and start-up benches at tt and ss_cold, the start-up also at ss_hot), and the highest cutoff of seven seeds lay between 3.18 and 4.59 MHz. Those long fingers overfed the branches, and each unit's triode device is now four series levels of twenty branch fingers. On this device the osc and osc_open rows were run again at the four corners, the channels bench with its eight mismatch seeds at tt (every ripple and attenuation row met, ripple at most 1.18 dB), the testcode bench at tt and ss_hot and the loops bench at ss_cold. The code figures at ff_cold and the input common-mode margins at tt, ss_hot and ff_cold come from the 1.6u/8u cut, after the operating-point fallback and the loop bench's input drive were corrected (notes on the operating point and on the loops). The other rows above were not run again and come from the revision before the replica change. The code rows come from the testcode bench on this revision, with the counter ignoring five edges and the control-voltage search shared between the settings, at tt, ss_hot and ff_cold (ss_cold was last run with two ignored edges, +0.22, -1.10 and -2.14%). It runs with int3 extracted and took 747 to 1363 s a corner (note on the test-mode blocks). The osc rows at tt and ff_cold come from the osc bench with its 5 ns step and its reset before the source-open case, and the channels bench was run again with the shared search at tt, and at ff_cold before the search's interpolation moved to ln(vctrl), and its figures moved by at most 0.01 dB. The channels bench now resets the circuit before each load case (note on the operating point). The dr bench now runs amplitudes up to 13 uA, and gives 52.5 dB at ss_cold and 50.9 dB at ff_cold, where it printed no figure before, while tt (52.5 dB) was run with amplitudes up to 20 uA (note on the dynamic range). The test-code figures are from the whole filter and the counter co-simulated in ngspice. A 1.4 pF capacitor on the iref node was added after the other rows were run. It has no effect on a DC solution, and of the filter benches only the channels bench at ff_cold and the testcode bench were run with it before the whole sign-off run.
-
-The channel rows, from the channels bench at each corner (worst of both signs of the common-mode current and both ends of the load window):
-
-| corner | ripple bt / dect / wcdma | attenuation bt / dect / wcdma |
-|---|---|---|
-| tt | 0.77 / 0.94 / 1.11 dB | 44.9 / 45.7 / 46.5 dB |
-| ss_cold | 0.67 / 0.79 / 0.88 dB | 44.8 / 45.6 / 46.1 dB |
-| ss_hot | 0.68 / 0.73 / 0.88 dB | 44.7 / 45.5 / 46.0 dB |
-| ff_cold | 0.82 / 0.99 / 1.23 dB | 44.9 / 45.7 / 46.6 dB |
-
-The limits are at most 1.5 dB of ripple and at least 40 dB of attenuation. The mismatch rows (ripple_*_mc, att_*_mc, osc_mc, eight fixed seeds at tt) are run by `signoff run signoff/lpf.toml` and are not quoted here.
-
-Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The datasheet-level notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its three recorded attempts, the test-mode blocks, the counter and the int3 layout.
+Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The design notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its three recorded attempts, the test-mode blocks, the counter, the operating point and the int3 layout.
 
 ## Ports
 

@@ -92,3 +92,9 @@ The channels bench no longer resets the circuit before each load case; each load
 | channels, eight mismatch seeds and tt, six at a time | tt | 3209 s of bench time for the seeds | 244 s in all | 2 |
 
 The osc, dr and power benches are bounded by their transients, which the nodesets do not shorten. The osc, dr, power and testcode figures were the same as in that sign-off run (osc at ff_cold -1.78 and -1.80%, dr 52.49 dB at tt and 50.93 dB at ff_cold, power 0.728 mW, codes at ff_cold 258, 754 and 1303), and each seed's ripple and attenuation at the 0.51 MHz setting agreed with that run's within 0.0001 dB.
+
+In the clean-clone sign-off run of 507457d (2026-12-24) the bench run times summed to 9112 s, against 15044 s in that of 144a674, and the test command took 1454 s against 2228 s. The longest benches were testcode at ff_cold (757 s) and at the three other corners (686 to 694 s), then dr at ff_cold (457 s).
+
+## The integ bench with the schematic core at ss_hot
+
+For the datasheet's schematic column the integ bench was run with int3 as its schematic (`signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`, 2026-12-24). Its operating point at vctrl = 0.1 V failed: Newton, gmin and source stepping failed and the transient fallback stopped at iref with "timestep too small". Revision 144a674 does the same, so the nodesets did not cause it. The fallback run alone finished, but it is no stand-in here. The bench holds the integrator's near-lossless node pair at vref through 1e15 H servo inductors, which carry no current in a transient, and with the fallback alone the extracted core at ss_hot read 48.1 dB at the top of the range against 49.7 dB from Newton's operating point. A fallback-only first operating point in every bench was tried for this and taken out again for the same reason, and because it made the loops bench at tt take 424 s against 55 s. The rows judge the extracted core, which converges at every corner, so the schematic figure at ss_hot is left open on the pending list (integ_schematic_ss_hot).
