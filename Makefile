@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout nodesets layout-png response recovery crossings osc-amplitude settle settle-step pending clean
+.PHONY: all test unit signoff layout nodesets layout-png response recovery crossings osc-amplitude settle settle-step flow schematic pending clean
 
 all: rtl
 
@@ -67,6 +67,14 @@ crossings: layout nodesets
 	    for job in $(CROSSINGS); do wait -n || status=1; done; \
 	    cat $(foreach corner,$(CROSSINGS),build/crossings/$$bench.$(corner).log) | grep -E '^row|^[a-z_]+ [a-z_]+:'; \
 	done; exit $$status
+
+# the counter through the kit's stock flow into build/flow, with its slack and violations
+flow:
+	tclsh flow/flow.tcl
+
+# the xschem testbench netlisted and its cutoff against the plain deck's, at tt
+schematic: layout nodesets
+	$(SIGNOFF) sim signoff/lpf.toml xschem --corner tt --samples 0 --out build/schematic
 
 pending:
 	@cat signoff/pending
