@@ -58,12 +58,14 @@ proc deck {header netlist directory} {
         append text "iprobe_$name 0 [dict get $loop driver] dc 0 ac 0\n"
     }
     append text "\n.control\nset num_threads=1\n"
-    # the fixture's input pair carries the ac drive of the response benches. It is switched off,
+    # each end's operating point is kept as nodesets for its ac runs (benches/op_move.inc). The
+    # reset that applies them undoes every alter, so the quiet input and vctrl are set after it.
+    # The fixture's input pair carries the ac drive of the response benches. It is switched off,
     # since any unbalance would turn its differential response into common mode at the cut
-    append text "alter iinp ac=0\nalter iinn ac=0\n"
-    foreach {name loop} $::loops {
-        foreach {end vctrl} $::ends {
-            append text "alter vctl dc=$vctrl\n"
+    foreach {end vctrl} $::ends {
+        append text "let const.ns_goal = $vctrl\n.include benches/op_move.inc\n"
+        append text "alter iinp ac=0\nalter iinn ac=0\nalter vctl dc=$vctrl\n"
+        foreach {name loop} $::loops {
             append text "alter vprobe_$name ac=1\nalter iprobe_$name ac=0\n"
             append text "ac dec 20 10 1g\n"
             append text "let driver = v([dict get $loop driver])\nlet load = v([dict get $loop loop])\n"

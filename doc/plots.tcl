@@ -58,13 +58,15 @@ plot [join $lines ", "]"
 set lines {}
 foreach corner $corners {
     set table [file join $work tuning_$corner.dat]
-    set channel [open $table w]
-    foreach path [lsort -dictionary [glob -directory [file join $runs tune $corner] tune_*.dat]] {
+    set points {}
+    foreach path [glob -directory [file join $runs tune $corner] tune_*.dat] {
         regexp {tune_([0-9.]+)\.dat$} $path -> vctrl
         set rows [measure::read_table $path]
         set fc [measure::cutoff [measure::column $rows 0] [measure::column $rows 1]]
-        puts $channel "$vctrl [expr {$fc / 1e6}]"
+        lappend points [list $vctrl [expr {$fc / 1e6}]]
     }
+    set channel [open $table w]
+    foreach point [lsort -real -index 0 $points] {puts $channel $point}
     close $channel
     lappend lines "'$table' using 1:2 with linespoints lw 2 title '$corner'"
 }

@@ -68,7 +68,7 @@ The cutoff is predicted as fc = 630.9 MHz / code.
 
 ## Using it
 
-The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Tcl 8.6, Magic 8.3 with the kit's Magic set-up, KLayout 0.30, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` is needed to run the benches against the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. `PDK_ROOT` must point at the kit (default /opt/pdk).
+The tools are ngspice 45 with the kit's OSDI models, OpenVAF, Icarus Verilog 13, Tcl 8.6, Magic 8.3 with the kit's Magic set-up, KLayout 0.30, xschem, OpenROAD-flow-scripts with OpenROAD and Yosys, gnuplot for the datasheet's plots, GNU make, and `signoff`, the sign-off command installed on the design machines. `signoff` is needed to run the benches against the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. `PDK_ROOT` must point at the kit (default /opt/pdk).
 
 The typical-corner response at the three channel settings, with the cutoffs and the control voltages found:
 
@@ -78,6 +78,15 @@ The layout of the int3 core, from its script into build/layout/, and its picture
 
     make layout
     make layout-png
+
+The counter through the kit's stock OpenROAD flow into build/flow/, with its slack at the slow and fast corners, and the xschem testbench of the filter netlisted and compared with the plain deck:
+
+    make flow
+    make schematic
+
+The datasheet's plots, from the spec folder of a sign-off run:
+
+    tclsh doc/plots.tcl build/signoff/lpf/spec
 
 The tests (unit tests of the measurement scripts, of the nodeset generator and of the counter, the layout and the benches' nodesets, then `signoff run` on every configuration in signoff/):
 
@@ -95,6 +104,8 @@ Some benches stay outside the sign-off run, in benches/outside.toml, which adds 
 | benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared ports and fixture, the control-voltage search, the operating-point set-up with its kept nodesets and their generator (nodesets.tcl), the sweeps outside the sign-off run (osc_amplitude, settle), and the Tcl measurement scripts |
 | layout/ | the Magic script that draws the int3 core (integ_c3 with its capacitor and lead resistor), and the KLayout Python step that adds the resistor's EXTBlock |
 | rtl/ | the counter and its co-simulation wrapper, with their build rules |
+| flow/ | the counter's stock-flow script, its configuration, constraints and report reader |
+| xschem/ | the filter's symbol, whose netlist includes circuits/lpf.spice, its testbench schematic and the check against the plain deck |
 | signoff/ | the sign-off configurations (the filter, and the drawn int3 core alone), the copies of the locked limits, and the pending list |
 | tests/ | unit tests of the measurement scripts and of the counter, and the planted faults |
-| doc/ | design review table, design-failure notes, the layout note and the layout picture with its script |
+| doc/ | the datasheet with its plots and their script, the design review table, the design-failure notes, and the layout picture with its script |
