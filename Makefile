@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout nodesets layout-png response recovery crossings osc-amplitude settle settle-step pending clean
+.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings osc-amplitude settle settle-step model-thd model-two-tone pending clean
 
 all: rtl
 
@@ -16,7 +16,7 @@ test: rtl unit signoff
 unit:
 	tclsh tests/run.tcl
 
-signoff: layout nodesets
+signoff: layout nodesets model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # magic exits 0 after a script error, so the written views are the check
@@ -30,27 +30,34 @@ nodesets:
 	rm -rf build/nodesets
 	tclsh benches/nodesets.tcl build/nodesets
 
+# the verilog-a model, loaded by every simulation through the [spice] osdi entry
+model: build/model/lpf_model.osdi
+
+build/model/lpf_model.osdi: model/lpf_model.va
+	mkdir -p build/model
+	openvaf model/lpf_model.va -o $@
+
 layout-png: layout
 	klayout -b -r doc/layout_png.py
 
 # typical-corner response at the three channel settings
-response: layout nodesets
+response: layout nodesets model
 	$(SIGNOFF) sim signoff/lpf.toml channels --corner tt --samples 0 | grep -E '^channels tt' | tr ',' '\n' | grep -E 'fc_|vctrl_'
 
 # benches outside ci, from benches/outside.toml, which adds them to the sign-off configuration
-recovery: layout nodesets
+recovery: layout nodesets model
 	$(SIGNOFF) sim benches/outside.toml recovery --corner tt --samples 0 --out build/recovery
 
 # frequency of the test oscillation against its amplitude, 0.51 MHz setting, negres tail swept
-osc-amplitude: layout nodesets
+osc-amplitude: layout nodesets model
 	$(SIGNOFF) sim benches/outside.toml osc_amplitude --corner tt --at tail=70u,100u,130u,140u,200u -j 3 --out build/osc_amplitude
 
 # period of each osc_out edge after test_en rises, at the three settings
-settle: layout nodesets
+settle: layout nodesets model
 	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold --at setting=0,1,2 -j 3 --out build/settle
 
 # the same after a control step from the setting above, as the testcode bench steps it
-settle-step: layout nodesets
+settle-step: layout nodesets model
 	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold --at setting=1 --at from=2 -j 3 --out build/settle_step_dect
 	$(SIGNOFF) sim benches/outside.toml settle --corner tt,ss_cold,ss_hot,ff_cold --at setting=0 --at from=1 -j 3 --out build/settle_step_bt
 
@@ -58,7 +65,7 @@ settle-step: layout nodesets
 CROSSINGS := ff_hot_lv ss_hot_pb ff_cold_pw
 CROSSING_BENCHES := tune integ startup loops osc
 
-crossings: layout nodesets
+crossings: layout nodesets model
 	@status=0; mkdir -p build/crossings; for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSINGS); do \
 	        $(SIGNOFF) sim benches/outside.toml $$bench --corner $$corner --samples 0 \
