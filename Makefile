@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings osc-amplitude settle settle-step model-thd model-two-tone pending clean
+.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings osc-amplitude settle settle-step model-fit model-thd model-two-tone pending clean
 
 all: rtl
 
@@ -74,6 +74,16 @@ crossings: layout nodesets model
 	    for job in $(CROSSINGS); do wait -n || status=1; done; \
 	    cat $(foreach corner,$(CROSSINGS),build/crossings/$$bench.$(corner).log) | grep -E '^row|^[a-z_]+ [a-z_]+:'; \
 	done; exit $$status
+
+# long records on the model at the 2.5 mhz setting, with the parameters fitted by the model bench at tt
+model-fit: layout nodesets model
+	$(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 --out build/model_records/fit
+
+model-thd: model-fit
+	tclsh benches/model_records.tcl thd build/model_records/fit build/model_records/thd
+
+model-two-tone: model-fit
+	tclsh benches/model_records.tcl two_tone build/model_records/fit build/model_records/two_tone
 
 pending:
 	@cat signoff/pending

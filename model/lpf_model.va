@@ -20,7 +20,7 @@ electrical l1, l2, l3, l4, l5;
 parameter real g = 45e-6 from (0:inf);
 parameter real loss = 20e-9 from [0:inf);
 parameter real tau = 0.75e-9 from [0:inf);
-parameter real ilim = 14e-6 from (0:inf);
+parameter real vlim = 0.3 from (0:inf);
 parameter real vref = 0.56;
 
 // node capacitances across each pair, parasitics included, and their leads
@@ -40,8 +40,9 @@ parameter real ccm = 50e-15 from [0:inf);
 parameter real gcm = 100e-6 from (0:inf);
 
 // test mode: negative-conductance pair and its linear loss
-parameter real gneg = 21e-6 from [0:inf);
-parameter real ineg = 1.4e-6 from (0:inf);
+parameter real ineg = 1.1e-6 from [0:inf);
+parameter real track = 0.1 from [0:inf);
+parameter real vneg = 68e-3 from (0:inf);
 parameter real rneg = 118e3 from (0:inf);
 parameter real kick = 20e-15;
 parameter real vsquare = 5e-3 from (0:inf);
@@ -58,13 +59,13 @@ localparam real wout = 1.6;
 localparam real test_ratio = 0.85;
 
 real s, supply, f1p, f1n, f2p, f2n, f3p, f3n, f4p, f4n, f5p, f5n;
-real drain1, drain2, drain5, pair;
+real drain1, drain2, drain5, tail, pair;
 
 analog function real limited;
     input v, gain, range;
     real v, gain, range;
     begin
-        limited = range * tanh(gain * v / range);
+        limited = gain * range * tanh(v / range);
     end
 endfunction
 
@@ -84,17 +85,17 @@ analog begin
     I(x5p) <+ V(x5p) - (V(a5p, vss) - vref) + tau * ddt(V(x5p));
     I(x5n) <+ V(x5n) - (V(a5n, vss) - vref) + tau * ddt(V(x5n));
 
-    // unit branch current at each gate, limited to ilim
-    f1p = limited(V(x1p), g, ilim);
-    f1n = limited(V(x1n), g, ilim);
-    f2p = limited(V(x2p), g, ilim);
-    f2n = limited(V(x2n), g, ilim);
-    f3p = limited(V(x3p), g, ilim);
-    f3n = limited(V(x3n), g, ilim);
-    f4p = limited(V(x4p), g, ilim);
-    f4n = limited(V(x4n), g, ilim);
-    f5p = limited(V(x5p), g, ilim);
-    f5n = limited(V(x5n), g, ilim);
+    // unit branch current at each gate, limited to g vlim
+    f1p = limited(V(x1p), g, vlim);
+    f1n = limited(V(x1n), g, vlim);
+    f2p = limited(V(x2p), g, vlim);
+    f2n = limited(V(x2n), g, vlim);
+    f3p = limited(V(x3p), g, vlim);
+    f3n = limited(V(x3n), g, vlim);
+    f4p = limited(V(x4p), g, vlim);
+    f4n = limited(V(x4n), g, vlim);
+    f5p = limited(V(x5p), g, vlim);
+    f5n = limited(V(x5n), g, vlim);
 
     // integrating capacitors with their lead resistors
     I(inp, l1) <+ c1 * ddt(V(inp, l1));
@@ -181,7 +182,9 @@ analog begin
     I(outn, vss) <+ wout * f5n;
 
     // negres: tail-limited cross-coupled pair and its linear loss across a1
-    pair = 0.5 * ineg * tanh(gneg * (V(inn, vss) - V(inp, vss)) / ineg);
+    // its tail has a fixed part and a part that tracks the unit branch current
+    tail = ineg + track * g * vlim;
+    pair = 0.5 * tail * tanh((V(inn, vss) - V(inp, vss)) / vneg);
     I(inp, vss) <+ s * pair;
     I(inn, vss) <+ -s * pair;
     I(inp, inn) <+ s * V(inp, inn) / rneg;

@@ -1,0 +1,123 @@
+# long records on lpf_model, outside the sign-off run: thd against amplitude at 500 khz and a
+# two-tone test, at the 2.5 mhz setting, with the parameters that a model bench run fitted there
+# usage: tclsh benches/model_records.tcl thd|two_tone CHARACTERISATION_FOLDER OUT_FOLDER
+source [file join [file dirname [info script]] model_fit.tcl]
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the model card that the model bench wrote for a setting, found below its run folder
+proc model_card {folder setting} {
+    set paths [glob -nocomplain -directory $folder -type f model_$setting.inc */model_$setting.inc */*/model_$setting.inc */*/*/model_$setting.inc]
+    if {[llength $paths] != 1} {
+        error "expected one model_$setting.inc below $folder, found [llength $paths]"
+    }
+    set card [string trim [read_file [lindex $paths 0]]]
+    if {![regexp {^\.model lpf_card lpf_model( \S+=\S+)+$} $card]} {
+        error "unparsed model card in [lindex $paths 0]"
+    }
+    return $card
+}
+
+# the model in the ladder's fixture at 1.2 v, the input pair driven by the given sources
+proc deck {card sources stop start step out} {
+    set osdi [file normalize build/model/lpf_model.osdi]
+    if {![file exists $osdi]} {
+        error "missing $osdi (make model)"
+    }
+    set text "model records: lpf_model in the ladder's fixture\n"
+    append text ".control\npre_osdi $osdi\n.endc\n.param vdd=1.2\n"
+    append text ".subckt lpf vdd vss inp inn outp outn vctrl iref test_en osc_out\n$card\n"
+    append text "nmodel vdd vss inp inn outp outn test_en osc_out lpf_card\n"
+    append text "rvctrl vctrl vss 1meg\nriref iref vss 100k\n.ends\n"
+    append text ".include benches/fixture.inc\n"
+    append text ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
+    append text ".control\nset num_threads=1\n$sources\n"
+    append text "tran $step $stop $start $step\nlinearize v(senp) v(senn)\n"
+    append text "let output = v(senp) - v(senn)\nwrdata $out output\n.endc\n.end\n"
+    return $text
+}
+
+proc simulate {folder name text} {
+    set path [file join $folder $name.sp]
+    write_file $path $text
+    if {[catch {exec ngspice -b $path > [file join $folder $name.log] 2>@1} message]} {
+        error "ngspice failed on $path: $message"
+    }
+    set rows [measure::read_table [file join $folder $name.dat]]
+    return [list [measure::column $rows 0] [measure::column $rows 1]]
+}
+
+# thd of the output over 200 periods of 500 khz, after 20 us, at rising input amplitudes
+proc thd {card folder} {
+    set frequency 500e3
+    set measured {}
+    foreach amplitude {2 4 6 8 10 12 14 16 20} {
+        set sources "alter @iinp\[sin\] = \[ 0 ${amplitude}u 500k \]\nalter @iinn\[sin\] = \[ 0 -${amplitude}u 500k \]"
+        lassign [simulate $folder thd_$amplitude [deck $card $sources 420u 20u 10n [file join $folder thd_$amplitude.dat]]] times values
+        set distortion [measure::thd $times $values $frequency]
+        set output [measure::harmonic $times $values $frequency]
+        puts [format "model thd_%su_pct = %.4g (output %.4g uA peak)" $amplitude [expr {100.0 * $distortion}] [expr {$output * 1e6}]]
+        lappend measured [list $amplitude $distortion]
+    }
+    foreach pair0 [lrange $measured 0 end-1] pair1 [lrange $measured 1 end] {
+        lassign $pair0 a0 d0
+        lassign $pair1 a1 d1
+        if {$d0 < 0.01 && $d1 >= 0.01} {
+            set share [expr {(log(0.01) - log($d0)) / (log($d1) - log($d0))}]
+            puts [format "model full_scale_ua = %.4g (input peak at 1%% thd)" [expr {exp(log($a0) + $share * (log($a1) - log($a0)))}]]
+            return
+        }
+    }
+    puts "model full_scale_ua: thd does not cross 1% within the amplitudes run"
+}
+
+# two tones of equal amplitude at 1.0 and 1.1 mhz, third-order products at 0.9 and 1.2 mhz,
+# 200 us after 20 us, a whole number of periods of all four
+proc two_tone {card folder} {
+    foreach amplitude {1 2 4 6 8} {
+        set half [expr {$amplitude / 2.0}]
+        set text [deck $card "" 220u 20u 5n [file join $folder two_tone_$amplitude.dat]]
+        set tones "itonep1 0 inp sin(0 ${amplitude}u 1.0meg)\nitonen1 0 inn sin(0 -${amplitude}u 1.0meg)\n"
+        append tones "itonep2 0 inp sin(0 ${amplitude}u 1.1meg)\nitonen2 0 inn sin(0 -${amplitude}u 1.1meg)\n"
+        set text [string map [list ".include benches/fixture.inc\n" ".include benches/fixture.inc\n$tones"] $text]
+        lassign [simulate $folder two_tone_$amplitude $text] times values
+        set tone1 [measure::harmonic $times $values 1.0e6]
+        set tone2 [measure::harmonic $times $values 1.1e6]
+        set low [measure::harmonic $times $values 0.9e6]
+        set high [measure::harmonic $times $values 1.2e6]
+        set product [expr {max($low, $high)}]
+        set tone [expr {min($tone1, $tone2)}]
+        set intercept [expr {$amplitude * sqrt($tone / $product)}]
+        puts [format "model im3_%su_dbc = %.4g (tones %.4g and %.4g uA, products %.4g and %.4g nA, input intercept %.4g uA)" \
+            $amplitude [expr {20.0 * log10($product / $tone)}] [expr {$tone1 * 1e6}] [expr {$tone2 * 1e6}] \
+            [expr {$low * 1e9}] [expr {$high * 1e9}] $intercept]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {$argc != 3 || [lindex $argv 0] ni {thd two_tone}} {
+        puts stderr "usage: tclsh benches/model_records.tcl thd|two_tone CHARACTERISATION_FOLDER OUT_FOLDER"
+        exit 2
+    }
+    lassign $argv record characterisation folder
+    if {[catch {
+        file mkdir $folder
+        set card [model_card $characterisation wcdma]
+        puts "model: lpf_model at the 2.5 MHz setting, $card"
+        $record $card $folder
+    } message]} {
+        puts stderr "model records: $message"
+        exit 1
+    }
+}
