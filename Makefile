@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings osc-amplitude settle settle-step model-fit model-thd model-two-tone pending clean
+.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings osc-amplitude settle settle-step model-fit model-thd model-two-tone model-oscillation pending clean
 
 all: rtl
 
@@ -84,6 +84,9 @@ model-thd: model-fit
 
 model-two-tone: model-fit
 	tclsh benches/model_records.tcl two_tone build/model_records/fit build/model_records/two_tone
+
+model-oscillation: model-fit
+	tclsh benches/model_records.tcl oscillation build/model_records/fit build/model_records/oscillation
 
 pending:
 	@cat signoff/pending

@@ -56,27 +56,27 @@ proc ladder_deck {header netlist directory} {
     return $text
 }
 
-# int3 at its ladder sizes on its own supply, with the bias block, its node held at vref by a
-# dc servo and its drains by sources; int2 beside it, whose output branch is one of those that
-# drain a3 in the ladder; and the capacitors of the other integrators, each with its lead
-proc block_deck {header netlist directory voltages capacitors int2} {
-    set text "model: int3 block and the integrating capacitors at the control voltages found\n"
+proc block_header {title header netlist} {
+    set text "model: $title\n"
     append text ".include $header\n.include $netlist\n"
     append text ".options method=gear reltol=1e-4\n.include benches/op.inc\n\n"
-    append text "vdd vdd 0 {vdd}\nvdd3 vdd3 0 {vdd}\niref vdd iref 5u\nvctl vctl 0 0.5\nrctl vctl vctrl 1k\n"
+    append text "vdd vdd 0 {vdd}\niref vdd iref 5u\nvctl vctl 0 0.5\nrctl vctl vctrl 1k\n"
     append text "xbias vdd 0 iref vctrl vref vcas vbb vbp vbpc vbpc_aux bias\n"
+    append text "eneighbour hold 0 vref 0 1\n"
+    return $text
+}
+
+# int3 at its ladder sizes on its own supply, with the bias block, its node held at vref by a
+# dc servo and its drains by sources, and the capacitors of the other integrators, each with
+# its lead resistor
+proc block_deck {header netlist directory voltages capacitors} {
+    set text [block_header "int3 block and the integrating capacitors at the control voltages found" $header $netlist]
+    append text "vdd3 vdd3 0 {vdd}\n"
     append text "x3 vdd3 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas vbp integ_c3\n"
-    append text "eneighbour hold 0 vref 0 1\nvo1p hold o1p 0\nvo1n hold o1n 0\nvo2p hold o2p 0\nvo2n hold o2n 0\n"
+    append text "vo1p hold o1p 0\nvo1n hold o1n 0\nvo2p hold o2p 0\nvo2n hold o2n 0\n"
     append text "* bench-only dc servo, open at every ac frequency used\n"
     append text "lservop ap hold 1e15\nlservon an hold 1e15\n"
     append text "iinp 0 ap dc 0 ac 0.5\niinn 0 an dc 0 ac -0.5\n\n"
-    set values {}
-    dict for {key value} $int2 {
-        lappend values $key=$value
-    }
-    append text "x2 vdd 0 bp bn q1p q1n q2p q2n vbp vbpc vcas vbb integ_l [join $values]\n"
-    append text "lservobp bp hold 1e15\nlservobn bn hold 1e15\nvq1p hold q1p 0\nvq1n hold q1n 0\n"
-    append text "vq2p hold q2p dc 0 ac 0\nvq2n hold q2n dc 0 ac 0\n\n"
     foreach {index cell parameters lines} $capacitors {
         set values {}
         dict for {key value} $parameters {
@@ -91,7 +91,6 @@ proc block_deck {header netlist directory voltages capacitors int2} {
     foreach name $::settings vctrl $voltages {
         append text "alter vctl dc=$vctrl\nop\nlet supply = -i(vdd3)\n"
         append text "echo \"block $name supply = \$&supply\"\n"
-        append text "alter iinp ac=0.5\nalter iinn ac=-0.5\nalter vq2p ac=0\nalter vq2n ac=0\n"
         append text "ac dec 50 500 20meg\n"
         append text "let node = v(ap) - v(an)\nlet output = i(vo2p) - i(vo2n)\n"
         append text "wrdata $directory/block_${name}_node.dat node\n"
@@ -100,9 +99,27 @@ proc block_deck {header netlist directory voltages capacitors int2} {
             append text "let capacitor = -i(vcp$index)\n"
             append text "wrdata $directory/block_${name}_capacitor$index.dat capacitor\n"
         }
-        append text "alter iinp ac=0\nalter iinn ac=0\nalter vq2p ac=0.5\nalter vq2n ac=-0.5\n"
-        append text "ac dec 50 500 20meg\n"
-        append text "let drain = i(vq2p) - i(vq2n)\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# int2, whose output branch is one of those that drain a3 in the ladder, with its drains driven;
+# a deck of its own, because beside int3 the operating point failed at ss_hot
+proc drain_deck {header netlist directory voltages parameters} {
+    set text [block_header "int2 block, drains of its output branch" $header $netlist]
+    set values {}
+    dict for {key value} $parameters {
+        lappend values $key=$value
+    }
+    append text "x2 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb integ_l [join $values]\n"
+    append text "* bench-only dc servo, open at every ac frequency used\n"
+    append text "lservop ap hold 1e15\nlservon an hold 1e15\nvo1p hold o1p 0\nvo1n hold o1n 0\n"
+    append text "vo2p hold o2p dc 0 ac 0.5\nvo2n hold o2n dc 0 ac -0.5\n"
+    append text "\n.control\nset num_threads=1\n"
+    foreach name $::settings vctrl $voltages {
+        append text "alter vctl dc=$vctrl\nac dec 50 500 20meg\n"
+        append text "let drain = i(vo2p) - i(vo2n)\n"
         append text "wrdata $directory/block_${name}_drain.dat drain\n"
     }
     append text ".endc\n.end\n"
@@ -117,7 +134,6 @@ proc model_card {parameters} {
     return $text
 }
 
-# the model in the transistor ladder's fixture, as the subcircuit lpf that it instantiates
 # the model itself is loaded by the [spice] osdi entry of the configuration
 proc model_deck {header directory name parameters} {
     set text "model: lpf_model in the ladder's fixture, $name setting\n"
@@ -226,7 +242,8 @@ proc main {} {
     set weight2 [expr {[model_fit::number [dict get $parameters2 fingers]] / 5.0}]
     set weight3 [expr {[model_fit::number [dict get $parameters3 fingers]] / 5.0}]
     set weight4 [expr {[model_fit::number [dict get $parameters4 fingers]] / 5.0}]
-    set output [run $directory block [block_deck $header $netlist $directory $voltages $capacitors $parameters2]]
+    run $directory drain [drain_deck $header $netlist $directory $voltages $parameters2]
+    set output [run $directory block [block_deck $header $netlist $directory $voltages $capacitors]]
 
     set source [expr {[source_capacitance [read_file benches/ports.inc]] / 2.0}]
     foreach name $::settings vctrl $voltages cutoff $cutoffs {

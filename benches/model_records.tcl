@@ -1,6 +1,6 @@
 # long records on lpf_model, outside the sign-off run: thd against amplitude at 500 khz and a
 # two-tone test, at the 2.5 mhz setting, with the parameters that a model bench run fitted there
-# usage: tclsh benches/model_records.tcl thd|two_tone CHARACTERISATION_FOLDER OUT_FOLDER
+# usage: tclsh benches/model_records.tcl thd|two_tone|oscillation CHARACTERISATION_FOLDER OUT_FOLDER
 source [file join [file dirname [info script]] model_fit.tcl]
 
 proc read_file {path} {
@@ -105,9 +105,32 @@ proc two_tone {card folder} {
     }
 }
 
+# test oscillation against 0.634 times the model's own cutoff; test_en rises at 2 us inside the
+# wrapper, since the fixture holds its own test_en low
+proc oscillation {card folder} {
+    set text [deck $card "" 40u 0 5n [file join $folder oscillation_ac.dat]]
+    set text [string map [list "nmodel vdd vss inp inn outp outn test_en osc_out lpf_card\n" \
+        "nmodel vdd vss inp inn outp outn test_model osc_out lpf_card\nvtest_model test_model vss pwl(0 0 2u 0 2.01u 1.2)\nrtest_en test_en vss 1meg\n"] $text]
+    set text [string map [list "tran 5n 40u 0 5n\nlinearize v(senp) v(senn)\nlet output = v(senp) - v(senn)\n" \
+        "ac dec 200 10k 20meg\nlet output = db(v(senp) - v(senn))\nwrdata [file join $folder oscillation_ac.dat] output\ntran 5n 40u 0 5n\nlinearize v(osc_out)\nlet output = v(osc_out) - 0.6\n" \
+        "oscillation_ac.dat output\n.endc" "oscillation.dat output\n.endc"] $text]
+    set path [file join $folder oscillation.sp]
+    write_file $path $text
+    if {[catch {exec ngspice -b $path > [file join $folder oscillation.log] 2>@1} message]} {
+        error "ngspice failed on $path: $message"
+    }
+    set rows [measure::read_table [file join $folder oscillation_ac.dat]]
+    set cutoff [measure::cutoff [measure::column $rows 0] [measure::column $rows 1]]
+    set rows [measure::read_table [file join $folder oscillation.dat]]
+    set result [measure::oscillation [measure::column $rows 0] [measure::column $rows 1] 12]
+    set frequency [dict get $result frequency]
+    puts [format "model osc_err_pct = %.4g (oscillation %.5g MHz against 0.634 times the cutoff of %.5g MHz, osc_out swing %.3g V)" \
+        [expr {100.0 * ($frequency / (0.634 * $cutoff) - 1.0)}] [expr {$frequency / 1e6}] [expr {$cutoff / 1e6}] [expr {2.0 * [dict get $result amplitude]}]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {$argc != 3 || [lindex $argv 0] ni {thd two_tone}} {
-        puts stderr "usage: tclsh benches/model_records.tcl thd|two_tone CHARACTERISATION_FOLDER OUT_FOLDER"
+    if {$argc != 3 || [lindex $argv 0] ni {thd two_tone oscillation}} {
+        puts stderr "usage: tclsh benches/model_records.tcl thd|two_tone|oscillation CHARACTERISATION_FOLDER OUT_FOLDER"
         exit 2
     }
     lassign $argv record characterisation folder

@@ -16,24 +16,25 @@ electrical x1p, x1n, x2p, x2n, x3p, x3n, x4p, x4n, x5p, x5n;
 // capacitor leads
 electrical l1, l2, l3, l4, l5;
 
-// unit branch
-parameter real g = 45e-6 from (0:inf);
-parameter real loss = 20e-9 from [0:inf);
-parameter real tau = 0.75e-9 from [0:inf);
-parameter real vlim = 0.3 from (0:inf);
+// unit branch; the defaults here and of the capacitors are the model bench's fit at the
+// 2.5 mhz setting at tt
+parameter real g = 46.4e-6 from (0:inf);
+parameter real loss = 36e-9 from [0:inf);
+parameter real tau = 1.68e-9 from [0:inf);
+parameter real vlim = 0.278 from (0:inf);
 parameter real vref = 0.56;
 
 // node capacitances across each pair, parasitics included, and their leads
-parameter real c1 = 1.647e-12 from (0:inf);
-parameter real c2 = 1.616e-12 from (0:inf);
-parameter real c3 = 3.555e-12 from (0:inf);
-parameter real c4 = 1.293e-12 from (0:inf);
-parameter real c5 = 2.529e-12 from (0:inf);
-parameter real lead1 = 0.6e-9 from [0:inf);
-parameter real lead2 = 0.6e-9 from [0:inf);
-parameter real lead3 = 1.76e-9 from [0:inf);
-parameter real lead4 = 0.6e-9 from [0:inf);
-parameter real lead5 = 0.6e-9 from [0:inf);
+parameter real c1 = 1.706e-12 from (0:inf);
+parameter real c2 = 1.666e-12 from (0:inf);
+parameter real c3 = 3.666e-12 from (0:inf);
+parameter real c4 = 1.333e-12 from (0:inf);
+parameter real c5 = 2.608e-12 from (0:inf);
+parameter real lead1 = 0.604e-9 from [0:inf);
+parameter real lead2 = 0.603e-9 from [0:inf);
+parameter real lead3 = 1.48e-9 from [0:inf);
+parameter real lead4 = 0.606e-9 from [0:inf);
+parameter real lead5 = 0.604e-9 from [0:inf);
 parameter real ccm = 50e-15 from [0:inf);
 
 // input common-mode hold

@@ -191,4 +191,19 @@ test source-known {source capacitance on one side} -body {
     source_capacitance "csp inp 0 0.5p\ncsn inn 0 0.5p\n"
 } -result 5e-13
 
+test model-deck {the model deck carries the fitted card and writes its response} -body {
+    set text [model_deck header.spice /run bt {g 4.5e-05 c3 3.6e-12}]
+    list [regexp {\n\.model lpf_card lpf_model c3=3\.6e-12 g=4\.5e-05\n} $text] \
+        [regexp {\nnmodel vdd vss inp inn outp outn test_en osc_out lpf_card\n} $text] \
+        [regexp {wrdata /run/model_bt\.dat gain} $text]
+} -result {1 1 1}
+
+test block-decks {the block decks write a table of each kind at every setting} -body {
+    set block [block_deck header.spice cells.spice /run {0.6 0.4 0.1} {1 integ_term {cw 31.3u} {{xc ap lead cap_cmim w={cw} l={cw}}}}]
+    set drain [drain_deck header.spice cells.spice /run {0.6 0.4 0.1} {fingers 5}]
+    list [llength [regexp -all -inline {wrdata /run/block_\w+_(?:node|output|capacitor1)\.dat} $block]] \
+        [llength [regexp -all -inline {wrdata /run/block_\w+_drain\.dat} $drain]] \
+        [regexp {\nx2 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb integ_l fingers=5\n} $drain]
+} -result {9 3 1}
+
 cleanupTests

@@ -24,13 +24,13 @@ The tuning enters as the parameter g, not through vctrl.
 
 | parameter | default | unit | description |
 |---|---|---|---|
-| g | 45e-6 | S | g_eff of one unit branch (five fingers) |
-| loss | 20e-9 | S | output conductance of one unit branch's drain |
-| tau | 0.75e-9 | s | excess phase of a branch, as a first-order lag at its gate |
-| vlim | 0.3 | V | range of a branch, the gate swing at which its signal current would reach its bias current |
+| g | 46.4e-6 | S | g_eff of one unit branch (five fingers) |
+| loss | 36e-9 | S | output conductance of one unit branch's drain |
+| tau | 1.68e-9 | s | excess phase of a branch, as a first-order lag at its gate |
+| vlim | 0.278 | V | range of a branch, the gate swing at which its signal current would reach its bias current |
 | vref | 0.56 | V | node voltage at rest |
-| c1 to c5 | 1.647, 1.616, 3.555, 1.293, 2.529 pF | F | node capacitance across each pair, parasitics included; c1 without the 0.5 pF per side of the input source |
-| lead1 to lead5 | 0.6, 0.6, 1.76, 0.6, 0.6 ns | s | time constant of each capacitor's lead resistor |
+| c1 to c5 | 1.706, 1.666, 3.666, 1.333, 2.608 pF | F | node capacitance across each pair, parasitics included; c1 without the 0.5 pF per side of the input source |
+| lead1 to lead5 | 0.604, 0.603, 1.48, 0.606, 0.604 ns | s | time constant of each capacitor's lead resistor |
 | ccm | 50e-15 | F | common-mode capacitance of each pair |
 | gcm | 100e-6 | S | input common-mode hold |
 | ineg | 1.1e-6 | A | fixed part of the negres tail current |
@@ -41,4 +41,87 @@ The tuning enters as the parameter g, not through vctrl.
 | vsquare | 5e-3 | V | a2 voltage over which osc_out swings |
 | rout | 100 | ohm | output resistance of osc_out |
 
-The defaults of g and of the capacitors are the design values at the 2.5 MHz setting at tt (g_eff of 45 uS, the ladder's element values and weights). The negres defaults are the design values of the test-mode blocks, not fitted.
+The defaults of the branch and capacitor parameters are the model bench's fit at the 2.5 MHz setting at tt (below). The negres defaults are design values of the test-mode blocks and were not fitted.
+
+## Parameters from the int3 block
+
+The model bench (`command = "tclsh benches/model.tcl"`) finds the control voltage of each channel setting with the shared search on the transistor ladder, in the ladder's own fixture (500 kohm and 0.5 pF source, +2 uA of common-mode current, loads at 0.55 V), and takes the ladder's AC response there. At the same control voltages it runs int3 at its ladder sizes with the bias block, its node held at vref by a DC servo and its drains held by sources, as the integ bench does, with the other integrators' capacitors and their lead resistors beside it, and int2 at its ladder sizes in a deck of its own with its drains driven. From these AC runs it takes, at each setting:
+
+| parameter | taken from |
+|---|---|
+| g | the transconductance of int3's output branch at the ladder's cutoff, over its weight |
+| tau | the phase of that transconductance at the cutoff, as a first-order lag |
+| loss | the node conductance at 1 kHz, over the two branch weights of the diode and cross stack |
+| vlim | int3's supply current over its eight branches of weight 0.8 and over g; the booster loads are counted in it |
+| c3 | the node capacitance of int3 at the cutoff, with the drains of int2's and int4's output branches (from int2's drain admittance at the cutoff) and the wire load that circuits/lpf.spice puts on a3 |
+| c1, c2, c4, c5 | c3 in the ratios of the ladder's element values times the node weights; c1 less the source's 0.5 pF per side, which the fixture adds |
+| lead3 | the real part of int3's node admittance at the cutoff, less its conductance |
+| lead1, lead2, lead4, lead5 | each capacitor and its lead resistor alone, at the sizes in circuits/lpf.spice |
+
+Only c3 is measured on its node. The other capacitors follow the ladder's design ratios, so the model stands for the ladder as designed, and a capacitor that departs from its ratio in the transistor ladder moves the model's error. The bench prints every parameter with the two cutoffs and writes the model card of each setting (model_SETTING.inc) into its run folder. It fails when any simulation fails, when a table is missing or garbled, or when a parameter comes out with the wrong sign (a leading branch, a node with gain, a drain that is not capacitive).
+
+## Agreement with the transistor ladder
+
+Error of the model's cutoff against the transistor ladder's at the control voltages found, int3 extracted and the other blocks as schematics (`signoff sim signoff/lpf.toml model --corner CORNER --samples 0`, 2026-12-24). The limit of the specification is 3%.
+
+| corner | err_bt | err_dect | err_wcdma | run time |
+|---|---|---|---|---|
+| tt | +0.72% | +0.68% | +1.11% | 110 s |
+| ff_cold | +0.84% | +0.87% | +1.17% | 236 s |
+
+The run times are wall times with one or two other simulations beside them.
+
+| parameter, tt | 0.51 MHz | 0.87 MHz | 2.5 MHz |
+|---|---|---|---|
+| vctrl | 0.657 V | 0.378 V | 0.141 V |
+| g | 9.51 uS | 16.18 uS | 46.44 uS |
+| loss | 16.9 nS | 21.8 nS | 35.9 nS |
+| tau | 3.58 ns | 2.73 ns | 1.68 ns |
+| vlim | 0.517 V | 0.427 V | 0.278 V |
+| c1 to c5 | 1.710, 1.669, 3.673, 1.335, 2.613 pF | 1.709, 1.669, 3.672, 1.335, 2.613 pF | 1.706, 1.666, 3.666, 1.333, 2.608 pF |
+| lead1 to lead5 | 0.605, 0.603, 1.487, 0.606, 0.604 ns | 0.604, 0.603, 1.485, 0.606, 0.604 ns | 0.604, 0.603, 1.480, 0.606, 0.604 ns |
+| unit drain | 12.6 fF | 12.7 fF | 12.9 fF |
+
+At ff_cold g is 8.64, 14.66 and 42.11 uS, c3 3.33 pF and lead3 1.21 ns. The model runs about 1% fast at every setting. Without the excess phase and the leads it ran 2.3 to 2.5% slow at tt, and with int3's own extracted output drain (90 fF for a unit branch, its wiring to the pins included) in place of int2's it ran 0.8 to 1.3% slow (scratch runs on the tables of the tt run).
+
+## Design failures
+
+### Operating point of two blocks in one deck
+
+With int2 in the same deck as int3, each with its own DC servo, the operating point at ss_hot failed at the 0.87 MHz setting after gmin and source stepping and the transient fallback ("timestep too small"). Each block alone converged at all three settings. int2 now runs in a deck of its own.
+
+## Planted fault
+
+tests/faults/int2_capacitor.patch swaps two digits of int2's capacitor in circuits/lpf.spice (35.1 um square for 31.5 um). The search then finds control voltages where g_eff is higher, while the model's capacitors keep the ladder's ratios, and at tt the model bench gave +5.76, +5.76 and +6.33% at the three settings (`signoff sim signoff/lpf.toml model --corner tt --samples 0` on a patched copy, 2026-12-24). The fault entry holds it to the model_wcdma row.
+
+## Long records
+
+These come from the model alone, with the parameters that the model bench fitted at the 2.5 MHz setting at tt, in the ladder's fixture. `make model-thd`, `make model-two-tone` and `make model-oscillation` run the model bench at tt first (build/model_records/fit) and then the record. The figures below were made on the card of the tt run above, on 2026-12-24.
+
+THD of the differential output current over 200 periods of 500 kHz, after 20 us (`make model-thd`, 16 s). The amplitude is that of each side's input current.
+
+| input amplitude | output, peak | THD |
+|---|---|---|
+| 2 uA | 3.56 uA | 0.17% |
+| 4 uA | 7.11 uA | 0.68% |
+| 6 uA | 10.65 uA | 1.57% |
+| 8 uA | 14.18 uA | 2.89% |
+| 10 uA | 17.69 uA | 4.70% |
+| 12 uA | 21.16 uA | 7.09% |
+| 14 uA | 24.59 uA | 10.3% |
+| 16 uA | 27.92 uA | 15.3% |
+| 20 uA | 33.62 uA | 28.3% |
+
+THD reaches 1% at 4.8 uA of input amplitude. It grows as the square of the amplitude, as the third-order term of the tanh does. The model's tanh is a range limit, not a fit of the triode transconductor's own third-order term, so its THD is not the transistor ladder's. Its full scale at 1% THD is about 6.0 uA rms of output current, against 9.67 uA rms from the dr bench at tt (note on the dynamic range).
+
+Two tones of equal amplitude at 1.0 and 1.1 MHz, third-order products at 0.9 and 1.2 MHz, 200 us after 20 us (`make model-two-tone`, 8 s). The products are the larger of the two, the intercept is the input amplitude at which they would equal the tones.
+
+| input amplitude, each tone | tones at the output | products | IM3 | input intercept |
+|---|---|---|---|---|
+| 1 uA | 1.80, 1.85 uA | 1.8, 2.9 nA | -55.9 dBc | 25.0 uA |
+| 2 uA | 3.61, 3.71 uA | 14.7, 24.4 nA | -43.4 dBc | 24.3 uA |
+| 4 uA | 7.29, 7.47 uA | 133, 222 nA | -30.4 dBc | 23.0 uA |
+| 6 uA | 11.1, 11.3 uA | 580, 941 nA | -21.5 dBc | 20.6 uA |
+| 8 uA | 15.1, 14.7 uA | 2021, 2896 nA | -14.1 dBc | 18.0 uA |
+
+In test mode the model oscillates at 1.5656 MHz against 0.634 times its own cutoff of 2.5316 MHz, -2.46% (`make model-oscillation`, test_en rising at 2 us, the last 12 periods of 40 us). The osc bench puts the transistor oscillation at -0.52% at tt, so the model's test loop is a little slower. Its negres parameters are design values and were not fitted.
