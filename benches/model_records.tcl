@@ -29,8 +29,9 @@ proc model_card {folder setting} {
     return $card
 }
 
-# the model in the ladder's fixture at 1.2 v, the input pair driven by the given sources
-proc deck {card sources stop start step out} {
+# the model in the ladder's fixture at 1.2 v; lines go into the netlist, control into the
+# control block, and test names the node that drives the model's test_en
+proc deck {card lines control {test test_en}} {
     set osdi [file normalize build/model/lpf_model.osdi]
     if {![file exists $osdi]} {
         error "missing $osdi (make model)"
@@ -38,13 +39,11 @@ proc deck {card sources stop start step out} {
     set text "model records: lpf_model in the ladder's fixture\n"
     append text ".control\npre_osdi $osdi\n.endc\n.param vdd=1.2\n"
     append text ".subckt lpf vdd vss inp inn outp outn vctrl iref test_en osc_out\n$card\n"
-    append text "nmodel vdd vss inp inn outp outn test_en osc_out lpf_card\n"
-    append text "rvctrl vctrl vss 1meg\nriref iref vss 100k\n.ends\n"
+    append text "nmodel vdd vss inp inn outp outn $test osc_out lpf_card\n"
+    append text "rvctrl vctrl vss 1meg\nriref iref vss 100k\n$lines.ends\n"
     append text ".include benches/fixture.inc\n"
     append text ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
-    append text ".control\nset num_threads=1\n$sources\n"
-    append text "tran $step $stop $start $step\nlinearize v(senp) v(senn)\n"
-    append text "let output = v(senp) - v(senn)\nwrdata $out output\n.endc\n.end\n"
+    append text ".control\nset num_threads=1\n$control.endc\n.end\n"
     return $text
 }
 
@@ -54,6 +53,17 @@ proc simulate {folder name text} {
     if {[catch {exec ngspice -b $path > [file join $folder $name.log] 2>@1} message]} {
         error "ngspice failed on $path: $message"
     }
+}
+
+# a transient of the differential output current from start to stop, on a uniform grid
+proc output {folder name step stop start} {
+    set path [file join $folder $name.dat]
+    set control "tran $step $stop $start $step\nlinearize v(senp) v(senn)\n"
+    append control "let output = v(senp) - v(senn)\nwrdata $path output\n"
+    return $control
+}
+
+proc record {folder name} {
     set rows [measure::read_table [file join $folder $name.dat]]
     return [list [measure::column $rows 0] [measure::column $rows 1]]
 }
@@ -63,11 +73,14 @@ proc thd {card folder} {
     set frequency 500e3
     set measured {}
     foreach amplitude {2 4 6 8 10 12 14 16 20} {
-        set sources "alter @iinp\[sin\] = \[ 0 ${amplitude}u 500k \]\nalter @iinn\[sin\] = \[ 0 -${amplitude}u 500k \]"
-        lassign [simulate $folder thd_$amplitude [deck $card $sources 420u 20u 10n [file join $folder thd_$amplitude.dat]]] times values
+        set name thd_$amplitude
+        set control "alter @iinp\[sin\] = \[ 0 ${amplitude}u 500k \]\nalter @iinn\[sin\] = \[ 0 -${amplitude}u 500k \]\n"
+        append control [output $folder $name 10n 420u 20u]
+        simulate $folder $name [deck $card "" $control]
+        lassign [record $folder $name] times values
         set distortion [measure::thd $times $values $frequency]
-        set output [measure::harmonic $times $values $frequency]
-        puts [format "model thd_%su_pct = %.4g (output %.4g uA peak)" $amplitude [expr {100.0 * $distortion}] [expr {$output * 1e6}]]
+        set fundamental [measure::harmonic $times $values $frequency]
+        puts [format "model thd_%su_pct = %.4g (output %.4g uA peak)" $amplitude [expr {100.0 * $distortion}] [expr {$fundamental * 1e6}]]
         lappend measured [list $amplitude $distortion]
     }
     foreach pair0 [lrange $measured 0 end-1] pair1 [lrange $measured 1 end] {
@@ -79,19 +92,18 @@ proc thd {card folder} {
             return
         }
     }
-    puts "model full_scale_ua: thd does not cross 1% within the amplitudes run"
+    error "thd does not cross 1% within the amplitudes run"
 }
 
 # two tones of equal amplitude at 1.0 and 1.1 mhz, third-order products at 0.9 and 1.2 mhz,
 # 200 us after 20 us, a whole number of periods of all four
 proc two_tone {card folder} {
     foreach amplitude {1 2 4 6 8} {
-        set half [expr {$amplitude / 2.0}]
-        set text [deck $card "" 220u 20u 5n [file join $folder two_tone_$amplitude.dat]]
-        set tones "itonep1 0 inp sin(0 ${amplitude}u 1.0meg)\nitonen1 0 inn sin(0 -${amplitude}u 1.0meg)\n"
-        append tones "itonep2 0 inp sin(0 ${amplitude}u 1.1meg)\nitonen2 0 inn sin(0 -${amplitude}u 1.1meg)\n"
-        set text [string map [list ".include benches/fixture.inc\n" ".include benches/fixture.inc\n$tones"] $text]
-        lassign [simulate $folder two_tone_$amplitude $text] times values
+        set name two_tone_$amplitude
+        set tones "itonep1 inp vss sin(0 -${amplitude}u 1.0meg)\nitonen1 inn vss sin(0 ${amplitude}u 1.0meg)\n"
+        append tones "itonep2 inp vss sin(0 -${amplitude}u 1.1meg)\nitonen2 inn vss sin(0 ${amplitude}u 1.1meg)\n"
+        simulate $folder $name [deck $card $tones [output $folder $name 5n 220u 20u]]
+        lassign [record $folder $name] times values
         set tone1 [measure::harmonic $times $values 1.0e6]
         set tone2 [measure::harmonic $times $values 1.1e6]
         set low [measure::harmonic $times $values 0.9e6]
@@ -108,21 +120,16 @@ proc two_tone {card folder} {
 # test oscillation against 0.634 times the model's own cutoff; test_en rises at 2 us inside the
 # wrapper, since the fixture holds its own test_en low
 proc oscillation {card folder} {
-    set text [deck $card "" 40u 0 5n [file join $folder oscillation_ac.dat]]
-    set text [string map [list "nmodel vdd vss inp inn outp outn test_en osc_out lpf_card\n" \
-        "nmodel vdd vss inp inn outp outn test_model osc_out lpf_card\nvtest_model test_model vss pwl(0 0 2u 0 2.01u 1.2)\nrtest_en test_en vss 1meg\n"] $text]
-    set text [string map [list "tran 5n 40u 0 5n\nlinearize v(senp) v(senn)\nlet output = v(senp) - v(senn)\n" \
-        "ac dec 200 10k 20meg\nlet output = db(v(senp) - v(senn))\nwrdata [file join $folder oscillation_ac.dat] output\ntran 5n 40u 0 5n\nlinearize v(osc_out)\nlet output = v(osc_out) - 0.6\n" \
-        "oscillation_ac.dat output\n.endc" "oscillation.dat output\n.endc"] $text]
-    set path [file join $folder oscillation.sp]
-    write_file $path $text
-    if {[catch {exec ngspice -b $path > [file join $folder oscillation.log] 2>@1} message]} {
-        error "ngspice failed on $path: $message"
-    }
-    set rows [measure::read_table [file join $folder oscillation_ac.dat]]
-    set cutoff [measure::cutoff [measure::column $rows 0] [measure::column $rows 1]]
-    set rows [measure::read_table [file join $folder oscillation.dat]]
-    set result [measure::oscillation [measure::column $rows 0] [measure::column $rows 1] 12]
+    set lines "vtest_model test_model vss pwl(0 0 2u 0 2.01u 1.2)\n"
+    set control "ac dec 200 10k 20meg\nlet gain = db(v(senp) - v(senn))\n"
+    append control "wrdata [file join $folder oscillation_ac.dat] gain\n"
+    append control "tran 5n 40u 0 5n\nlinearize v(osc_out)\nlet square = v(osc_out) - 0.6\n"
+    append control "wrdata [file join $folder oscillation.dat] square\n"
+    simulate $folder oscillation [deck $card $lines $control test_model]
+    lassign [record $folder oscillation_ac] freqs gains
+    set cutoff [measure::cutoff $freqs $gains]
+    lassign [record $folder oscillation] times values
+    set result [measure::oscillation $times $values 12]
     set frequency [dict get $result frequency]
     puts [format "model osc_err_pct = %.4g (oscillation %.5g MHz against 0.634 times the cutoff of %.5g MHz, osc_out swing %.3g V)" \
         [expr {100.0 * ($frequency / (0.634 * $cutoff) - 1.0)}] [expr {$frequency / 1e6}] [expr {$cutoff / 1e6}] [expr {2.0 * [dict get $result amplitude]}]]

@@ -195,6 +195,5 @@ analog begin
 
     // osc_comp squares a2, low while test_en is low
     I(osc_out, vss) <+ (V(osc_out, vss) - s * supply * 0.5 * (1 + tanh(V(a2p, a2n) / vsquare))) / rout;
-    I(test_en, vss) <+ 0;
 end
 endmodule

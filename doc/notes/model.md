@@ -66,15 +66,17 @@ Error of the model's cutoff against the transistor ladder's at the control volta
 
 | corner | err_bt | err_dect | err_wcdma | run time |
 |---|---|---|---|---|
-| tt | +0.72% | +0.68% | +1.11% | 110 s |
-| ff_cold | +0.84% | +0.87% | +1.17% | 236 s |
+| tt | +0.73% | +0.69% | +1.12% | 90 s |
+| ss_cold | +0.18% | +0.26% | +0.86% | 99 s |
+| ss_hot | +0.63% | +0.70% | +1.68% | 84 s |
+| ff_cold | +0.85% | +0.88% | +1.19% | 187 s |
 
-The run times are wall times with one or two other simulations beside them.
+The run times are wall times of `signoff sim` with one other simulation beside it. An earlier version of the bench, with int2 in the int3 deck, gave +0.72, +0.68 and +1.11% at tt, +0.84, +0.87 and +1.17% at ff_cold and +0.18, +0.26 and +0.85% at ss_cold, and failed at ss_hot (below).
 
 | parameter, tt | 0.51 MHz | 0.87 MHz | 2.5 MHz |
 |---|---|---|---|
 | vctrl | 0.657 V | 0.378 V | 0.141 V |
-| g | 9.51 uS | 16.18 uS | 46.44 uS |
+| g | 9.51 uS | 16.18 uS | 46.45 uS |
 | loss | 16.9 nS | 21.8 nS | 35.9 nS |
 | tau | 3.58 ns | 2.73 ns | 1.68 ns |
 | vlim | 0.517 V | 0.427 V | 0.278 V |
@@ -82,7 +84,16 @@ The run times are wall times with one or two other simulations beside them.
 | lead1 to lead5 | 0.605, 0.603, 1.487, 0.606, 0.604 ns | 0.604, 0.603, 1.485, 0.606, 0.604 ns | 0.604, 0.603, 1.480, 0.606, 0.604 ns |
 | unit drain | 12.6 fF | 12.7 fF | 12.9 fF |
 
-At ff_cold g is 8.64, 14.66 and 42.11 uS, c3 3.33 pF and lead3 1.21 ns. The model runs about 1% fast at every setting. Without the excess phase and the leads it ran 2.3 to 2.5% slow at tt, and with int3's own extracted output drain (90 fF for a unit branch, its wiring to the pins included) in place of int2's it ran 0.8 to 1.3% slow (scratch runs on the tables of the tt run).
+| parameter, 2.5 MHz setting | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| g | 46.45 uS | 50.98 uS | 50.98 uS | 42.12 uS |
+| loss | 35.9 nS | 49.3 nS | 185 nS | 24.7 nS |
+| tau | 1.68 ns | 1.50 ns | 1.85 ns | 1.52 ns |
+| vlim | 0.278 V | 0.210 V | 0.282 V | 0.263 V |
+| c3 | 3.666 pF | 4.007 pF | 4.018 pF | 3.328 pF |
+| lead3 | 1.48 ns | 1.78 ns | 1.77 ns | 1.21 ns |
+
+The loss at ss_hot on the 2.5 MHz setting is five times that at tt. That corner and setting leave the branches the least headroom (1.08 V and the highest VDS), but the cause was not traced further. The model runs 0.2 to 1.7% fast at every setting and corner, most at the 2.5 MHz setting. Without the excess phase and the leads it ran 2.3 to 2.5% slow at tt, and with int3's own extracted output drain (90 fF for a unit branch, its wiring to the pins included) in place of int2's it ran 0.8 to 1.3% slow (scratch runs on the tables of the first tt run).
 
 ## Design failures
 
@@ -96,9 +107,9 @@ tests/faults/int2_capacitor.patch swaps two digits of int2's capacitor in circui
 
 ## Long records
 
-These come from the model alone, with the parameters that the model bench fitted at the 2.5 MHz setting at tt, in the ladder's fixture. `make model-thd`, `make model-two-tone` and `make model-oscillation` run the model bench at tt first (build/model_records/fit) and then the record. The figures below were made on the card of the tt run above, on 2026-12-24.
+These come from the model alone, with the parameters that the model bench fitted at the 2.5 MHz setting at tt, in the ladder's fixture at 1.2 V. `make model-thd`, `make model-two-tone` and `make model-oscillation` run the model bench at tt first (build/model_records/fit) and then the record in build/model_records/. The figures below come from `make model-thd model-two-tone model-oscillation` on 2026-12-24, which took 139 s with the fit.
 
-THD of the differential output current over 200 periods of 500 kHz, after 20 us (`make model-thd`, 16 s). The amplitude is that of each side's input current.
+THD of the differential output current over 200 periods of 500 kHz, after 20 us. The amplitude is that of each side's input current.
 
 | input amplitude | output, peak | THD |
 |---|---|---|
@@ -114,14 +125,14 @@ THD of the differential output current over 200 periods of 500 kHz, after 20 us 
 
 THD reaches 1% at 4.8 uA of input amplitude. It grows as the square of the amplitude, as the third-order term of the tanh does. The model's tanh is a range limit, not a fit of the triode transconductor's own third-order term, so its THD is not the transistor ladder's. Its full scale at 1% THD is about 6.0 uA rms of output current, against 9.67 uA rms from the dr bench at tt (note on the dynamic range).
 
-Two tones of equal amplitude at 1.0 and 1.1 MHz, third-order products at 0.9 and 1.2 MHz, 200 us after 20 us (`make model-two-tone`, 8 s). The products are the larger of the two, the intercept is the input amplitude at which they would equal the tones.
+Two tones of equal amplitude at 1.0 and 1.1 MHz, with third-order products at 0.9 and 1.2 MHz, over 200 us after 20 us. The products are the larger of the two, and the intercept is the input amplitude at which they would equal the tones.
 
 | input amplitude, each tone | tones at the output | products | IM3 | input intercept |
 |---|---|---|---|---|
 | 1 uA | 1.80, 1.85 uA | 1.8, 2.9 nA | -55.9 dBc | 25.0 uA |
 | 2 uA | 3.61, 3.71 uA | 14.7, 24.4 nA | -43.4 dBc | 24.3 uA |
-| 4 uA | 7.29, 7.47 uA | 133, 222 nA | -30.4 dBc | 23.0 uA |
-| 6 uA | 11.1, 11.3 uA | 580, 941 nA | -21.5 dBc | 20.6 uA |
-| 8 uA | 15.1, 14.7 uA | 2021, 2896 nA | -14.1 dBc | 18.0 uA |
+| 4 uA | 7.29, 7.47 uA | 133, 221 nA | -30.4 dBc | 23.0 uA |
+| 6 uA | 11.1, 11.3 uA | 580, 940 nA | -21.5 dBc | 20.7 uA |
+| 8 uA | 15.1, 14.7 uA | 2019, 2895 nA | -14.1 dBc | 18.0 uA |
 
-In test mode the model oscillates at 1.5656 MHz against 0.634 times its own cutoff of 2.5316 MHz, -2.46% (`make model-oscillation`, test_en rising at 2 us, the last 12 periods of 40 us). The osc bench puts the transistor oscillation at -0.52% at tt, so the model's test loop is a little slower. Its negres parameters are design values and were not fitted.
+In test mode, with test_en rising at 2 us, the model oscillates at 1.5658 MHz over the last 12 periods of 40 us, against 0.634 times its own cutoff of 2.532 MHz, so it runs 2.46% slow. The osc bench puts the transistor oscillation at -0.52% at tt, so the model's test loop is a little slower. Its negres parameters are design values and were not fitted.
