@@ -68,6 +68,40 @@ proc record {folder name} {
     return [list [measure::column $rows 0] [measure::column $rows 1]]
 }
 
+# input amplitude at which thd crosses 1%, log-log between the two amplitudes around it;
+# measured is a list of amplitude and thd pairs in any order
+proc full_scale {measured} {
+    set sorted [lsort -real -index 0 $measured]
+    foreach pair0 [lrange $sorted 0 end-1] pair1 [lrange $sorted 1 end] {
+        lassign $pair0 a0 d0
+        lassign $pair1 a1 d1
+        if {$d0 <= 0 || $d1 <= 0} {
+            error "thd must be positive: $d0, $d1"
+        }
+        if {$d0 < 0.01 && $d1 >= 0.01} {
+            set share [expr {(log(0.01) - log($d0)) / (log($d1) - log($d0))}]
+            return [expr {exp(log($a0) + $share * (log($a1) - log($a0)))}]
+        }
+    }
+    error "thd does not cross 1% within the amplitudes run"
+}
+
+# tones at f1 and f2, the larger third-order product at 2 f1 - f2 or 2 f2 - f1 against the
+# smaller tone, and the input intercept for tones of the given input amplitude
+proc intermodulation {times values f1 f2 amplitude} {
+    set tone1 [measure::harmonic $times $values $f1]
+    set tone2 [measure::harmonic $times $values $f2]
+    set low [measure::harmonic $times $values [expr {2.0 * $f1 - $f2}]]
+    set high [measure::harmonic $times $values [expr {2.0 * $f2 - $f1}]]
+    set product [expr {max($low, $high)}]
+    set tone [expr {min($tone1, $tone2)}]
+    if {$tone <= 0 || $product <= 0} {
+        error "no tones or no products in the record"
+    }
+    return [dict create tone1 $tone1 tone2 $tone2 low $low high $high \
+        im3_dbc [expr {20.0 * log10($product / $tone)}] intercept [expr {$amplitude * sqrt($tone / $product)}]]
+}
+
 # thd of the output over 200 periods of 500 khz, after 20 us, at rising input amplitudes
 proc thd {card folder} {
     set frequency 500e3
@@ -83,16 +117,7 @@ proc thd {card folder} {
         puts [format "model thd_%su_pct = %.4g (output %.4g uA peak)" $amplitude [expr {100.0 * $distortion}] [expr {$fundamental * 1e6}]]
         lappend measured [list $amplitude $distortion]
     }
-    foreach pair0 [lrange $measured 0 end-1] pair1 [lrange $measured 1 end] {
-        lassign $pair0 a0 d0
-        lassign $pair1 a1 d1
-        if {$d0 < 0.01 && $d1 >= 0.01} {
-            set share [expr {(log(0.01) - log($d0)) / (log($d1) - log($d0))}]
-            puts [format "model full_scale_ua = %.4g (input peak at 1%% thd)" [expr {exp(log($a0) + $share * (log($a1) - log($a0)))}]]
-            return
-        }
-    }
-    error "thd does not cross 1% within the amplitudes run"
+    puts [format "model full_scale_ua = %.4g (input peak at 1%% thd)" [full_scale $measured]]
 }
 
 # two tones of equal amplitude at 1.0 and 1.1 mhz, third-order products at 0.9 and 1.2 mhz,
@@ -104,16 +129,12 @@ proc two_tone {card folder} {
         append tones "itonep2 inp vss sin(0 -${amplitude}u 1.1meg)\nitonen2 inn vss sin(0 ${amplitude}u 1.1meg)\n"
         simulate $folder $name [deck $card $tones [output $folder $name 5n 220u 20u]]
         lassign [record $folder $name] times values
-        set tone1 [measure::harmonic $times $values 1.0e6]
-        set tone2 [measure::harmonic $times $values 1.1e6]
-        set low [measure::harmonic $times $values 0.9e6]
-        set high [measure::harmonic $times $values 1.2e6]
-        set product [expr {max($low, $high)}]
-        set tone [expr {min($tone1, $tone2)}]
-        set intercept [expr {$amplitude * sqrt($tone / $product)}]
-        puts [format "model im3_%su_dbc = %.4g (tones %.4g and %.4g uA, products %.4g and %.4g nA, input intercept %.4g uA)" \
-            $amplitude [expr {20.0 * log10($product / $tone)}] [expr {$tone1 * 1e6}] [expr {$tone2 * 1e6}] \
-            [expr {$low * 1e9}] [expr {$high * 1e9}] $intercept]
+        set result [intermodulation $times $values 1.0e6 1.1e6 $amplitude]
+        dict with result {
+            puts [format "model im3_%su_dbc = %.4g (tones %.4g and %.4g uA, products %.4g and %.4g nA, input intercept %.4g uA)" \
+                $amplitude $im3_dbc [expr {$tone1 * 1e6}] [expr {$tone2 * 1e6}] \
+                [expr {$low * 1e9}] [expr {$high * 1e9}] $intercept]
+        }
     }
 }
 
