@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout nodesets layout-png response recovery crossings osc-amplitude settle settle-step pending clean
+.PHONY: all test unit signoff layout nodesets layout-png response recovery crossings osc-amplitude settle settle-step counter-benches pending clean
 
 all: rtl
 
@@ -67,6 +67,11 @@ crossings: layout nodesets
 	    for job in $(CROSSINGS); do wait -n || status=1; done; \
 	    cat $(foreach corner,$(CROSSINGS),build/crossings/$$bench.$(corner).log) | grep -E '^row|^[a-z_]+ [a-z_]+:'; \
 	done; exit $$status
+
+# the counter's reset test, and its bench around the filter model, which needs the compiled model
+counter-benches: layout nodesets
+	$(SIGNOFF) sim signoff/lpf.toml reset --corner tt --samples 0 --out build/reset
+	$(SIGNOFF) sim signoff/lpf.toml counter --corner tt --samples 0 --out build/counter
 
 pending:
 	@cat signoff/pending
