@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings osc-amplitude settle settle-step flow schematic model-fit model-thd model-two-tone model-oscillation pending clean
+.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings osc-amplitude settle settle-step flow schematic model-fit model-thd model-two-tone model-oscillation counter-benches pending clean
 
 all: rtl
 
@@ -95,6 +95,11 @@ model-two-tone: model-fit
 
 model-oscillation: model-fit
 	tclsh benches/model_records.tcl oscillation build/model_records/fit build/model_records/oscillation
+
+# the counter's reset test, and its bench around the filter model, which needs the compiled model
+counter-benches: layout nodesets model
+	$(SIGNOFF) sim signoff/lpf.toml reset --corner tt --samples 0 --out build/reset
+	$(SIGNOFF) sim signoff/lpf.toml counter --corner tt --samples 0 --out build/counter
 
 pending:
 	@cat signoff/pending
