@@ -194,12 +194,24 @@ The extracted column and the worst corner come from the clean-clone sign-off run
      - 15.3 us (ss_hot)
    * - model cutoff against the transistors', 0.51 / 0.87 / 2.5 MHz
      - +-3%
+     - +0.73 / +0.69 / +1.12%
      -
      -
+     - +1.68% (2.5 MHz, ss_hot)
+   * - full scale at 1% THD of a 500 kHz input, output rms, 2.5 MHz setting
      -
+     - 6.0 uA
+     - 10.0 uA
+     - 10.1 uA
+     - 7.8 uA (ff_cold)
+   * - test oscillation over 0.634 fc, 2.5 MHz, 500 kohm
+     - +-5%
+     - -2.46%
+     -
+     - -0.51%
      -
 
-The model column and the model's agreement are filled in by the model bench; where they are empty the model has not been run on this revision. The dynamic range stays short of its limit after three recorded attempts (the note on the dynamic range). With int3 as its schematic the integ bench does not converge at ss_hot, so that corner has no schematic gain figure (the note on the operating point).
+The model column comes from the model bench at tt and at the four corners (`signoff sim signoff/lpf.toml model --corner CORNER --samples 0`, 2026-12-24) and from the model's long records (`make model-thd model-oscillation`, 2026-12-24), with the parameters that the bench fitted at the 2.5 MHz setting at tt. The model is fitted on the small-signal response, so its range limit is not a fit of the transistors' third-order term and its THD is worse than theirs, and its negative-conductance parameters are design values that were not fitted. An empty cell was not simulated in that view. The dynamic range stays short of its limit after three recorded attempts (the note on the dynamic range). With int3 as its schematic the integ bench does not converge at ss_hot, so that corner has no schematic gain figure (the note on the operating point).
 
 Response and tuning
 -------------------

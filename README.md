@@ -13,7 +13,7 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run of revision 507457d (`bash .ci/run` with an empty HOME, 2026-12-24, 24 minutes), at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
+Every figure of the filter's rows below comes from the clean-clone sign-off run of revision 507457d (`bash .ci/run` with an empty HOME, 2026-12-24, 24 minutes), at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The model, counter and flow rows come from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0` of the model, counter, reset and flow benches on 2026-12-24, and the model's worst corner from the model bench at the four corners (note on the model). The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
 
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
@@ -37,7 +37,11 @@ Every figure below comes from the clean-clone sign-off run of revision 507457d (
 | bias_pm_lo, bias_pm_hi | at least 45 deg | 107, 134 deg | 66 deg (hi, ss_cold) | yes |
 | cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 109, 58 deg | 51.6 deg (hi, ff_cold) | yes |
 | startup, settling after a 10 us supply ramp | at most 20 us | 9.8 us | 15.3 us (ss_hot) | yes |
-| model_*, counter_*, flow_* | | | | not built |
+| model_bt, model_dect, model_wcdma, model cutoff against the transistors' | +-3% | +0.73, +0.69, +1.12% | +1.68% (wcdma, ss_hot) | yes |
+| counter_bench, counter codes around the model within one count | no failure | 0 failures | | yes |
+| counter_reset, unknown outputs after reset | none | 0 | | yes |
+| flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | at least 0 ns | 1.72, 1.89, 0.224, 0.121 ns | | yes |
+| flow_violations, DRC and antenna after routing | none | 0 | | yes |
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The design notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its three recorded attempts, the test-mode blocks, the counter, the operating point and the int3 layout.
 
@@ -84,6 +88,12 @@ The counter through the kit's stock OpenROAD flow into build/flow/, with its sla
     make flow
     make schematic
 
+The Verilog-A model of the filter, compiled by OpenVAF into build/model/, its long records at the 2.5 MHz setting (THD over 200 periods of 500 kHz, a two-tone test, the test oscillation), and the counter's reset test and bench around the model:
+
+    make model
+    make model-thd model-two-tone model-oscillation
+    make counter-benches
+
 The datasheet's plots, from the spec folder of a sign-off run:
 
     tclsh doc/plots.tcl build/signoff/lpf/spec
@@ -101,11 +111,12 @@ Some benches stay outside the sign-off run, in benches/outside.toml, which adds 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block: integ_term, integ_l, integ_c3, out_stage, bias, testsw, cmfb_in, negres, osc_comp, and the top level lpf |
-| benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared ports and fixture, the control-voltage search, the operating-point set-up with its kept nodesets and their generator (nodesets.tcl), the sweeps outside the sign-off run (osc_amplitude, settle), and the Tcl measurement scripts |
+| benches/ | ngspice decks, one a figure group (tune, channels, integ, osc, testcode, dr, power), their shared ports and fixture, the control-voltage search, the operating-point set-up with its kept nodesets and their generator (nodesets.tcl), the sweeps outside the sign-off run (osc_amplitude, settle), the model bench with its fit and long records, the counter and reset benches, and the Tcl measurement scripts |
 | layout/ | the Magic script that draws the int3 core (integ_c3 with its capacitor and lead resistor), and the KLayout Python step that adds the resistor's EXTBlock |
-| rtl/ | the counter and its co-simulation wrapper, with their build rules |
+| model/ | the Verilog-A model of the filter and its test oscillator |
+| rtl/ | the counter, its co-simulation wrapper, the self-checking module of the counter bench and the reset test, with their build rules |
 | flow/ | the counter's stock-flow script, its configuration, constraints and report reader |
 | xschem/ | the filter's symbol, whose netlist includes circuits/lpf.spice, its testbench schematic and the check against the plain deck |
 | signoff/ | the sign-off configurations (the filter, and the drawn int3 core alone), the copies of the locked limits, and the pending list |
-| tests/ | unit tests of the measurement scripts and of the counter, and the planted faults |
+| tests/ | unit tests of the measurement scripts, of the nodeset generator, of the model, flow and xschem checks and of the counter, and the planted faults |
 | doc/ | the datasheet with its plots and their script, the design review table, the design-failure notes, and the layout picture with its script |
