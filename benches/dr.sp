@@ -38,8 +38,9 @@ noise v(senp,senn) iinp lin 1000 10k $&const.fcut 1
 set filetype=ascii
 write dr_noise_devices.raw
 
-* 500 khz at rising amplitude, the last four of twelve periods kept
-foreach amplitude 2u 4u 6u 8u 11u 13u
+* 500 khz at rising amplitude, the last four of twelve periods kept; the 1% point lay between
+* 6 and 11 uA at every corner, so 2 and 13 uA are left out to save two transients
+foreach amplitude 4u 6u 8u 11u
   alter @iinp[sin] = [ 0 $amplitude 500k ]
   alter @iinn[sin] = [ 0 -$amplitude 500k ]
   tran 5n 24u 16u 5n

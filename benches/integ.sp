@@ -26,6 +26,9 @@ iinn 0 an dc 0 ac -0.5
 
 .control
 set num_threads=1
+* the servo inductors carry no current in a transient, whose operating point at ss_hot read
+* 1.5 dB less gain, so newton comes first at every corner (note on the operating point)
+optran 1 1 1 20n 60u 0
 let gains = vector(2)
 let slopes = vector(2)
 let index = 0

@@ -206,6 +206,6 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
    * - 30
      - With int3 as its schematic the integ bench stops at ss_hot: the operating point at vctrl = 0.1 V fails Newton, gmin and source stepping, and the transient fallback stops at iref. The fallback run alone finishes, but the bench's 1e15 H servo inductors carry no current in a transient, so that operating point reads 1.5 dB less gain at the top of the range.
      - low
-     - None yet. The rows judge the extracted core, which converges at every corner; the schematic figure at ss_hot stays on the pending list (integ_schematic_ss_hot; see the note on the operating point).
-     - `signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`
+     - None for the schematic core, whose figure at ss_hot stays on the pending list (integ_schematic_ss_hot). The rows judge the extracted core, which converges at every corner. The integ bench now takes Newton first at ff_cold too, where op.inc had given it the fallback alone (49.78 and 61.34 dB, now 49.86 and 61.37 dB; see the note on the operating point).
+     - `signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`; integ bench at ff_cold
      - no

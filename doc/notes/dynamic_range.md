@@ -21,6 +21,8 @@ These come from `signoff sim signoff/lpf.toml dr --schematic` on 2026-12-23, on 
 
 The bench now stops at 13 uA. At ss_cold the transients at 15 and 20 uA, about twice the full scale, stopped with "timestep too small" (note on the operating point), so the bench printed no figure there, and at ff_cold one transient stopped in the same way. With 2, 4, 6, 8, 11 and 13 uA the 1% point lies between two amplitudes run, below 11 uA, at tt, ss_cold and ff_cold (ss_hot, whose full scale is the lowest, was not run with this list), and the bench gives 52.5 dB at ss_cold (full scale 9.01 uA rms, 21.3 nA of noise) and 50.9 dB at ff_cold (7.80 uA rms, 22.2 nA), where the 1% point lies between 6 and 8 uA (`signoff sim signoff/lpf.toml dr --corner CORNER --samples 0`, 2026-12-23, int3 extracted).
 
+The clean-clone sign-off run of b5c9272 (2026-12-24) put the 1% point between 8 and 11 uA at tt and between 6 and 8 uA at the other three corners, so the bench now runs 4, 6, 8 and 11 uA only, which saves two of its six transients. The 2 uA point showed the square law of the THD, which the 4 and 6 uA points still show.
+
 ## Attempts
 
 Each attempt was made on a scratch copy of the cells and run with the same benches at the corner named, on 2026-12-23.

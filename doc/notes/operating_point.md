@@ -100,3 +100,5 @@ In the clean-clone sign-off run of 507457d (2026-12-24) the bench run times summ
 ## The integ bench with the schematic core at ss_hot
 
 For the datasheet's schematic column the integ bench was run with int3 as its schematic (`signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`, 2026-12-24). Its operating point at vctrl = 0.1 V failed: Newton, gmin and source stepping failed and the transient fallback stopped at iref with "timestep too small". Revision 144a674 does the same, so the nodesets did not cause it. The fallback run alone finished, but it is no stand-in here. The bench holds the integrator's near-lossless node pair at vref through 1e15 H servo inductors, which carry no current in a transient, and with the fallback alone the extracted core at ss_hot read 48.1 dB at the top of the range against 49.7 dB from Newton's operating point. A fallback-only first operating point in every bench was tried for this and taken out again for the same reason, and because it made the loops bench at tt take 424 s against 55 s. The rows judge the extracted core, which converges at every corner, so the schematic figure at ss_hot is left open on the pending list (integ_schematic_ss_hot).
+
+For the same reason the integ bench and the model bench's block decks must take their operating point from Newton. At ff_cold op.inc gives every bench's first operating point to the fallback alone, and so the integ bench there read 49.78 and 61.34 dB from a transient operating point. The integ bench now sets Newton first at every corner, and gives 49.86 and 61.37 dB at ff_cold, where gmin stepping converges (`signoff sim signoff/integ.toml integ --corner ff_cold --samples 0`, 2026-12-24). The model bench's block decks were tried the same way at ff_cold, but there gmin and source stepping failed and the fallback followed anyway, later than before, so they keep the fallback alone at ff_cold, and the model's parameters at ff_cold come from a transient operating point with the servo open. For the integ bench the two operating points differed by 0.08 dB of gain at ff_cold.
