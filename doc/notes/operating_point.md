@@ -95,7 +95,7 @@ The channels bench no longer resets the circuit before each load case; each load
 
 The osc, dr and power benches are bounded by their transients, which the nodesets do not shorten. The loops margins (tt 106.9, 134.4, 109 and 57.6 deg, ff_cold 109.1, 84.7, 94.2 and 51.6 deg) and the osc, dr, power and testcode figures were the same as in that sign-off run (osc at ff_cold -1.78 and -1.80%, dr 52.49 dB at tt and 50.93 dB at ff_cold, power 0.728 mW, codes at ff_cold 258, 754 and 1303), and each seed's ripple and attenuation at the 0.51 MHz setting agreed with that run's within 0.0001 dB.
 
-In the clean-clone sign-off run of 507457d (2026-12-24) the bench run times summed to 9112 s, against 15044 s in that of 144a674, and the test command took 1454 s against 2228 s. The longest benches were testcode at ff_cold (757 s) and at the three other corners (686 to 694 s), then dr at ff_cold (457 s).
+In the clean-clone sign-off run of 507457d (2026-12-24) the bench run times summed to 9112 s, against 15044 s in that of 144a674, and the test command took 1454 s against 2228 s. The longest benches were testcode at ff_cold (757 s) and at the three other corners (686 to 694 s), then dr at ff_cold (457 s). The clean-clone sign-off run of 37ab8ba, which adds the model, counter, reset, flow and xschem benches and two faults, took 1601 s in all (spec 1455 s, faults 122 s), and its longest bench was testcode at ff_cold (921 s).
 
 ## The integ bench with the schematic core at ss_hot
 
