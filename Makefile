@@ -28,7 +28,8 @@ layout:
 # nodesets for the benches' operating points, from the schematic netlists
 nodesets:
 	rm -rf build/nodesets
-	tclsh benches/nodesets.tcl build/nodesets
+	tclsh benches/nodesets.tcl build/nodesets lpf
+	tclsh benches/nodesets.tcl build/nodesets integ
 
 # the verilog-a model, loaded by every simulation through the [spice] osdi entry
 model: build/model/lpf_model.osdi

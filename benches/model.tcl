@@ -56,6 +56,14 @@ proc ladder_deck {header netlist directory} {
     return $text
 }
 
+proc instance_parameters {parameters} {
+    set values {}
+    dict for {key value} $parameters {
+        lappend values $key=$value
+    }
+    return [join $values]
+}
+
 proc block_header {title header netlist} {
     set text "model: $title\n"
     append text ".include $header\n.include $netlist\n"
@@ -64,6 +72,32 @@ proc block_header {title header netlist} {
     append text "xbias vdd 0 iref vctrl vref vcas vbb vbp vbpc vbpc_aux bias\n"
     append text "eneighbour hold 0 vref 0 1\n"
     return $text
+}
+
+# control voltages from the top of the range down to each setting's, in steps of at most 1.6
+# times, each as {vctrl name} with the setting's name where it is measured. The block's
+# operating points follow it, each kept as the nodesets of the next, because from a dead
+# circuit Newton fails at ff_cold and the transient fallback leaves the servo without current
+proc operating_path {names voltages} {
+    set settings {}
+    foreach name $names vctrl $voltages {
+        if {![string is double -strict $vctrl] || $vctrl <= 0} {
+            error "control voltage $vctrl of $name is not positive"
+        }
+        lappend settings [list $vctrl $name]
+    }
+    set from 1.0
+    set path [list [list $from {}]]
+    foreach setting [lsort -real -decreasing -index 0 $settings] {
+        lassign $setting vctrl name
+        set steps [expr {max(1, int(ceil(abs(log($vctrl / $from)) / log(1.6) - 1e-9)))}]
+        for {set i 1} {$i < $steps} {incr i} {
+            lappend path [list [expr {$from * pow($vctrl / $from, double($i) / $steps)}] {}]
+        }
+        lappend path [list $vctrl $name]
+        set from $vctrl
+    }
+    return $path
 }
 
 # int3 at its ladder sizes on its own supply, with the bias block, its node held at vref by a
@@ -78,17 +112,17 @@ proc block_deck {header netlist directory voltages capacitors} {
     append text "lservop ap hold 1e15\nlservon an hold 1e15\n"
     append text "iinp 0 ap dc 0 ac 0.5\niinn 0 an dc 0 ac -0.5\n\n"
     foreach {index cell parameters lines} $capacitors {
-        set values {}
-        dict for {key value} $parameters {
-            lappend values $key=$value
-        }
-        append text ".subckt capacitor_$index ap an vss [join $values]\n"
+        append text ".subckt capacitor_$index ap an vss [instance_parameters $parameters]\n"
         append text "[join $lines \n]\n.ends\n"
         append text "xcap$index cp$index cn$index 0 capacitor_$index\n"
         append text "vcp$index cp$index 0 dc 0 ac 0.5\nvcn$index cn$index 0 dc 0 ac -0.5\n"
     }
+    append text ".include build/nodesets/integ_nodesets.inc\n"
     append text "\n.control\nset num_threads=1\n"
-    foreach name $::settings vctrl $voltages {
+    foreach step [operating_path $::settings $voltages] {
+        lassign $step vctrl name
+        append text "alter vctl dc=$vctrl\nop\n.include build/nodesets/integ_keep.inc\nreset\n"
+        if {$name eq ""} continue
         append text "alter vctl dc=$vctrl\nop\nlet supply = -i(vdd3)\n"
         append text "echo \"block $name supply = \$&supply\"\n"
         append text "ac dec 50 500 20meg\n"
@@ -108,11 +142,7 @@ proc block_deck {header netlist directory voltages capacitors} {
 # a deck of its own, because beside int3 the operating point failed at ss_hot
 proc drain_deck {header netlist directory voltages parameters} {
     set text [block_header "int2 block, drains of its output branch" $header $netlist]
-    set values {}
-    dict for {key value} $parameters {
-        lappend values $key=$value
-    }
-    append text "x2 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb integ_l [join $values]\n"
+    append text "x2 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb integ_l [instance_parameters $parameters]\n"
     append text "* bench-only dc servo, open at every ac frequency used\n"
     append text "lservop ap hold 1e15\nlservon an hold 1e15\nvo1p hold o1p 0\nvo1n hold o1n 0\n"
     append text "vo2p hold o2p dc 0 ac 0.5\nvo2n hold o2n dc 0 ac -0.5\n"

@@ -4,11 +4,6 @@
 * A 20 ns first step and 60 us reach the Newton solution within 0.24 mV at all four corners;
 * 50 ns fails again at tt and ff_cold
 * (design notes, "Operating point").
-* at 1.32 V (ff_cold) Newton and gmin stepping fail at almost every control voltage below 0.6 V,
-* and the fallback that follows them has stopped at isolated points, while the fallback run
-* alone has finished at every point tried and takes less time, so there the first operating
-* point runs it alone
-.csparam op_vdd={vdd}
 
 * nodesets from a kept operating point (op_keep.inc, op_move.inc), off until one is kept;
 * build/nodesets/ is written by make from the schematic netlists (benches/nodesets.tcl)
@@ -21,9 +16,5 @@ let ns_goal = -1
 let ns_steps = 0
 let ns_from = 0
 let ns_i = 0
-if $&op_vdd gt 1.3
-  optran 0 0 0 20n 60u 0
-else
-  optran 1 1 1 20n 60u 0
-end
+optran 1 1 1 20n 60u 0
 .endc

@@ -7,6 +7,4 @@
 op
 let const.ns_vctrl = @vctl[dc]
 .include build/nodesets/keep.inc
-* Newton first once the nodesets hold a solution, at every corner
-optran 1 1 1 20n 60u 0
 reset

@@ -24,7 +24,7 @@ let search_steps = 0
 let search_i = 0
 let search_d = 0
 let search_near = -1
-compose search_ends values 0.1 1.0
+compose search_ends values 1.0 0.1
 * the tries: control voltage and ln(cutoff / 1 hz)
 let search_n = 0
 let search_tv = vector(64) * 0

@@ -211,7 +211,7 @@ The extracted column and the worst corner come from the clean-clone sign-off run
      - -0.51%
      -
 
-The model column comes from the model bench at tt and at the four corners (`signoff sim signoff/lpf.toml model --corner CORNER --samples 0`, 2026-12-24) and from the model's long records (`make model-thd model-oscillation`, 2026-12-24), with the parameters that the bench fitted at the 2.5 MHz setting at tt. The model is fitted on the small-signal response, so its range limit is not a fit of the transistors' third-order term and its THD is worse than theirs, and its negative-conductance parameters are design values that were not fitted. An empty cell was not simulated in that view. The dynamic range stays short of its limit after three recorded attempts (the note on the dynamic range). With int3 as its schematic the integ bench does not converge at ss_hot, so that corner has no schematic gain figure (the note on the operating point).
+The model column comes from the model bench at tt and at the four corners (`signoff sim signoff/lpf.toml model --corner CORNER --samples 0`, 2026-12-24) and from the model's long records (`make model-thd model-oscillation`, 2026-12-24), with the parameters that the bench fitted at the 2.5 MHz setting at tt. The model is fitted on the small-signal response, so its range limit is not a fit of the transistors' third-order term and its THD is worse than theirs, and its negative-conductance parameters are design values that were not fitted. An empty cell was not simulated in that view. The dynamic range stays short of its limit after three recorded attempts (the note on the dynamic range). With int3 as its schematic the integ bench gives 42.6 and 49.7 dB at ss_hot (`signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`, 2026-12-24), the same as the extracted core to 0.01 dB.
 
 Response and tuning
 -------------------

@@ -206,6 +206,12 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
    * - 30
      - With int3 as its schematic the integ bench stops at ss_hot: the operating point at vctrl = 0.1 V fails Newton, gmin and source stepping, and the transient fallback stops at iref. The fallback run alone finishes, but the bench's 1e15 H servo inductors carry no current in a transient, so that operating point reads 1.5 dB less gain at the top of the range.
      - low
-     - None for the schematic core, whose figure at ss_hot stays on the pending list (integ_schematic_ss_hot). The rows judge the extracted core, which converges at every corner. The integ bench now takes Newton first at ff_cold too, where op.inc had given it the fallback alone (49.78 and 61.34 dB, now 49.86 and 61.37 dB; see the note on the operating point).
-     - `signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`; integ bench at ff_cold
-     - no
+     - The int3 fixture gets nodesets of its own, and the integ bench and the model bench's block deck walk their operating points down from vctrl = 1.0 V, where a dead circuit converges by gmin stepping at every corner, keeping each one. With int3 as its schematic the bench now gives 42.63 and 49.66 dB at ss_hot, and the extracted figures did not move (see the note on the operating point).
+     - `signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`; integ bench at every corner; tests/nodesets.test
+     - yes
+   * - 31
+     - op.inc gave the first operating point of every bench at ff_cold to the transient fallback alone, which sign-off notes as a node that may float, and the model bench's block deck took its operating point there with the servo open (+0.85 in place of +1.38% at the 0.51 MHz setting).
+     - low
+     - The first operating point of a bench is taken at vctrl = 1.0 V, where a dead circuit converges by gmin stepping at every corner, and moved from there to its goal. op.inc sets Newton first at every corner. channels at ff_cold kept its figures to four digits in 128 s against 204 s.
+     - channels, tune, integ, model, startup, loops, osc and dr benches at ff_cold; every bench through `signoff run`
+     - yes

@@ -203,7 +203,29 @@ test block-decks {the block decks write a table of each kind at every setting} -
     set drain [drain_deck header.spice cells.spice /run {0.6 0.4 0.1} {fingers 5}]
     list [llength [regexp -all -inline {wrdata /run/block_\w+_(?:node|output|capacitor1)\.dat} $block]] \
         [llength [regexp -all -inline {wrdata /run/block_\w+_drain\.dat} $drain]] \
-        [regexp {\nx2 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb integ_l fingers=5\n} $drain]
-} -result {9 3 1}
+        [regexp {\nx2 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb integ_l fingers=5\n} $drain] \
+        [llength [regexp -all -inline {\n\.include build/nodesets/integ_keep\.inc\n} $block]]
+} -result {9 3 1 7}
+
+proc rounded_path {names voltages} {
+    set path {}
+    foreach step [operating_path $names $voltages] {
+        lappend path [list [format %.3g [lindex $step 0]] [lindex $step 1]]
+    }
+    return $path
+}
+
+test operating-path-known {from 1 V down through each setting in steps of at most 1.6 times} -body {
+    rounded_path {bt dect wcdma} {0.6 0.4 0.1}
+} -result {{1 {}} {0.775 {}} {0.6 bt} {0.4 dect} {0.252 {}} {0.159 {}} {0.1 wcdma}}
+
+test operating-path-order {the settings in the other order give the same path} -body {
+    rounded_path {wcdma dect bt} {0.1 0.4 0.6}
+} -result {{1 {}} {0.775 {}} {0.6 bt} {0.4 dect} {0.252 {}} {0.159 {}} {0.1 wcdma}}
+
+test operating-path-garbled {a control voltage that is not a positive number fails} -body {
+    list [catch {operating_path {bt dect} {0.6 abc}} message] $message \
+        [catch {operating_path {bt} {-0.2}} message] $message
+} -result {1 {control voltage abc of dect is not positive} 1 {control voltage -0.2 of bt is not positive}}
 
 cleanupTests

@@ -16,9 +16,9 @@ proc netlists {name files} {
     return $folder
 }
 
-proc generate {folder} {
-    exec tclsh $::script [file join $folder out] $folder 2>@1
-    set channel [open [file join $folder out nodesets.inc]]
+proc generate {folder {fixture lpf} {file nodesets.inc}} {
+    exec tclsh $::script [file join $folder out] $fixture $folder 2>@1
+    set channel [open [file join $folder out $file]]
     set text [read $channel]
     close $channel
     set nodes {}
@@ -68,7 +68,43 @@ test nodesets-empty {a folder without netlists fails} -body {
     generate [netlists empty {}]
 } -returnCodes error -match glob -result {*no files matched*}
 
-foreach name {known keep no_top garbled empty} {
+set bias {* bias
+.subckt bias vdd vss iref vctrl vref vcas vbb vbp vbpc vbpc_aux
+xm vref iref vss vss sg13_lv_nmos w=1u l=1u
+xs vdd vss iref loop stage
+.ends bias
+.subckt stage vdd vss in out
+xm out mid vss vss sg13_lv_nmos w=1u l=1u
+xr mid in vss rppd w=1u l=10u
+.ends stage}
+set integ {* int3
+.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas_n vbp_n
+xm ap vbp hdp vdd sg13_lv_pmos w=1u l=1u
+.ends integ_c3}
+
+test nodesets-integ {the int3 fixture: the nodes between its instances, then those inside each} -body {
+    generate [netlists integ [list bias.spice $bias integ.spice $integ]] integ integ_nodesets.inc
+} -result {iref vref vcas vbb vbp vbpc vbpc_aux ap an xbias.loop xbias.xs.mid x3.hdp}
+
+test nodesets-integ-keep {the int3 fixture's control part uses its own parameters and switch} -body {
+    set folder [netlists integ_keep [list bias.spice $bias integ.spice $integ]]
+    generate $folder integ integ_nodesets.inc
+    set channel [open [file join $folder out integ_keep.inc]]
+    set text [read $channel]
+    close $channel
+    list [regexp -all {let ns_v = v\(} $text] [regexp {let ns_v = v\(x3.hdp\)\nalterparam nsi_11 = \$&ns_v} $text] \
+        [regexp {alterparam nodeset_integ_on = 1\s*$} $text]
+} -result {12 1 1}
+
+test nodesets-integ-missing {the int3 fixture without int3 fails} -body {
+    generate [netlists integ_missing [list bias.spice $bias]] integ integ_nodesets.inc
+} -returnCodes error -match glob -result {*no subcircuit integ_c3*}
+
+test nodesets-unknown {an unknown fixture fails} -body {
+    generate [netlists unknown [list top.spice $top blk.spice $block]] nofixture
+} -returnCodes error -match glob -result {*unknown fixture nofixture*}
+
+foreach name {known keep no_top garbled empty integ integ_keep integ_missing unknown} {
     file delete -force [file join [temporaryDirectory] nodesets_$name]
 }
 cleanupTests

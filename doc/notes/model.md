@@ -69,9 +69,9 @@ Error of the model's cutoff against the transistor ladder's at the control volta
 | tt | +0.73% | +0.69% | +1.12% | 90 s |
 | ss_cold | +0.18% | +0.26% | +0.86% | 99 s |
 | ss_hot | +0.63% | +0.70% | +1.68% | 84 s |
-| ff_cold | +0.85% | +0.88% | +1.19% | 187 s |
+| ff_cold | +1.38% | +1.18% | +1.37% | 109 s |
 
-The run times are wall times of `signoff sim` with one other simulation beside it. An earlier version of the bench, with int2 in the int3 deck, gave +0.72, +0.68 and +1.11% at tt, +0.84, +0.87 and +1.17% at ff_cold and +0.18, +0.26 and +0.85% at ss_cold, and failed at ss_hot (below).
+The run times are wall times of `signoff sim` with one other simulation beside it. The ff_cold row comes from the run with the block's operating points walked down from the top of the range (note on the operating point), with three other simulations beside it; before that change the block deck took its operating point at ff_cold from the transient fallback with the servo open and gave +0.85, +0.88 and +1.19% in 187 s. An earlier version of the bench, with int2 in the int3 deck, gave +0.72, +0.68 and +1.11% at tt, +0.84, +0.87 and +1.17% at ff_cold and +0.18, +0.26 and +0.85% at ss_cold, and failed at ss_hot (below).
 
 | parameter, tt | 0.51 MHz | 0.87 MHz | 2.5 MHz |
 |---|---|---|---|

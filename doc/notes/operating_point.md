@@ -59,7 +59,7 @@ The osc bench ran its source-open transient right after the one with the 500 koh
 
 The clean-clone sign-off run of the revision with the shared search (2026-12-23, 2403 s) then lost every ripple and attenuation figure at ff_cold. In the channels bench, the operating point of the eighth load case (0.87 MHz setting, -2 uA of common-mode current, load at 0.70 V) fell back after the search and seven other load cases had run in the same circuit, and the fallback stopped with "timestep too small". A scratch deck that ran only the two load cases before it from a fresh circuit converged at both, with first steps of 10, 20 and 30 ns, so the failure could not be repeated without the bench's whole history. The cause is not known. Both failures came after other analyses in the same circuit, and the same operating points finished from a fresh circuit, while scans of up to thirteen operating points in one circuit never failed. The channels bench now resets the circuit before each of its twelve load cases, as the osc bench does before its source-open case. That did not help: in the next run at ff_cold a different load case (2.5 MHz setting, +2 uA, 0.70 V) stopped in the same way from a freshly reset circuit, while a scratch deck that ran the same operating point alone finished with first steps of 10, 20 and 30 ns, and with the fallback run alone (`optran 0 0 0`).
 
-Every failure met in this note came from a fallback that followed failed Newton, gmin and source stepping, and the fallback run alone has finished at every point tried: the 76 forced points of the first scan with 10, 20 and 30 ns, four control voltages at ff_cold in the later scans, and the load case above. At ff_cold it also costs less, 30 to 35 s against 55 to 80 s. op.inc therefore runs the fallback alone when the supply is above 1.3 V, which is ff_cold and the crossing ff_cold_pw, and keeps Newton and gmin stepping first at the other corners, where gmin stepping finishes most operating points in 5 to 12 s. This rests on those trials, not on a known cause.
+Every failure met in this note came from a fallback that followed failed Newton, gmin and source stepping, and the fallback run alone has finished at every point tried: the 76 forced points of the first scan with 10, 20 and 30 ns, four control voltages at ff_cold in the later scans, and the load case above. At ff_cold it also costs less, 30 to 35 s against 55 to 80 s. op.inc therefore runs the fallback alone when the supply is above 1.3 V, which is ff_cold and the crossing ff_cold_pw, and keeps Newton and gmin stepping first at the other corners, where gmin stepping finishes most operating points in 5 to 12 s. This rests on those trials, not on a known cause. That mode was later replaced by a first operating point at the top of the range (below).
 
 ## Nodesets from the kept operating point
 
@@ -99,6 +99,32 @@ In the clean-clone sign-off run of 507457d (2026-12-24) the bench run times summ
 
 ## The integ bench with the schematic core at ss_hot
 
-For the datasheet's schematic column the integ bench was run with int3 as its schematic (`signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`, 2026-12-24). Its operating point at vctrl = 0.1 V failed: Newton, gmin and source stepping failed and the transient fallback stopped at iref with "timestep too small". Revision 144a674 does the same, so the nodesets did not cause it. The fallback run alone finished, but it is no stand-in here. The bench holds the integrator's near-lossless node pair at vref through 1e15 H servo inductors, which carry no current in a transient, and with the fallback alone the extracted core at ss_hot read 48.1 dB at the top of the range against 49.7 dB from Newton's operating point. A fallback-only first operating point in every bench was tried for this and taken out again for the same reason, and because it made the loops bench at tt take 424 s against 55 s. The rows judge the extracted core, which converges at every corner, so the schematic figure at ss_hot is left open on the pending list (integ_schematic_ss_hot).
+For the datasheet's schematic column the integ bench was run with int3 as its schematic (`signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`, 2026-12-24). Its operating point at vctrl = 0.1 V failed: Newton, gmin and source stepping failed and the transient fallback stopped at iref with "timestep too small". Revision 144a674 does the same, so the nodesets did not cause it. The fallback run alone finished, but it is no stand-in here. The bench holds the integrator's near-lossless node pair at vref through 1e15 H servo inductors, which carry no current in a transient, and with the fallback alone the extracted core at ss_hot read 48.1 dB at the top of the range against 49.7 dB from Newton's operating point. A fallback-only first operating point in every bench was tried for this and taken out again for the same reason, and because it made the loops bench at tt take 424 s against 55 s. The rows judge the extracted core, which converges at every corner, so the schematic figure at ss_hot was left open on the pending list. The first operating point at the top of the range (below) closed it.
 
 For the same reason the integ bench and the model bench's block decks must take their operating point from Newton. At ff_cold op.inc gives every bench's first operating point to the fallback alone, and so the integ bench there read 49.78 and 61.34 dB from a transient operating point. The integ bench now sets Newton first at every corner, and gives 49.86 and 61.37 dB at ff_cold, where gmin stepping converges (`signoff sim signoff/integ.toml integ --corner ff_cold --samples 0`, 2026-12-24). The model bench's block decks were tried the same way at ff_cold, but there gmin and source stepping failed and the fallback followed anyway, later than before, so they keep the fallback alone at ff_cold, and the model's parameters at ff_cold come from a transient operating point with the servo open. For the integ bench the two operating points differed by 0.08 dB of gain at ff_cold.
+
+## First operating point at the top of the range
+
+The sign-off run of 2a4f8e1 still noted a transient operating point in six benches at ff_cold, because op.inc gave the first operating point of every bench there to the fallback alone, and the model bench's block decks took theirs from the fallback with the servo open. Scratch decks with the whole filter and the extracted int3 (the channels fixture, `op` from a dead circuit with Newton first, 2026-12-24) showed where a dead circuit converges:
+
+| corner | vctrl | result | time |
+|---|---|---|---|
+| ff_cold | 0.15, 0.2, 0.3, 0.45, 0.6 V | gmin and source stepping fail, then the fallback | 68 to 97 s |
+| ff_cold | 0.1, 0.8 V | converges after dynamic gmin stepping | 18 s |
+| ff_cold | 1.0 V | dynamic gmin stepping | 14 s |
+| tt, ss_cold, ss_hot, three mismatch samples at tt | 1.0 V | dynamic gmin stepping | 7 to 9 s |
+
+So benches/op_move.inc now takes the first operating point of a bench at vctrl = 1.0 V and keeps it, and moves from there to the goal in its usual steps of at most 1.6 times. The search tries the top end of the range first, so that it starts where the first point is kept. op.inc sets Newton first at every corner and no longer reads the supply. The int3 fixture of the integ bench and of the model bench's block deck (the bias block, int3 and the nodes between them, 119 nodes) gets nodesets of its own from benches/nodesets.tcl (build/nodesets/integ_nodesets.inc and integ_keep.inc, parameters nsi_*). Both decks walk from 1.0 V down to each control voltage they measure, in steps of at most 1.6 times, keeping each operating point, so the servo inductors hold their DC current at every point.
+
+Results, `signoff sim CONFIG BENCH --corner CORNER --samples 0` on 2026-12-24 with three to four runs beside each, none of which fell back to a transient:
+
+| bench | corner | before | after |
+|---|---|---|---|
+| channels | ff_cold | 204 s in the sign-off run of 2a4f8e1 | 128 s, ripple and attenuation the same to four digits (1.233 dB, 44.91, 45.75, 46.58 dB) |
+| tune | ff_cold | 104 s in the same run | 58 s, fc_min 0.4118 MHz and fc_max 4.237 MHz |
+| integ, extracted | tt, ss_cold, ss_hot, ff_cold | 49.86 and 61.37 dB at ff_cold, 42.64 and 49.66 dB at ss_hot | the same to four digits |
+| integ, int3 as schematic | ss_hot | no operating point | 42.63 and 49.66 dB |
+| integ, int3 as schematic | tt | 47.3 and 58.0 dB (the datasheet's schematic column) | 47.28 and 58.01 dB |
+| model | tt | +0.73, +0.69 and +1.12% | the same |
+| model | ff_cold | +0.85, +0.88 and +1.19% from the fallback with the servo open, 265 s in the sign-off run of 2a4f8e1 | +1.38, +1.18 and +1.37%, 109 s |
+
