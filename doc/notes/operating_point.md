@@ -127,4 +127,10 @@ Results, `signoff sim CONFIG BENCH --corner CORNER --samples 0` on 2026-12-24 wi
 | integ, int3 as schematic | tt | 47.3 and 58.0 dB (the datasheet's schematic column) | 47.28 and 58.01 dB |
 | model | tt | +0.73, +0.69 and +1.12% | the same |
 | model | ff_cold | +0.85, +0.88 and +1.19% from the fallback with the servo open, 265 s in the sign-off run of 2a4f8e1 | +1.38, +1.18 and +1.37%, 109 s |
+| loops | ff_cold | 109.1, 84.7, 94.2 and 51.6 deg | the same, 39 s |
+| osc | ff_cold | -1.787 and -1.807%, 240 s in the sign-off run of 2a4f8e1 | -1.786 and -1.808%, 162 s |
+| dr | ff_cold | 50.93 dB, 353 s in the same run | 50.93 dB, 287 s |
+| startup | ff_cold | 3.09 us in the same run | 3.77 us, 61 s |
+
+The startup bench's transient starts from the operating point at zero supply. That point now comes from gmin stepping where it came from the fallback alone, which left the node pairs' common mode at about 4 mV in place of 1.6 mV, and the settling time at ff_cold moved from 3.09 to 3.77 us against its limit of 20 us.
 

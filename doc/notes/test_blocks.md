@@ -206,6 +206,18 @@ The testcode bench must stay within 12 minutes a corner. With five ignored edges
 | 5 | the counter clocked by a digital 50 MHz source (XSPICE d_osc) in place of the sine and its input bridge, 5 ns step (2026-12-24, three runs beside it) | tt | 28365 time points, codes 253, 739 and 1275 | 28364 time points, codes 254, 739 and 1276, 447 s; the step count did not fall, because the 5 ns limit holds it |
 | 5 | the same with a 10 ns step | tt | | stopped at 106.9 us with "time reversal" in the Icarus shim: the digital clock's events run ahead of an analog step that is then cut back, which the co-simulated counter cannot follow; not kept |
 | 6 | operating points from nodesets kept from the one before (note on the operating point); the transient unchanged | ff_cold | 1363 s (1084 s in the sign-off run of 144a674) | 706 s, codes 258, 754 and 1303 as before |
+| 7 | a maximum step of 8 ns in place of 5 ns, which still puts a time point in every half period of the clock (2026-12-24, three to four runs beside it) | tt | 28317 time points, codes 253, 739 and 1275 | 20075 time points, codes 254, 739 and 1275, 752 s, so no faster than the 5 ns runs of the same day; not kept |
+
+A profile of the first 20 us of the bench's transient at tt (`rusage all` in scratch copies of the bench's deck, 2026-12-24, run side by side) shows where the time goes:
+
+| transient | accepted time points | rejected | Newton iterations | analysis time, search included |
+|---|---|---|---|---|
+| counter co-simulated, 5 ns step | 6163 | 1186 | 35941 | 182 s |
+| counter co-simulated, 8 ns step | 4796 | 1226 | 31921 | 173 s |
+| counter switched out, 8 ns step | 2969 | 333 | 11974 | 57 s |
+| counter switched out, 20 ns step | 1590 | 400 | 9666 | 48 s |
+
+Matrix loading (device evaluation) takes 89% of each run. The filter alone needs about 3.6 Newton iterations a time point, but each of the clock bridge's events (two a clock period, 50 ps after the crossing it detects) forces a time point of its own, and those points take more iterations, so the co-simulated counter multiplies the transient's cost by three or more whatever the maximum step. The counter's clock therefore bounds the run time, and the step does not.
 
 With five ignored edges and the shared search the bench gives the following codes (`signoff sim signoff/lpf.toml testcode --corner CORNER --samples 0`, 2026-12-23; ss_cold was not run on this revision).
 
