@@ -217,7 +217,7 @@ A profile of the first 20 us of the bench's transient at tt (`rusage all` in scr
 | counter switched out, 8 ns step | 2969 | 333 | 11974 | 57 s |
 | counter switched out, 20 ns step | 1590 | 400 | 9666 | 48 s |
 
-Matrix loading (device evaluation) takes 89% of each run. The filter alone needs about 3.6 Newton iterations a time point, but each of the clock bridge's events (two a clock period, 50 ps after the crossing it detects) forces a time point of its own, and those points take more iterations, so the co-simulated counter multiplies the transient's cost by three or more whatever the maximum step. The counter's clock therefore bounds the run time, and the step does not.
+Matrix loading (device evaluation) takes 89% of each run. The filter alone needs about 3.6 Newton iterations a time point, but each of the clock bridge's events (two a clock period, 50 ps after the crossing it detects) forces a time point of its own, and those points take more iterations, so the co-simulated counter multiplies the transient's cost by three or more whatever the maximum step. A bridge delay of 2 or 4 ns in place of 50 ps, tried the same way, left the time points and iterations within 0.5% of these. The counter's clock therefore bounds the run time, and neither the step nor the bridge delay does.
 
 With five ignored edges and the shared search the bench gives the following codes (`signoff sim signoff/lpf.toml testcode --corner CORNER --samples 0`, 2026-12-23; ss_cold was not run on this revision).
 
