@@ -1,6 +1,11 @@
 # frequency-response and spectrum figures from ngspice wrdata tables
 namespace eval measure {}
 
+# a number ngspice printed for a value it could compute; nan and inf come from failed analyses
+proc measure::finite {word} {
+    return [expr {[string is double -strict $word] && ![regexp -nocase {nan|inf} $word]}]
+}
+
 # wrdata writes x y pairs, one pair per saved vector
 proc measure::read_table {path} {
     if {![file exists $path]} {
@@ -12,7 +17,7 @@ proc measure::read_table {path} {
         set line [string trim $line]
         if {$line eq ""} continue
         foreach word $line {
-            if {![string is double -strict $word]} {
+            if {![measure::finite $word]} {
                 close $channel
                 error "unparsed line in $path: $line"
             }
@@ -193,7 +198,7 @@ proc measure::read_raw_point {path} {
                 set line [string trim $line]
                 if {$line eq ""} continue
                 set value [lindex $line end]
-                if {[llength $line] > 2 || ![string is double -strict $value]} {
+                if {[llength $line] > 2 || ![measure::finite $value]} {
                     error "unparsed line in $path: $line"
                 }
                 lappend values $value

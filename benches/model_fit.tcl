@@ -33,7 +33,7 @@ proc model_fit::read_complex {path} {
             error "$path: expected frequency, real and imaginary part, got: $row"
         }
         foreach value $row {
-            if {!($value == $value) || abs($value) > 1e300} {
+            if {abs($value) > 1e300} {
                 error "$path: value out of range in: $row"
             }
         }

@@ -108,6 +108,17 @@ test read-garbled {an unparsed line fails} -setup {
     removeFile garbled.dat
 } -returnCodes error -match glob -result "unparsed line*"
 
+test read-not-finite {a nan or inf from a failed analysis fails} -setup {
+    set nan [makeFile "1e3 0.0\n1e4 -nan\n" nan.dat]
+    set inf [makeFile "1e3 0.0\n1e4 inf\n" inf.dat]
+} -body {
+    list [catch {measure::read_table $nan} message] [string match "unparsed line*" $message] \
+        [catch {measure::read_table $inf} message] [string match "unparsed line*" $message]
+} -cleanup {
+    removeFile nan.dat
+    removeFile inf.dat
+} -result {1 1 1 1}
+
 test read-short {a single row fails} -setup {
     set path [makeFile "1e3 0.0\n" short.dat]
 } -body {
@@ -196,6 +207,14 @@ test raw-garbled {a garbled value fails} -setup {
     measure::read_raw_point $path
 } -cleanup {
     removeFile garbled.raw
+} -returnCodes error -match glob -result "unparsed line*"
+
+test raw-not-finite {a nan value fails} -setup {
+    set path [noise_raw nan.raw {onoise_total 1.0 onoise_total_a nan}]
+} -body {
+    measure::read_raw_point $path
+} -cleanup {
+    removeFile nan.raw
 } -returnCodes error -match glob -result "unparsed line*"
 
 test raw-short {a raw file with fewer values than variables fails} -setup {

@@ -132,6 +132,12 @@ test read-complex-nan {a value that is not a number fails} -body {
     set path [file join [temporaryDirectory] model_nan.dat]
     complex_table $path {{1e3 1.0 0.5} {2e3 1.0 nan}}
     model_fit::read_complex $path
+} -returnCodes error -match glob -result "unparsed line*"
+
+test read-complex-huge {a value beyond 1e300 fails} -body {
+    set path [file join [temporaryDirectory] model_huge.dat]
+    complex_table $path {{1e3 1.0 0.5} {2e3 1.0 1e305}}
+    model_fit::read_complex $path
 } -returnCodes error -match glob -result "*out of range*"
 
 test read-complex-columns {a table of a real vector fails} -body {
@@ -140,7 +146,7 @@ test read-complex-columns {a table of a real vector fails} -body {
     model_fit::read_complex $path
 } -returnCodes error -match glob -result "*imaginary*"
 
-foreach name {model_garbled.dat model_nan.dat model_real.dat} {
+foreach name {model_garbled.dat model_nan.dat model_huge.dat model_real.dat} {
     removeFile $name
 }
 
