@@ -16,11 +16,16 @@ foreach name bt dect wcdma
   let vsetting = const.found[k]
   echo "vctrl_{$name}_v = $&vsetting"
 
-  * the kept operating point moved to the setting, then each load case's operating point
-  * starts from it: both signs of the common-mode current, both ends of the load window
+  * the kept operating point moved to the setting and then to each sign of the common-mode
+  * current, and each load case's operating point starts from it. From the point at +2 uA
+  * Newton failed at -2 uA under mismatch and at ss_cold, and the transient fallback followed
   let const.ns_goal = vsetting
 .include benches/op_move.inc
   foreach icm 2e-6 -2e-6
+    alter vctl dc=vsetting
+    alter icmp dc=$icm
+    alter icmn dc=$icm
+.include benches/op_keep.inc
     foreach vload 0.45 0.70
       alter vctl dc=vsetting
       alter icmp dc=$icm

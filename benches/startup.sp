@@ -17,7 +17,9 @@ save inp inn xlpf.a2p xlpf.a2n xlpf.a3p xlpf.a3n xlpf.a4p xlpf.a4n xlpf.a5p xlpf
 
 foreach vc 0.1 1.0
   alter vctl dc=$vc
-  tran 20n 60u
+  * every node starts at zero as in a dead circuit, with no operating point at zero supply,
+  * which gmin and source stepping failed at ss_cold
+  tran 20n 60u uic
   let a1 = (v(inp) + v(inn)) / 2
   let a2 = (v(xlpf.a2p) + v(xlpf.a2n)) / 2
   let a3 = (v(xlpf.a3p) + v(xlpf.a3n)) / 2

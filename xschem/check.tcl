@@ -61,6 +61,7 @@ proc deck {title circuit directory name} {
     append text $circuit
     append text ".options method=gear reltol=1e-4\n.include benches/op.inc\n\n"
     append text ".control\nset num_threads=1\n"
+    append text "let const.ns_goal = $::vctrl\n.include benches/op_move.inc\n"
     append text "alter vctl dc=$::vctrl\n"
     append text "ac $::sweep\n"
     append text "let gain = db(i(vlp) - i(vln))\n"

@@ -130,7 +130,8 @@ Results, `signoff sim CONFIG BENCH --corner CORNER --samples 0` on 2026-12-24 wi
 | loops | ff_cold | 109.1, 84.7, 94.2 and 51.6 deg | the same, 39 s |
 | osc | ff_cold | -1.787 and -1.807%, 240 s in the sign-off run of 2a4f8e1 | -1.786 and -1.808%, 162 s |
 | dr | ff_cold | 50.93 dB, 353 s in the same run | 50.93 dB, 287 s |
-| startup | ff_cold | 3.09 us in the same run | 3.77 us, 61 s |
+| startup | ff_cold | 3.09 us in the same run | 3.77 us, 61 s, then 3.05 us with the start below |
 
-The startup bench's transient starts from the operating point at zero supply. That point now comes from gmin stepping where it came from the fallback alone, which left the node pairs' common mode at about 4 mV in place of 1.6 mV, and the settling time at ff_cold moved from 3.09 to 3.77 us against its limit of 20 us.
+The startup bench's transient started from the operating point at zero supply. That point came from gmin stepping after this change, where it had come from the fallback alone, which left the node pairs' common mode at about 4 mV in place of 1.6 mV and moved the settling time at ff_cold from 3.09 to 3.77 us. At ss_cold gmin and source stepping failed on it, and the fallback followed (clean-clone sign-off run of 2420b2c). The transient now starts with every node at zero (`uic`), as a dead circuit does, with no operating point at all, and gives 3.05 us at ff_cold and 10.29 us at ss_cold against 10.32 us before (`signoff sim signoff/lpf.toml startup --corner CORNER --samples 0`, 2026-12-24). The limit is 20 us.
 
+The clean-clone sign-off run of 2420b2c still fell back at three more operating points, all in the channels bench (ss_cold and two mismatch samples at tt): the first load case with -2 uA of common-mode current, whose operating point started from the kept point at +2 uA. A scratch copy of the bench for the mismatch sample at tt repeated it. The kept point now moves to each sign of the common-mode current before its load cases, and `signoff sim signoff/lpf.toml channels --corner tt --samples 3` and `--corner ss_cold` (2026-12-24) fell back nowhere, with the same figures to 0.0002 dB (the two attenuations that had come from the fallback) and 186 and 192 s of run time. The xschem bench's two decks, which had both fallen back at vctrl = 0.5 V, now move their operating point there from 1.0 V as well (note on the xschem view).

@@ -22,7 +22,7 @@ xschem is started from the repository root with the kit's xschemrc, PDK=ihp-sg13
 
 ## Check
 
-The xschem bench of the sign-off configuration (`make schematic` alone) runs xschem/check.tcl at tt. It netlists the testbench in batch mode and requires the netlist to hold the xlpf instance line and the include of circuits/lpf.spice, so that a symbol netlisted as anything else fails. It then runs two decks with the same analysis: the xschem netlist, and a plain deck of circuits/lpf.spice with benches/fixture.inc. Each takes its operating point through benches/op.inc with vctrl at 0.5 V, runs `ac dec 100 1k 50meg` and writes the gain of i(vlp) - i(vln). The cutoff is the benches' -3 dB point. The bench fails if xschem or either ngspice run fails or a cutoff is missing, and the row xschem_view holds the difference of the two cutoffs to within 0.1%. Its unit tests are in tests/xschem.test, which also netlists the testbench.
+The xschem bench of the sign-off configuration (`make schematic` alone) runs xschem/check.tcl at tt. It netlists the testbench in batch mode and requires the netlist to hold the xlpf instance line and the include of circuits/lpf.spice, so that a symbol netlisted as anything else fails. It then runs two decks with the same analysis: the xschem netlist, and a plain deck of circuits/lpf.spice with benches/fixture.inc. Each takes its operating point through benches/op_move.inc, from the kept point at vctrl = 1.0 V down to 0.5 V, runs `ac dec 100 1k 50meg` and writes the gain of i(vlp) - i(vln). The cutoff is the benches' -3 dB point. The bench fails if xschem or either ngspice run fails or a cutoff is missing, and the row xschem_view holds the difference of the two cutoffs to within 0.1%. Its unit tests are in tests/xschem.test, which also netlists the testbench.
 
 ## Results
 
@@ -34,7 +34,7 @@ The xschem bench of the sign-off configuration (`make schematic` alone) runs xsc
 | plain deck | 0.65777 MHz |
 | difference | 3.0e-5 % (limit 0.1%) |
 
-In both decks Newton, gmin and source stepping failed and the transient operating point of benches/op.inc found the solution.
+In both decks Newton, gmin and source stepping failed and the transient operating point of benches/op.inc found the solution. With the operating point moved down from 1.0 V (note on the operating point) both decks converge by Newton, and the same command gave 0.65774 MHz for both and a difference of 4.9e-9% in 34 s (2026-12-24).
 
 ## Problems met
 
