@@ -6,28 +6,38 @@ These runs stay outside CI. Their benches and corners are in benches/outside.tom
 
 The recovery bench holds the filter at the 2.5 MHz setting with a 2 uA, 500 kHz tone, applies each bad input from 30 to 50 us, and compares the output with an undisturbed run on the same time grid. The figure is the time after the bad input ends until the output stays within 1% of the tone's peak of the undisturbed run. The limit is 50 us.
 
-| bad input, 20 us long | first cut | this revision |
-|---|---|---|
-| vctrl at 0 V | 3.5 us | 8.5 us |
-| vctrl at vdd | 0.8 us | 9.2 us |
-| ten times the full-scale input (107 uA peak a side) | 4.4 us | 4.9 us |
-| test_en raised | 3.1 us | 3.5 us |
+| bad input, 20 us long | 2026-12-23, first whole-circuit revision | 2026-12-23, replica-pair map and regulated stacks | 2026-12-24, revision 5421bc3 |
+|---|---|---|---|
+| vctrl at 0 V | 3.5 us | 8.5 us | 16.3 us |
+| vctrl at vdd | 0.8 us | 9.2 us | 12.5 us |
+| ten times the full-scale input (107 uA peak a side) | 4.4 us | 4.9 us | transient stopped at 32.98 us |
+| test_en raised | 3.1 us | 3.5 us | 3.1 us |
 
-Both columns are `make recovery` at tt on 2026-12-23, the first on the first whole-circuit revision and the second on the revision with the replica-pair map, the regulated stacks and the extracted int3. The slower return after a vctrl step comes from the bias loop and its step converter, which now carry 8 pF and 5 pF of compensation.
+Every column is `make recovery` at tt. The first two were made on 2026-12-23 on earlier circuits, the second with int3 extracted before its lead resistor was lengthened. The third was made on 2026-12-24 at revision 5421bc3, whose circuit is that of 0855baf and whose benches take their first operating point at vctrl = 1.0 V. The run took 11 minutes, with the control voltage found at 0.1407 V.
+
+Both vctrl cases stay within the 50 us limit, but the return after vctrl at 0 V now takes about twice as long as on the revision before. The return after a vctrl step is set by the bias loop and its step converter, which carry 32 pF on vcas and 5 pF in the present circuit, against 8 pF and 5 pF in the revision before. The longer return was not traced further.
+
+The overdrive case gave no figure. Its transient stopped with "timestep too small" at node inp, 2.98 us after the 107 uA burst began, so the bench stopped and its script printed nothing. The figures of the other three cases were read from the same run's data files with the bench's own settling measure. The dr bench met the same stop with inputs of about twice the full scale at ss_cold (note on the dynamic range). Whether the filter would return from this input on the present circuit is therefore not known.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at three crossings that the specification's ranges allow beyond the sign-off corners: ff_hot_lv (ff, 1.08 V, 85 C, best-case passives), ss_hot_pb (ss, 1.08 V, 85 C, best-case passives) and ff_cold_pw (ff, 1.32 V, -40 C, worst-case passives). Slow and cold is the sign-off corner ss_cold. The figures below come from that run on 2026-12-23, with int3 extracted before its lead resistor was lengthened.
+`make crossings` runs each block's shortest bench at three crossings that the specification's ranges allow beyond the sign-off corners: ff_hot_lv (ff, 1.08 V, 85 C, best-case passives), ss_hot_pb (ss, 1.08 V, 85 C, best-case passives) and ff_cold_pw (ff, 1.32 V, -40 C, worst-case passives). Slow and cold is the sign-off corner ss_cold. The figures below come from `make crossings` on 2026-12-24 at revision 5421bc3, whose circuit is that of 0855baf and whose benches take their first operating point at vctrl = 1.0 V. The run took 10 minutes with three runs at a time.
 
 | figure | ff_hot_lv | ss_hot_pb | ff_cold_pw | row |
 |---|---|---|---|---|
-| lowest / highest cutoff | 0.391 / 3.72 MHz | 0.368 / 3.51 MHz | 0.343 / 3.40 MHz | met |
-| int3 gain at the lowest / highest cutoff | 41.2 / 47.9 dB | 42.7 / 43.6 dB | 49.8 / 61.3 dB | met |
-| start-up settling | 10.9 us | 12.0 us | 2.8 us | met |
-| bias loop margin, vctrl 0.1 / 1.0 V | 51.3 / 102.7 deg | 77.0 / 107.9 deg | 74.4 / 47.9 deg | met |
-| step-converter margin, vctrl 0.1 / 1.0 V | 91.7 / 70.6 deg | 87.7 / 72.1 deg | 72.5 / 39.6 deg | no row; listed |
-| input common-mode margin, vctrl 0.1 / 1.0 V | 5.4 / 5.9 deg | 6.6 / 6.9 deg | 20.8 / 10.1 deg | pending, as at the sign-off corners |
-| test oscillation against 0.634 fc, 500 kohm / open | -2.8 / -3.0% | -3.8 / -4.1% | -0.2 / -0.2% | met |
-| a2 amplitude, 500 kohm / open | 122 / 139 mV | 102 / 118 mV | 101 / 114 mV | above 0.1 V; listed |
+| lowest / highest cutoff | 0.378 / 4.28 MHz | 0.362 / 3.87 MHz | 0.344 / 3.68 MHz | met |
+| int3 gain at the lowest / highest cutoff | 41.1 / 47.3 dB | 42.7 / 49.9 dB | no operating point | met at two crossings, not measured at ff_cold_pw |
+| start-up settling | 14.2 us | 14.3 us | 6.0 us | met |
+| bias loop margin, vctrl 0.1 / 1.0 V | 133.4 / 113.7 deg | 132.4 / 111.7 deg | 105.3 / 57.1 deg | met |
+| step-converter margin, vctrl 0.1 / 1.0 V | 91.8 / 70.8 deg | 87.8 / 72.3 deg | 72.6 / 39.8 deg | no row; listed |
+| input common-mode margin, vctrl 0.1 / 1.0 V | 129.1 / 60.4 deg | 127.4 / 71.1 deg | 97.0 / 52.1 deg | met |
+| test oscillation at the 2.5 MHz setting against 0.634 fc, 500 kohm / open | -2.44 / -2.64% | -3.39 / -3.61% | +0.36 / +0.34% | met |
+| a2 amplitude at the 2.5 MHz setting, 500 kohm / open | 122 / 139 mV | 102 / 118 mV | 101 / 114 mV | above 0.1 V; listed |
 
-No block stopped working at a crossing. The step converter's margin at ff_cold_pw and vctrl = 1.0 V (39.6 deg) is below the 45 degrees that the locked bias rows ask of the main loop, and it is listed in the pending list.
+The previous run (2026-12-23) was made on int3 as extracted before its lead resistor was lengthened, before the four replica units a side with 32 pF on vcas and the stacked replica triode, and before the loops bench switched off the fixture's input drive. Against it the bias loop margin at vctrl = 0.1 V is now 105 to 133 deg (51 to 77 deg before), and the input common-mode margins are 52 deg or more (5 to 21 deg before), as at the sign-off corners since the input drive was switched off. Start-up settles later, in 14.2 and 14.3 us at the two hot crossings (10.9 and 12.0 us before) and in 6.0 us at ff_cold_pw (2.8 us before). No step-converter margin moved by more than 1 deg, and no test-oscillation error by more than 0.6%.
+
+The step converter's margin at ff_cold_pw and vctrl = 1.0 V (39.8 deg) is below the 45 degrees that the locked bias rows ask of the main loop. At ss_cold the loops bench gives 45.0 deg at the same end (`signoff sim signoff/lpf.toml loops --corner ss_cold --samples 0`, 2026-12-24), together with 103.0 / 66.0 deg for the bias loop and 95.8 / 54.2 deg for the input common-mode loop. No locked row holds the step converter, and the case is on the pending list.
+
+### No operating point for the integ bench at ff_cold_pw
+
+At ff_cold_pw the integ bench stopped before its first AC run. Its first operating point, at vctrl = 1.0 V from a dead circuit, failed Newton, dynamic and true gmin stepping and source stepping, with singular-matrix warnings at resistors of the bias block (rv11, rs3), and the transient fallback then stopped with "timestep too small" at iref. A copy of the bench's deck that took its first operating point at 0.8 V failed in the same way (2026-12-24). The tune, startup, loops and osc benches, whose fixture is the whole filter with the same bias block, found their operating points at this crossing, so the failure lies with the integ fixture (the bias block and int3, with the node pair held by servo inductors). The rows integ_gain_lo and integ_gain_hi are not measured at ff_cold_pw, and the cause is not known. The same bench read 49.8 and 61.3 dB there on 2026-12-23, on the earlier circuit and with the earlier operating-point set-up, and that figure is no stand-in for the present circuit.

@@ -18,7 +18,7 @@ At the 0.51 MHz setting the small-signal frequency of the test loop lies on 0.63
 | AC, negres disabled, ff_cold | 0 | -0.90% |
 | AC, negres disabled, ss_cold | 0 | +0.27% |
 
-These tail runs used the first PTAT tail (an iref copy into one unit, not a loop), at the 0.51 MHz setting with the 500 kohm source. The smallest amplitude lands within 0.1% of the AC figure, so the static error of the loop at tt is nil, and the -4.1% of the first whole-circuit run at 0.51 MHz is what compression gives at an amplitude near 90 mV. At ff_cold the static part is -0.9% (-1.0% with negres connected, from its capacitance), and the rest of the -4.75% that the first PTAT tail gave at 63 mV (attempt 3 below) is compression. At ss_hot the static part is +1.08% and the compression about -1.1%. At the 2.5 MHz setting the split is the other way round: the AC zero at tt lies at 1.5538 MHz against 1.5858 MHz, a static error of -2.0%, and the osc bench adds only -0.46% of compression at 110 mV.
+These tail runs used the first PTAT tail (an iref copy into one unit, not a loop), at the 0.51 MHz setting with the 500 kohm source. The smallest amplitude lands within 0.1% of the AC figure, so the static error of the loop at tt is nil, and the -4.1% of the first whole-circuit run at 0.51 MHz is what compression gives at an amplitude near 90 mV. At ff_cold the static part is -0.9% (-1.0% with negres connected, from its capacitance), and the rest of the -4.75% that the first PTAT tail gave at 63 mV (attempt 3 below) is compression. At ss_hot the static part is +1.08% and the compression about -1.1%. At the 2.5 MHz setting the split is the other way round: the AC zero at tt lies at 1.5538 MHz against 1.5858 MHz, a static error of -2.0%, and the osc bench adds only -0.46% of compression at 110 mV. The sweep was run again on the present circuit ("Test oscillation on the present circuit" below).
 
 The compression does not follow the a2 amplitude alone. Raising the linear loss and the pair three times (attempt 4 below) cut the amplitude at ff_cold from 63 to 40 mV and still moved the error from -4.75% to -6.4%. The runs fit a shift that grows with the square of the excess of the pair's conductance over the total loss, taken over the reactance of C1, as expected when the pair's harmonic currents flow into the capacitors. That makes the 0.51 MHz setting the sensitive one, and the cold corners with the source open the worst.
 
@@ -41,7 +41,9 @@ The pair works in weak inversion, so its gm is I / (2 n Vt), while the linear lo
 
 A ratio that stays fixed over corners does not give a fixed amplitude, because the rest of the loss on a1 does not follow rppd. It is 1.85 uS at ss_hot against 1.27 uS at ff_cold, and the source adds 1 uS of it, which it loses when it is open. The margin of 2 at ss_hot therefore leaves an excess of 3.2 uS at ff_cold and 3.6 uS at ss_cold with the 500 kohm source, and 4.2 and 4.6 uS with the source open, against 2.0 uS at ss_hot.
 
-## Figures of this revision
+## Figures of the first whole-circuit revision
+
+The tables in this section were made on 2026-12-23 on the first whole-circuit revision, before the regulated stacks and the stacked replica triode. The figures of the present circuit are under "Test oscillation on the present circuit" below.
 
 Test oscillation at the 0.51 MHz setting against 0.634 fc, osc_amplitude bench at the default tail (130u), 2026-12-23:
 
@@ -221,6 +223,42 @@ The osc bench's two transients run at reltol = 1e-3, as the testcode bench's tra
 
 The osc bench's two transients now take a 5 ns step in place of 2 ns. At tt the error moved from -0.50 to -0.52% and the amplitude by 0.05 mV, where a 10 ns step moved the error to -0.75%, and the bench took 299 s against 473 s (`signoff sim signoff/lpf.toml osc --corner tt --samples 0`, 2026-12-23, other runs beside each).
 
+## Test oscillation on the present circuit
+
+The runs in this section were made on 2026-12-24 at revision 5421bc3. Its circuit is that of 0855baf (regulated stacks, stacked replica triode, extracted int3 and the beta-multiplier tail at 130u), and its benches take their first operating point at vctrl = 1.0 V. Each ran with up to five other simulations on the machine.
+
+Negres tail swept at the 0.51 MHz setting, tt, 500 kohm source (`make osc-amplitude`, five runs in 9 minutes, three at a time):
+
+| tail resistor | a2 amplitude, differential peak | error against 0.634 fc |
+|---|---|---|
+| 200u | 7.4 mV | -0.20% |
+| 140u | 64 mV | -1.62% |
+| 130u (default) | 74 mV | -2.39% |
+| 100u | 110 mV | -6.24% |
+| 70u | 175 mV | -13.8% |
+
+The error grows with the amplitude as it did with the first PTAT tail, and slightly faster (-1.6% at 64 mV and -6.2% at 110 mV, against -1.0% at 59 mV and -4.1% at 93 mV then). The smallest amplitude puts the static error at tt near -0.2%. The AC probe deck was not run on this circuit. In the runs at 100u and 140u the operating point of the transient fell back to the transient fallback, which finished.
+
+Test oscillation at the 0.51 MHz setting at the default tail (`signoff sim benches/outside.toml osc_amplitude --corner CORNER --samples 0`, with `--at source=5meg` for the source open, 5 Mohm a side as in the osc bench; the tt figures with the source come from the sweep above). The figures of the first whole-circuit revision follow each one in parentheses.
+
+| corner | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
+|---|---|---|---|---|
+| tt | -2.39% (-2.2%) | 74 mV (74 mV) | -3.61% (-3.5%) | 92 mV (92 mV) |
+| ss_cold | -2.25% (-2.6%) | 69 mV (69 mV) | -3.28% (-3.7%) | 84 mV (83 mV) |
+| ss_hot | -1.72% (+0.02%) | 83 mV (76 mV) | -2.84% (-1.07%) | 106 mV (97 mV) |
+| ff_cold | -4.47% (-4.45%) | 60 mV (61 mV) | -5.88% (-5.9%) | 73 mV (74 mV) |
+
+Each run took about 5 minutes. With the source open the oscillation at ff_cold still runs 5.88% slow, outside the 5% that the osc_open row allows at the 2.5 MHz setting. No row holds this case at 0.51 MHz, and it stays on the pending list. At ss_hot the error moved by 1.7% toward slow, and a2 with the source open now peaks at 106 mV, above 0.1 V, at this setting as well.
+
+Test oscillation at the 2.5 MHz setting, osc bench (`signoff sim signoff/lpf.toml osc --corner tt,ss_hot --samples 0 -j 2`, 2026-12-24, 166 s for both):
+
+| corner | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
+|---|---|---|---|---|
+| tt | -0.51% | 109 mV | -0.60% | 124 mV |
+| ss_hot | -1.45% | 105 mV | -1.68% | 121 mV |
+
+These agree with the osc figures at reltol = 1e-3 under "Run time of the test-code bench" to 0.01%. ss_cold and ff_cold were not run here. The osc bench at the three crossings is in the note on bad inputs and crossings.
+
 ## Open issues
 
-On the earlier ladder every code row was met at the four corners, but ff_cold kept only 0.6% of the limit at the 0.51 MHz setting, and with the source open the oscillation there ran 5.9% slow. The excess of negative conductance in that case is 4.2 uS against 2.0 uS at ss_hot with the source, and it is set by the rest of the loss on a1, which negres does not see. An amplitude loop that trims the tail to the loss would remove the excess at every corner. The a2 amplitude at the 2.5 MHz setting exceeds 0.1 V (110 mV at tt with the source, 126 mV open), where the excess is 5.8 uS at tt against 2.7 uS at 0.51 MHz. A smaller tracking part of the tail would lower it, at the cost of the start-up margin at 2.5 MHz, which is 1.7 at ss_hot.
+With the source open the oscillation at the 0.51 MHz setting runs 5.88% slow at ff_cold on the present circuit (5.9% on the earlier ladder), and the osc_amplitude bench with the source gives -4.47% there. The excess of negative conductance in that case was 4.2 uS against 2.0 uS at ss_hot with the source (probe deck on the earlier ladder), and it is set by the rest of the loss on a1, which negres does not see. An amplitude loop that trims the tail to the loss would remove the excess at every corner. The a2 amplitude exceeds 0.1 V at the 2.5 MHz setting (109 mV at tt with the source and 124 mV open, osc bench, 2026-12-24) and now also at the 0.51 MHz setting at ss_hot with the source open (106 mV). On the earlier ladder the excess at the 2.5 MHz setting was 5.8 uS at tt against 2.7 uS at 0.51 MHz. A smaller tracking part of the tail would lower it, at the cost of the start-up margin at 2.5 MHz, which was 1.7 at ss_hot.
