@@ -175,11 +175,13 @@ On the stacked device the testcode bench read code_wcdma 6.5% slow at tt and 12.
 
 The settle bench now takes a setting to start from (`make settle-step`), with vctrl stepped to the setting 10 ns into the transient and test_en at 1 us. It prints the time after which every period lies within 0.5% of the settled one (settled_after_us).
 
-| step, settle bench, 2026-12-23 | tt | ss_cold | ss_hot | ff_cold |
+| step, settle bench, 2026-12-24 (2026-12-23) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 2.5 to 0.87 MHz setting | 6.3 us | 8.0 us | 10.2 us | 5.0 us |
-| 0.87 to 0.51 MHz setting | not run | not run | 4.6 us | not run |
-| 0.87 to 2.5 MHz setting | not run | not run | 21.2 us | not run |
+| 2.5 to 0.87 MHz setting | 6.3 us (6.3 us) | 8.0 us (8.0 us) | 10.2 us (10.2 us) | 5.0 us (5.0 us) |
+| 0.87 to 0.51 MHz setting | 4.6 us (not run) | 4.8 us (not run) | 4.6 us (4.6 us) | 4.7 us (not run) |
+| 0.87 to 2.5 MHz setting | not run | not run | 21.2 us (21.2 us) | not run |
+
+The 2026-12-24 figures were made at revision 5421bc3, on the circuit of 0855baf with the first operating point at vctrl = 1.0 V, by the cases of `make settle-step` with a command each, three at a time (`signoff sim benches/outside.toml settle --corner CORNER --samples 0 --at setting=S --at from=F`), in 6.5 to 8.5 minutes a case. The step up to the 2.5 MHz setting is no case of the target and was run at ss_hot alone (`--at setting=2 --at from=1`, 11.7 minutes). The earlier figures were made before the kept nodesets, and the new ones agree with them to 0.1 us.
 
 The testcode bench now runs the channels from the top of the range down. The 2.5 MHz segment starts from the operating point at its own control voltage, and in the two later segments start comes 10 us after the control step, so the first counted period begins at least 13.7 us after it. With the sine clock (counter note) the bench at ss_hot gave -1.72, -1.70 and -1.67% at the 2.5, 0.87 and 0.51 MHz settings (codes 257, 739 and 1258) in 709 s, with other runs beside it (`signoff sim signoff/lpf.toml testcode --corner ss_hot --samples 0`, 2026-12-23).
 
@@ -258,6 +260,8 @@ Test oscillation at the 2.5 MHz setting, osc bench (`signoff sim signoff/lpf.tom
 | ss_hot | -1.45% | 105 mV | -1.68% | 121 mV |
 
 These agree with the osc figures at reltol = 1e-3 under "Run time of the test-code bench" to 0.01%. ss_cold and ff_cold were not run here. The osc bench at the three crossings is in the note on bad inputs and crossings.
+
+The AC probe deck behind the static-error and start-up-margin tables, the osc bench at ss_cold and ff_cold and under mismatch, `make settle` (counter note) and the testcode bench were not run on this circuit for these records.
 
 ## Open issues
 
