@@ -39,7 +39,9 @@ At the 2.5 MHz setting the oscillation takes more periods to settle (settle benc
 | ss_hot | +8.0% | +23.9% | +0.66% | +0.53% | 5 | 3.83 us |
 | ff_cold | +16.6% | +1.79% | +0.91% | +0.43% | 4 | 3.12 us |
 
-The times count from the start of the record, and test_en rises at 1 us. The counter ignores five edges, the most that any corner needs, so start may come together with test_en. With two ignored edges, as in the first counter, start had to come at least 2 us after test_en. The five edges add 18.8 us to the testcode transient over the three settings (116.8 us in all). Neither table was made again on the circuit of 0855baf, which adds a 1.4 pF capacitor on iref in the bias block, and `make settle` was not run on it.
+The times count from the start of the record, and test_en rises at 1 us. The counter ignores five edges, the most that any corner needs, so start may come together with test_en. With two ignored edges, as in the first counter, start had to come at least 2 us after test_en. The five edges add 18.8 us to the testcode transient over the three settings (116.8 us in all).
+
+On the circuit of 0855baf, which adds a 1.4 pF capacitor on iref in the bias block, the 2.5 MHz cases at tt, ss_cold and ss_hot were run again at revision 5421bc3 (`signoff sim benches/outside.toml settle --corner tt,ss_cold,ss_hot --samples 0 --at setting=2 -j 3`, 2026-12-24, 14 minutes). Every figure of the table above came out within 0.02% and 0.01 us of the earlier one, with 4, 5 and 5 ignored edges needed. The 0.51 MHz table, the 2.5 MHz case at ff_cold and the rest of `make settle` were not run on that circuit.
 
 ## Reset test
 

@@ -261,7 +261,7 @@ Test oscillation at the 2.5 MHz setting, osc bench (`signoff sim signoff/lpf.tom
 
 These agree with the osc figures at reltol = 1e-3 under "Run time of the test-code bench" to 0.01%. ss_cold and ff_cold were not run here. The osc bench at the three crossings is in the note on bad inputs and crossings.
 
-The AC probe deck behind the static-error and start-up-margin tables, the osc bench at ss_cold and ff_cold and under mismatch, `make settle` (counter note) and the testcode bench were not run on this circuit for these records.
+The AC probe deck behind the static-error and start-up-margin tables, the osc bench at ss_cold and ff_cold and under mismatch, most of `make settle` (counter note) and the testcode bench were not run on this circuit for these records.
 
 ## Open issues
 
