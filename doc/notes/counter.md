@@ -41,6 +41,8 @@ At the 2.5 MHz setting the oscillation takes more periods to settle (settle benc
 
 The times count from the start of the record, and test_en rises at 1 us. The counter ignores five edges, the most that any corner needs, so start may come together with test_en. With two ignored edges, as in the first counter, start had to come at least 2 us after test_en. The five edges add 18.8 us to the testcode transient over the three settings (116.8 us in all).
 
+On the circuit of 0855baf, which adds a 1.4 pF capacitor on iref in the bias block, the 2.5 MHz cases at tt, ss_cold and ss_hot were run again at revision 5421bc3 (`signoff sim benches/outside.toml settle --corner tt,ss_cold,ss_hot --samples 0 --at setting=2 -j 3`, 2026-12-24, 14 minutes). Every figure of the table above came out within 0.02% and 0.01 us of the earlier one, with 4, 5 and 5 ignored edges needed. The 0.51 MHz table, the 2.5 MHz case at ff_cold and the rest of `make settle` were not run on that circuit.
+
 ## Reset test
 
 The reset bench (`reset` in the sign-off configuration) runs twelve copies of the counter side by side in Icarus. Eight hold clk, start and osc_in at every combination of 0 and 1, and four hold start and osc_in at each combination while the clock runs. rst_n starts unknown, as at power-up, is asserted at 3.3 ns and released at 62.5 ns, between clock edges. code and done of every copy are sampled right after reset is asserted, four times while it is held, right after its release and then after each of 200 rising clock edges. A sample with any unknown (x or z) bit counts once, and the bench prints the count as unknowns (row counter_reset, at most 0). It exits non-zero when Icarus fails to compile or run the testbench, or prints a line that the script does not expect.
