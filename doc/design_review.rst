@@ -94,8 +94,8 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 14
      - A source of more than 500 kohm lowers the loss on a1, so the oscillation grows until the integrators compress and the code moves.
      - high
-     - The defined loss dominates the source's, and negres is tail-limited. With the source open a2 stays within 97 mV at the 0.51 MHz setting but reaches 110 mV at 2.5 MHz, and the 0.51 MHz oscillation runs 5.9% slow at ff_cold (pending).
-     - osc bench with 500 kohm and with 5 Mohm per side (osc_open row)
+     - The defined loss dominates the source's, and negres is tail-limited. With the source open a2 reaches 92 mV at tt and 106 mV at ss_hot at the 0.51 MHz setting (osc_amplitude bench) and 124 mV at tt at 2.5 MHz (osc bench), and the 0.51 MHz oscillation runs 5.88% slow at ff_cold (osc_amplitude bench, 2026-12-24; pending).
+     - osc bench with 500 kohm and with 5 Mohm per side (osc_open row); osc_amplitude bench with the source open (`--at source=5meg`)
      - yes
    * - 15
      - An undefined start and done handshake lets a controller read an old code or miss a one-cycle done.

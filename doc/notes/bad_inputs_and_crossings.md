@@ -40,4 +40,4 @@ The step converter's margin at ff_cold_pw and vctrl = 1.0 V (39.8 deg) is below 
 
 ### No operating point for the integ bench at ff_cold_pw
 
-At ff_cold_pw the integ bench stopped before its first AC run. Its first operating point, at vctrl = 1.0 V from a dead circuit, failed Newton, dynamic and true gmin stepping and source stepping, with singular-matrix warnings at resistors of the bias block (rv11, rs3), and the transient fallback then stopped with "timestep too small" at iref. A copy of the bench's deck that took its first operating point at 0.8 V failed in the same way (2026-12-24). The tune, startup, loops and osc benches, whose fixture is the whole filter with the same bias block, found their operating points at this crossing, so the failure lies with the integ fixture (the bias block and int3, with the node pair held by servo inductors). The rows integ_gain_lo and integ_gain_hi are not measured at ff_cold_pw, and the cause is not known. The same bench read 49.8 and 61.3 dB there on 2026-12-23, on the earlier circuit and with the earlier operating-point set-up, and that figure is no stand-in for the present circuit.
+At ff_cold_pw the integ bench stopped before its first AC run. Its first operating point, at vctrl = 1.0 V from a dead circuit, failed Newton, dynamic and true gmin stepping and source stepping, with singular-matrix warnings at resistors of the bias block (rv11, rs3), and the transient fallback then stopped with "timestep too small" at iref. A copy of the bench's deck that took its first operating point at 0.8 V failed in the same way (2026-12-24). The tune, startup, loops and osc benches, whose fixture is the whole filter with the same bias block, found their operating points at this crossing, so the failure lies with the integ fixture (the bias block and int3, with the node pair held by servo inductors). The rows integ_gain_lo and integ_gain_hi are not measured at ff_cold_pw, and the cause is not known. The same bench read 49.8 and 61.3 dB there on 2026-12-23, on the earlier circuit and with the earlier operating-point set-up, and that figure is no stand-in for the present circuit. The integ bench of 2a4f8e1, which took its operating points at 0.1 and 1.0 V from a dead circuit, fails in the same way at ff_cold_pw (`signoff sim` of a copy of that deck, 2026-12-24), so the failure comes with the present circuit and not with the walk down from 1.0 V. Scratch copies of the deck that took one operating point from a dead circuit converged at 0.15 V and fell back at 0.2, 0.3, 0.45 and 0.6 V, the last failing, and the fallback at 1.0 V failed with first steps of 5, 10 and 30 ns as with 20 ns.
