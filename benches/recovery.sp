@@ -40,6 +40,10 @@ let bursts = vector(5) * 0
 let bursts[3] = 107e-6
 let tests = vector(5) * 0
 let tests[4] = supply
+* the overdrive case stops with "timestep too small" at inp on a 10 ns maximum step and
+* finishes on 2 ns; the output grid stays at 10 ns for the comparison with the reference
+let steps = vector(5) * 0 + 10e-9
+let steps[3] = 2e-9
 let k = 0
 foreach case reference vctrl_low vctrl_high overdrive test_mode
   let value = const.vbads[const.k]
@@ -48,11 +52,12 @@ foreach case reference vctrl_low vctrl_high overdrive test_mode
   alterparam burst = $&value
   let value = const.tests[const.k]
   alterparam testbad = $&value
+  let step = const.steps[const.k]
   reset
   alter @iinp[sin] = [ 0 2u 500k ]
   alter @iinn[sin] = [ 0 -2u 500k ]
   save senp senn
-  tran 10n 130u 0 10n
+  tran 10n 130u 0 $&step
   linearize v(senp) v(senn)
   let output = v(senp) - v(senn)
   wrdata recovery_{$case}.dat output
