@@ -12,31 +12,38 @@ set num_threads=1
 .include benches/search.inc
 .control
 let k = 0
+let sign = 1
 foreach name bt dect wcdma
   let vsetting = const.found[k]
   echo "vctrl_{$name}_v = $&vsetting"
 
-  * the kept operating point moved to the setting and then to each sign of the common-mode
-  * current, and each load case's operating point starts from it. From the point at +2 uA
-  * Newton failed at -2 uA under mismatch and at ss_cold, and the transient fallback followed
+  * the common-mode current is a parameter, so that it survives the resets that apply the
+  * nodesets and every kept point is a solution at the present current. It runs through zero
+  * to the other sign, and back at the next setting, since Newton failed on a step of 4 uA
   let const.ns_goal = vsetting
 .include benches/op_move.inc
-  foreach icm 2e-6 -2e-6
+  if const.sign gt 0
+    set currents = ( "2e-6" "0" "-2e-6" )
+  else
+    set currents = ( "-2e-6" "0" "2e-6" )
+  end
+  foreach icm $currents
+    alterparam icm = $icm
+    reset
     alter vctl dc=vsetting
-    alter icmp dc=$icm
-    alter icmn dc=$icm
 .include benches/op_keep.inc
-    foreach vload 0.45 0.70
-      alter vctl dc=vsetting
-      alter icmp dc=$icm
-      alter icmn dc=$icm
-      alter vlp dc=$vload
-      alter vln dc=$vload
-      ac dec 100 10k 20meg
-      let gain = db(v(senp)-v(senn))
-      wrdata ch_{$name}_{$icm}_{$vload}.dat gain
+    if $icm ne 0
+      foreach vload 0.45 0.70
+        alter vctl dc=vsetting
+        alter vlp dc=$vload
+        alter vln dc=$vload
+        ac dec 100 10k 20meg
+        let gain = db(v(senp)-v(senn))
+        wrdata ch_{$name}_{$icm}_{$vload}.dat gain
+      end
     end
   end
+  let const.sign = -const.sign
   let const.k = const.k + 1
 end
 .endc

@@ -108,7 +108,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 Results
 -------
 
-The extracted column and the worst corner come from the clean-clone sign-off run of revision 507457d (2026-12-24), in which every filter bench simulates int3 extracted and the other blocks as schematics with estimated wire loads. The schematic column comes from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0 --schematic` on the same revision (2026-12-24), with int3 as its schematic too. The model column comes from the model bench (the note on the model), which compares the Verilog-A model with the transistor ladder at each corner.
+The extracted column and the worst corner come from the clean-clone sign-off run of revision 218f05a (2026-12-24, 25 minutes), which gave the figures of the run of 507457d to the digits shown except the start-up settling, in which every filter bench simulates int3 extracted and the other blocks as schematics with estimated wire loads. The schematic column comes from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0 --schematic` on the same revision (2026-12-24), with int3 as its schematic too. The model column comes from the model bench (the note on the model), which compares the Verilog-A model with the transistor ladder at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +190,8 @@ The extracted column and the worst corner come from the clean-clone sign-off run
      - at most 20 us
      -
      - 9.9 us
-     - 9.8 us
-     - 15.3 us (ss_hot)
+     - 9.9 us
+     - 15.4 us (ss_hot)
    * - model cutoff against the transistors', 0.51 / 0.87 / 2.5 MHz
      - +-3%
      - +0.73 / +0.69 / +1.12%

@@ -212,6 +212,6 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
    * - 31
      - op.inc gave the first operating point of every bench at ff_cold to the transient fallback alone, which sign-off notes as a node that may float, and the model bench's block deck took its operating point there with the servo open (+0.85 in place of +1.38% at the 0.51 MHz setting).
      - low
-     - The first operating point of a bench is taken at vctrl = 1.0 V, where a dead circuit converges by gmin stepping at every corner, and moved from there to its goal. op.inc sets Newton first at every corner. The channels bench also keeps a point at each sign of the common-mode current, and the startup bench starts its transient from zero (uic) with no operating point at zero supply. channels at ff_cold kept its figures to four digits in 128 s against 204 s.
+     - The first operating point of a bench is taken at vctrl = 1.0 V, where a dead circuit converges by gmin stepping at every corner, and moved from there to its goal. op.inc sets Newton first at every corner. The channels bench also walks its kept point through zero common-mode current to each sign, with the current as a fixture parameter that survives the resets, and the startup bench starts its transient from zero (uic) with no operating point at zero supply. channels at ff_cold kept its figures to four digits in 128 s against 204 s.
      - channels, tune, integ, model, startup, loops, osc and dr benches at ff_cold; channels at tt with three mismatch samples and at ss_cold; every bench through `signoff run`
      - yes

@@ -13,7 +13,7 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 ## Results
 
-Every figure of the filter's rows below comes from the clean-clone sign-off run of revision 507457d (`bash .ci/run` with an empty HOME, 2026-12-24, 24 minutes), at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The model, counter and flow rows come from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0` of the model, counter, reset and flow benches on 2026-12-24, and the model's worst corner from the model bench at the four corners (note on the model). The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
+Every figure below comes from the clean-clone sign-off run of revision 218f05a (`bash .ci/run` with an empty HOME, 2026-12-24, 25 minutes), at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
 
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure of the filter's rows below comes from the clean-clone sign-off run 
 | power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.73 mW | | yes |
 | bias_pm_lo, bias_pm_hi | at least 45 deg | 107, 134 deg | 66 deg (hi, ss_cold) | yes |
 | cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 109, 58 deg | 51.6 deg (hi, ff_cold) | yes |
-| startup, settling after a 10 us supply ramp | at most 20 us | 9.8 us | 15.3 us (ss_hot) | yes |
+| startup, settling after a 10 us supply ramp | at most 20 us | 9.9 us | 15.4 us (ss_hot) | yes |
 | model_bt, model_dect, model_wcdma, model cutoff against the transistors' | +-3% | +0.73, +0.69, +1.12% | +1.68% (wcdma, ss_hot) | yes |
 | counter_bench, counter codes around the model within one count | no failure | 0 failures | | yes |
 | counter_reset, unknown outputs after reset | none | 0 | | yes |

@@ -10,14 +10,14 @@ The recovery bench holds the filter at the 2.5 MHz setting with a 2 uA, 500 kHz 
 |---|---|---|---|
 | vctrl at 0 V | 3.5 us | 8.5 us | 16.3 us |
 | vctrl at vdd | 0.8 us | 9.2 us | 12.5 us |
-| ten times the full-scale input (107 uA peak a side) | 4.4 us | 4.9 us | transient stopped at 32.98 us |
+| ten times the full-scale input (107 uA peak a side) | 4.4 us | 4.9 us | transient stopped at 32.98 us, then 8.5 us on a 2 ns step (below) |
 | test_en raised | 3.1 us | 3.5 us | 3.1 us |
 
 Every column is `make recovery` at tt. The first two were made on 2026-12-23 on earlier circuits, the second with int3 extracted before its lead resistor was lengthened. The third was made on 2026-12-24 at revision 5421bc3, whose circuit is that of 0855baf and whose benches take their first operating point at vctrl = 1.0 V. The run took 11 minutes, with the control voltage found at 0.1407 V.
 
 Both vctrl cases stay within the 50 us limit, but the return after vctrl at 0 V now takes about twice as long as on the revision before. The return after a vctrl step is set by the bias loop and its step converter, which carry 32 pF on vcas and 5 pF in the present circuit, against 8 pF and 5 pF in the revision before. The longer return was not traced further.
 
-The overdrive case gave no figure. Its transient stopped with "timestep too small" at node inp, 2.98 us after the 107 uA burst began, so the bench stopped and its script printed nothing. The figures of the other three cases were read from the same run's data files with the bench's own settling measure. The dr bench met the same stop with inputs of about twice the full scale at ss_cold (note on the dynamic range). Whether the filter would return from this input on the present circuit is therefore not known.
+The overdrive case gave no figure. Its transient stopped with "timestep too small" at node inp, 2.98 us after the 107 uA burst began, so the bench stopped and its script printed nothing. The figures of the other three cases were read from the same run's data files with the bench's own settling measure. The dr bench met the same stop with inputs of about twice the full scale at ss_cold (note on the dynamic range). The bench now runs the overdrive case on a 2 ns maximum step, with its output still written on the 10 ns grid of the reference. A scratch copy of the same run's deck with that change and the overdrive case alone finished in about 13 minutes (2026-12-24; a 10 ns step with reltol = 1e-3 and one with the trapezoidal method stopped as before), and the bench's settling measure on its output against that run's reference gives 8.5 us. The other three cases keep the 10 ns step. The whole `make recovery` was not run again after the change.
 
 ## Crossings
 

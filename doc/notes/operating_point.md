@@ -134,4 +134,4 @@ Results, `signoff sim CONFIG BENCH --corner CORNER --samples 0` on 2026-12-24 wi
 
 The startup bench's transient started from the operating point at zero supply. That point came from gmin stepping after this change, where it had come from the fallback alone, which left the node pairs' common mode at about 4 mV in place of 1.6 mV and moved the settling time at ff_cold from 3.09 to 3.77 us. At ss_cold gmin and source stepping failed on it, and the fallback followed (clean-clone sign-off run of 2420b2c). The transient now starts with every node at zero (`uic`), as a dead circuit does, with no operating point at all, and gives 3.05 us at ff_cold and 10.29 us at ss_cold against 10.32 us before (`signoff sim signoff/lpf.toml startup --corner CORNER --samples 0`, 2026-12-24). The limit is 20 us.
 
-The clean-clone sign-off run of 2420b2c still fell back at three more operating points, all in the channels bench (ss_cold and two mismatch samples at tt): the first load case with -2 uA of common-mode current, whose operating point started from the kept point at +2 uA. A scratch copy of the bench for the mismatch sample at tt repeated it. The kept point now moves to each sign of the common-mode current before its load cases, and `signoff sim signoff/lpf.toml channels --corner tt --samples 3` and `--corner ss_cold` (2026-12-24) fell back nowhere, with the same figures to 0.0002 dB (the two attenuations that had come from the fallback) and 186 and 192 s of run time. The xschem bench's two decks, which had both fallen back at vctrl = 0.5 V, now move their operating point there from 1.0 V as well (note on the xschem view).
+The clean-clone sign-off run of 2420b2c still fell back at three more operating points, all in the channels bench (ss_cold and two mismatch samples at tt): the first load case with -2 uA of common-mode current, whose operating point started from the kept point at +2 uA. A scratch copy of the bench for the mismatch sample at tt repeated it. Keeping a point at each sign before its load cases removed those, but the sign-off run of 218f05a fell back once more, at the step from +2 to -2 uA of the eighth mismatch sample, and a walk through zero then fell back at ss_cold where the next setting's move started from the point kept at -2 uA while the sources had been reset to +2 uA. The common-mode current is now a parameter of the fixture (icm in benches/ports.inc), which a reset keeps, so every kept point is a solution at the present current. The channels bench walks it through zero to the other sign at each setting and back at the next. `signoff sim signoff/lpf.toml channels --corner tt --samples 8` and `--corner ss_cold,ff_cold,ss_hot` (2026-12-24, 430 and 246 s with eight runs at a time) fell back nowhere and gave every ripple and attenuation of the sign-off run of 218f05a to the digits it prints. The xschem bench's two decks, which had both fallen back at vctrl = 0.5 V, now move their operating point there from 1.0 V as well (note on the xschem view).

@@ -231,7 +231,7 @@ With five ignored edges and the shared search the bench gives the following code
 | ss_hot | -1.31% (258) | -1.51% (739) | -1.77% (1264) | 747 s |
 | ff_cold | -2.07% (258) | -3.19% (754) | -4.57% (1303) | 1363 s |
 
-The transient is bounded by its 5 ns step, which the sine clock needs so that the input bridge sees every clock edge, and each step costs about 20 ms. In the clean-clone sign-off run of 507457d (2026-12-24) the bench took 686 s at tt, 690 s at ss_hot, 694 s at ss_cold and 757 s at ff_cold, with seven other runs beside it, so ff_cold was still over 12 minutes. In that of 37ab8ba, with the model, counter, flow and xschem benches beside it, it took 813 to 921 s at the four corners, so the row testcode_time stays on the pending list.
+The transient is bounded by its 5 ns step, which the sine clock needs so that the input bridge sees every clock edge, and each step costs about 20 ms. In the clean-clone sign-off run of 507457d (2026-12-24) the bench took 686 s at tt, 690 s at ss_hot, 694 s at ss_cold and 757 s at ff_cold, with seven other runs beside it, so ff_cold was still over 12 minutes. In that of 37ab8ba, with the model, counter, flow and xschem benches beside it, it took 813 to 921 s at the four corners, so the row testcode_time stays on the pending list. In that of 218f05a, with the first operating point at the top of the range, it took 765 to 787 s, still above 12 minutes at every corner.
 
 The osc bench's two transients run at reltol = 1e-3, as the testcode bench's transient does. At tt this moved the error from -0.500 to -0.513% and the source-open error from -0.591 to -0.600%, at ss_hot from -1.444 to -1.449% and from -1.679 to -1.684%, and the bench took 146 s against 283 s (`signoff sim signoff/lpf.toml osc --corner tt --samples 0`, 2026-12-24, up to six runs beside it; the 1e-4 figures at tt from the same command before the change, at ss_hot from the sign-off run of 144a674). A stop at 14 us in place of 20 us was tried with it and left 24 rising crossings, fewer than the 25 that the measure needs for its 12 periods and as many before them, so the stop stays at 20 us.
 
