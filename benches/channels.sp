@@ -18,8 +18,9 @@ foreach name bt dect wcdma
   echo "vctrl_{$name}_v = $&vsetting"
 
   * the common-mode current is a parameter, so that it survives the resets that apply the
-  * nodesets and every kept point is a solution at the present current. It runs through zero
-  * to the other sign, and back at the next setting, since Newton failed on a step of 4 uA
+  * nodesets and every kept point is a solution at the present current (the alters hold it
+  * for the operating point before that reset). It runs through zero to the other sign, and
+  * back at the next setting, since Newton failed on a step of 4 uA
   let const.ns_goal = vsetting
 .include benches/op_move.inc
   if const.sign gt 0
@@ -29,7 +30,8 @@ foreach name bt dect wcdma
   end
   foreach icm $currents
     alterparam icm = $icm
-    reset
+    alter icmp dc=$icm
+    alter icmn dc=$icm
     alter vctl dc=vsetting
 .include benches/op_keep.inc
     if $icm ne 0
