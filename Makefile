@@ -64,7 +64,7 @@ settle-step: layout nodesets model
 
 # each block's shortest bench at the crossings, three corners at a time
 CROSSINGS := ff_hot_lv ss_hot_pb ff_cold_pw
-CROSSING_BENCHES := tune integ startup loops osc
+CROSSING_BENCHES := tune channels integ startup loops osc
 
 crossings: layout nodesets model
 	@status=0; mkdir -p build/crossings; for bench in $(CROSSING_BENCHES); do \

@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 1
      - A single cascode on a triode device gives a branch gain of A_c VDS/(Vov - VDS), so int3 has 6 to 18 dB of DC gain at vctrl = 0.1 V, and the losses spoil ripple, attenuation and the test code at the 0.51 MHz setting.
      - high
-     - Two stacked saturated cascodes on every NMOS branch. The measured intrinsic gain of the sg13_lv cascodes in weak inversion is 23 to 30, not 50, so integ_gain_lo is still 22 dB and stays on the pending list (see the note on integrator gain).
+     - Two stacked saturated cascodes on every NMOS branch. The measured intrinsic gain of the sg13_lv cascodes in weak inversion is 23 to 30, not 50, so the stack was rebuilt (rows 18 and 20 below and the note on the gain stack).
      - integ bench (gain_lo_db, gain_hi_db); channels bench at the 0.51 MHz setting
      - yes
    * - 2
@@ -28,7 +28,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 3
      - Dynamic range at 2.5 MHz counted from every noise source is 54 to 57 dB.
      - high
-     - Equal node swings by scaling, the 2.5 MHz setting near VDS = 0.6 Vov, long PMOS sources. The first cut reaches 50.1 dB at tt and is pending.
+     - Equal node swings by scaling, the 2.5 MHz setting near VDS = 0.6 Vov, long PMOS sources. The row stays unmet and out of reach after three recorded attempts (row 19 below and the note on the dynamic range).
      - dr bench
      - yes
    * - 4
@@ -42,7 +42,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - high
      - Long triode devices (vref 0.59 V at ss_cold) and a PMOS-input folded-cascode OTA in the bias block.
      - dr bench at ss_cold; startup and loop benches
-     - dr yes; startup and loops no
+     - yes
    * - 6
      - The test oscillator at the 0.51 MHz setting needs 0.54 to 0.8 g of negative conductance, grows from round-off for 0.4 ms, and a counter without timeout hangs the bench.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - medium
      - Common-mode load at 0.5 g on int5.
      - loop benches; startup bench
-     - no
+     - yes
    * - 10
      - A large common-mode input current lifts a1 and pushes its sources out of saturation.
      - high
@@ -78,7 +78,7 @@ The plan was reviewed before design work by readers who had only the specificati
      - medium
      - The loop is judged at both ends of the control range with the whole ladder.
      - loops bench (cmfb_pm_lo, cmfb_pm_hi)
-     - no
+     - yes
    * - 12
      - Outputs at 0.85 V with vdd = 1.08 V leave the output PMOS sources 0.23 V.
      - medium
