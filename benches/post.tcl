@@ -25,19 +25,24 @@ proc tune {folder} {
     figure fc_max_mhz [expr {[lindex $cutoffs 1] / 1e6}]
 }
 
-# each setting at both signs of the common-mode input current and both ends of the load window
+# each setting at both signs of the common-mode input current and both ends of the load window;
+# the dc current gain is read at 10 khz, the bench's lowest frequency, and the lowest of the four
+# cases is printed as well where they spread by more than 0.05 db
 proc channels {folder} {
     foreach {name target} $::channels {
         set ripples {}
         set losses {}
+        set dcgains {}
         set cutoff ""
         foreach case $::cases {
             lassign [response [file join $folder ch_${name}_$case.dat]] freqs gains
             set fc [measure::cutoff $freqs $gains]
             lappend ripples [measure::ripple $freqs $gains 10e3 [expr {0.9 * $fc}]]
             lappend losses [measure::attenuation $freqs $gains [expr {2.0 * $fc}]]
+            lappend dcgains [measure::interpolate $freqs $gains 10e3]
             if {$case eq "2e-6_0.45"} {
                 set cutoff $fc
+                set dcgain [lindex $dcgains end]
                 if {abs($fc / $target - 1.0) > 0.01} {
                     error "setting $name: cutoff [format %.4g $fc] Hz is not within 1% of $target Hz"
                 }
@@ -46,6 +51,11 @@ proc channels {folder} {
         figure fc_${name}_mhz [expr {$cutoff / 1e6}]
         figure ripple_${name}_db [measure::worst_max $ripples]
         figure att_${name}_db [measure::worst_min $losses]
+        figure dcgain_${name}_db $dcgain
+        set lowest [measure::worst_min $dcgains]
+        if {[measure::worst_max $dcgains] - $lowest > 0.05} {
+            figure dcgain_${name}_low_db $lowest
+        }
     }
 }
 

@@ -2,27 +2,30 @@ package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# butterworth of some order on a log grid, an optional dip in db at half the cutoff
-proc write_response {path fc order {dip 0.0}} {
+# butterworth of some order on a log grid, an optional dip in db at half the cutoff, and an
+# optional level in db over the whole band
+proc write_response {path fc order {dip 0.0} {level 0.0}} {
     set channel [open $path w]
     for {set i 0} {$i <= 500} {incr i} {
         set f [expr {1e3 * pow(10.0, $i / 100.0)}]
-        set gain [expr {-10.0 * log10(1.0 + ($f / $fc) ** (2 * $order))}]
+        set gain [expr {$level - 10.0 * log10(1.0 + ($f / $fc) ** (2 * $order))}]
         set gain [expr {$gain - $dip * exp(-((log($f / (0.5 * $fc))) ** 2) / 0.01)}]
         puts $channel [format "%.8e %.8e" $f $gain]
     }
     close $channel
 }
 
-proc channel_folder {} {
+# levels in db of the four cases, in the bench's order
+proc channel_folder {{levels {0.0 0.0 0.0 0.0}}} {
     set folder [file join [temporaryDirectory] channels_case]
     file delete -force $folder
     file mkdir $folder
+    lassign $levels nominal high_load reversed both
     foreach {name fc} {bt 0.51e6 dect 0.87e6 wcdma 2.5e6} {
-        write_response [file join $folder ch_${name}_2e-6_0.45.dat] $fc 2
-        write_response [file join $folder ch_${name}_2e-6_0.70.dat] $fc 2 0.5
-        write_response [file join $folder ch_${name}_-2e-6_0.45.dat] $fc 1
-        write_response [file join $folder ch_${name}_-2e-6_0.70.dat] $fc 2
+        write_response [file join $folder ch_${name}_2e-6_0.45.dat] $fc 2 0.0 $nominal
+        write_response [file join $folder ch_${name}_2e-6_0.70.dat] $fc 2 0.5 $high_load
+        write_response [file join $folder ch_${name}_-2e-6_0.45.dat] $fc 1 0.0 $reversed
+        write_response [file join $folder ch_${name}_-2e-6_0.70.dat] $fc 2 0.0 $both
     }
     return $folder
 }
@@ -54,6 +57,33 @@ test channels-missing {a missing case fails the bench} -body {
 } -cleanup {
     file delete -force [file join [temporaryDirectory] channels_case]
 } -returnCodes error -match glob -result "*missing data file*"
+
+test channels-dc-gain {the dc gain at 10 khz of the nominal case, and the lowest case where they spread} -body {
+    set first [figures [exec tclsh [file join $root benches post.tcl] channels [channel_folder {-1.5 -1.6 -2.3 -1.9}]]]
+    set second [figures [exec tclsh [file join $root benches post.tcl] channels [channel_folder {-1.5 -2.3 -1.6 -1.9}]]]
+    # the first-order case sits 0.0017 db below its level at 10 khz on the 0.51 mhz setting
+    list [format %.2f [dict get $first dcgain_bt_db]] [format %.2f [dict get $first dcgain_wcdma_db]] \
+        [format %.2f [dict get $first dcgain_dect_low_db]] [format %.2f [dict get $second dcgain_bt_low_db]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] channels_case]
+} -result {-1.50 -1.50 -2.30 -2.30}
+
+test channels-dc-gain-close {cases within 0.05 db of each other print no lowest case} -body {
+    set values [figures [exec tclsh [file join $root benches post.tcl] channels [channel_folder {-0.40 -0.42 -0.44 -0.41}]]]
+    list [format %.2f [dict get $values dcgain_dect_db]] [dict exists $values dcgain_dect_low_db]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] channels_case]
+} -result {-0.40 0}
+
+test channels-garbled {a case with a nan from a failed analysis fails the bench} -body {
+    set folder [channel_folder]
+    set channel [open [file join $folder ch_wcdma_2e-6_0.70.dat] a]
+    puts $channel "2.1e7 nan"
+    close $channel
+    exec tclsh [file join $root benches post.tcl] channels $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] channels_case]
+} -returnCodes error -match glob -result "*unparsed line*"
 
 test channels-off-target {a setting whose cutoff missed its target fails} -body {
     set folder [channel_folder]
