@@ -30,6 +30,7 @@ nodesets:
 	rm -rf build/nodesets
 	tclsh benches/nodesets.tcl build/nodesets lpf
 	tclsh benches/nodesets.tcl build/nodesets integ
+	tclsh benches/nodesets.tcl build/nodesets integ_gain
 
 # the verilog-a model, loaded by every simulation through the [spice] osdi entry
 model: build/model/lpf_model.osdi

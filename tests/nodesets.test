@@ -100,11 +100,39 @@ test nodesets-integ-missing {the int3 fixture without int3 fails} -body {
     generate [netlists integ_missing [list bias.spice $bias]] integ integ_nodesets.inc
 } -returnCodes error -match glob -result {*no subcircuit integ_c3*}
 
+set ladder {* int2, int4
+.subckt integ_l vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb fingers=5
+xm o2p vbp h2p vdd sg13_lv_pmos w=1u l=1u
+.ends integ_l}
+
+test nodesets-integ-gain {the integ bench's fixture: both int3 copies and the two loads} -body {
+    generate [netlists integ_gain [list bias.spice $bias integ.spice $integ ladder.spice $ladder]] integ_gain integ_gain_nodesets.inc
+} -result {iref3 vref vcas vbb vbp vbpc vbpc_aux ap an a3p a3n xbias.loop xbias.xs.mid x3.hdp xint3.hdp xint2.h2p xint4.h2p}
+
+test nodesets-integ-gain-seed {the seed reads each node's counterpart inside the whole filter} -body {
+    set folder [netlists integ_gain_seed [list bias.spice $bias integ.spice $integ ladder.spice $ladder]]
+    generate $folder integ_gain integ_gain_nodesets.inc
+    set channel [open [file join $folder out integ_gain_seed.inc]]
+    set text [read $channel]
+    close $channel
+    list [regexp -all {let ns_v = v\(} $text] [regexp {let ns_v = v\(iref\)\nalterparam nsg_0 = \$&ns_v} $text] \
+        [regexp {let ns_v = v\(xlpf.a3n\)\nalterparam nsg_10 = \$&ns_v} $text] \
+        [regexp {let ns_v = v\(xlpf.xbias.xs.mid\)\nalterparam nsg_12 = \$&ns_v} $text] \
+        [regexp {let ns_v = v\(xlpf.xint3.hdp\)\nalterparam nsg_14 = \$&ns_v} $text] \
+        [regexp {let ns_v = v\(xlpf.xint4.h2p\)\nalterparam nsg_16 = \$&ns_v} $text] \
+        [regexp {alterparam nodeset_gain_on = 1\s*$} $text]
+} -result {17 1 1 1 1 1 1}
+
+test nodesets-integ-gain-missing {the integ bench's fixture without the ladder's integrator cell fails} -body {
+    generate [netlists integ_gain_missing [list bias.spice $bias integ.spice $integ]] integ_gain integ_gain_nodesets.inc
+} -returnCodes error -match glob -result {*no subcircuit integ_l*}
+
 test nodesets-unknown {an unknown fixture fails} -body {
     generate [netlists unknown [list top.spice $top blk.spice $block]] nofixture
 } -returnCodes error -match glob -result {*unknown fixture nofixture*}
 
-foreach name {known keep no_top garbled empty integ integ_keep integ_missing unknown} {
+foreach name {known keep no_top garbled empty integ integ_keep integ_missing integ_gain integ_gain_seed
+        integ_gain_missing unknown} {
     file delete -force [file join [temporaryDirectory] nodesets_$name]
 }
 cleanupTests
