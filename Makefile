@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings osc-amplitude settle settle-step flow schematic model-fit model-thd model-two-tone model-oscillation counter-benches pending clean
+.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings headroom osc-amplitude settle settle-step flow schematic model-fit model-thd model-two-tone model-oscillation counter-benches pending clean
 
 all: rtl
 
@@ -31,6 +31,7 @@ nodesets:
 	tclsh benches/nodesets.tcl build/nodesets lpf
 	tclsh benches/nodesets.tcl build/nodesets integ
 	tclsh benches/nodesets.tcl build/nodesets integ_gain
+	tclsh benches/nodesets.tcl build/nodesets headroom
 
 # the verilog-a model, loaded by every simulation through the [spice] osdi entry
 model: build/model/lpf_model.osdi
@@ -76,6 +77,20 @@ crossings: layout nodesets model
 	    for job in $(CROSSINGS); do wait -n || status=1; done; \
 	    cat $(foreach corner,$(CROSSINGS),build/crossings/$$bench.$(corner).log) | grep -E '^row|^[a-z_]+ [a-z_]+:'; \
 	done; exit $$status
+
+# vds over vdsat of int3's unit devices at the three settings, with the node pair at vref and offset
+# by the swing that ss_hot admits at each setting; device parameters need the schematic core
+HEADROOM_CORNERS := tt,ss_cold,ff_cold,ff_hot_lv
+
+headroom: layout nodesets model
+	mkdir -p build/headroom
+	$(SIGNOFF) sim benches/outside.toml headroom --corner ss_hot --samples 0 --schematic --out build/headroom/ss_hot
+	@at=$$(sed -n 's/^swing_\(bt\|dect\|wcdma\)_mv = \([0-9.]*\)$$/--at swing_\1=\2m/p' \
+	    build/headroom/ss_hot/spec/headroom/ss_hot/post.log); \
+	test $$(echo "$$at" | grep -c at) -eq 3 || { echo "no offsets in the ss_hot run's post.log"; exit 1; }; \
+	echo "offsets from ss_hot:" $$at; \
+	$(SIGNOFF) sim benches/outside.toml headroom --corner $(HEADROOM_CORNERS) --samples 0 --schematic \
+	    $$at -j 2 --out build/headroom/corners
 
 # the counter through the kit's stock flow into build/flow, with its slack and violations
 flow:

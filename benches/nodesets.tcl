@@ -1,11 +1,13 @@
 # writes the nodeset files that let a bench start each operating point from the one before,
-# for one of three fixtures:
+# for one of four fixtures:
 #   lpf         every node inside xlpf, in nodesets.inc and keep.inc, parameters ns_*
 #   integ       the nodes of the int3 fixture (xbias, x3 and the nodes between them), in
 #               integ_nodesets.inc and integ_keep.inc, parameters nsi_*
 #   integ_gain  the integ bench's fixture: one bias block, int3 alone (x3), and int3 loaded as
 #               the ladder loads a3 (xint3 with xint2 and xint4), in integ_gain_nodesets.inc and
 #               integ_gain_keep.inc, parameters nsg_*
+#   headroom    the headroom bench's bias block and int3 (xbias, x3), in headroom_nodesets.inc
+#               and headroom_keep.inc, parameters nsh_*
 # the netlist part holds one parameter and one .nodeset for every node, switched on by its
 # switch parameter; the control part copies the node voltages of the current op plot into
 # those parameters and switches them on, and a reset then makes them the nodesets.
@@ -104,6 +106,12 @@ set fixtures {
             iref3 iref vref xlpf.vref vcas xlpf.vcas vbb xlpf.vbb vbp xlpf.vbp vbpc xlpf.vbpc
             vbpc_aux xlpf.vbpc_aux ap xlpf.a3p an xlpf.a3n a3p xlpf.a3p a3n xlpf.a3n
             xbias xlpf.xbias x3 xlpf.xint3 xint3 xlpf.xint3 xint2 xlpf.xint2 xint4 xlpf.xint4
+        }}
+    headroom {headroom_nodesets.inc headroom_keep.inc nsh nodeset_headroom_on
+        {iref3 vref vcas vbb vbp vbpc vbpc_aux} {xbias bias x3 integ_c3}
+        headroom_seed.inc {
+            iref3 iref vref xlpf.vref vcas xlpf.vcas vbb xlpf.vbb vbp xlpf.vbp vbpc xlpf.vbpc
+            vbpc_aux xlpf.vbpc_aux xbias xlpf.xbias x3 xlpf.xint3
         }}
 }
 

@@ -224,13 +224,108 @@ proc settle {folder} {
     figure settled_after_us [expr {[measure::settled_after $crossings 8 0.005] * 1e6}]
 }
 
+# int3's unit devices by stack, as name and instance stem; the p side of each stack drains into
+# a node at vref plus the offset, the n side into one at vref minus it
+set headroom_stacks {
+    diode {pmos_source xpsd pmos_cascode xpcd upper_cascode xnud booster xnbd booster_load xpld
+        lower_cascode xnld triode xtdd}
+    branch {pmos_source xps2 pmos_cascode xpc2 upper_cascode xnu2 booster xnb2 booster_load xpl2
+        lower_cascode xnl2 triode xtr2}
+}
+
+# vds over vdsat against the offset, from a record of offset, vds, offset, vdsat
+proc saturation_ratio {path} {
+    set rows [measure::read_table $path]
+    set offsets [measure::column $rows 0]
+    if {[lindex $offsets 0] != 0} {
+        error "$path: the sweep does not start with the node pair at vref"
+    }
+    set ratios {}
+    foreach vds [measure::column $rows 1] vdsat [measure::column $rows 3] {
+        if {$vdsat <= 0} {
+            error "$path: saturation voltage $vdsat is not positive"
+        }
+        lappend ratios [expr {$vds / $vdsat}]
+    }
+    return [list $offsets $ratios]
+}
+
+# first offset at which a ratio that starts at 1 or more falls below 1, between grid points
+proc saturation_limit {offsets ratios} {
+    foreach s0 [lrange $offsets 0 end-1] s1 [lrange $offsets 1 end] \
+            r0 [lrange $ratios 0 end-1] r1 [lrange $ratios 1 end] {
+        if {$r0 >= 1.0 && $r1 < 1.0} {
+            return [expr {$s0 + ($s1 - $s0) * ($r0 - 1.0) / ($r0 - $r1)}]
+        }
+    }
+    return ""
+}
+
+# every unit device of int3's diode stack and second output branch at each setting: the ratio with
+# the node pair at vref, the largest offset at which every device that is saturated at vref stays
+# saturated, and the ratio at the offset asked for, or at this corner's own largest one; each
+# device's figure is the lower of its p and n sides
+proc headroom {folder} {
+    set path [file join $folder headroom_swing.dat]
+    if {![file exists $path]} {
+        error "missing data file $path"
+    }
+    set channel [open $path]
+    set words [string trim [read $channel]]
+    close $channel
+    if {[llength $words] != 6} {
+        error "unparsed offsets in $path: $words"
+    }
+    foreach word $words {
+        if {![measure::finite $word]} {
+            error "unparsed offsets in $path: $words"
+        }
+    }
+    foreach setting {bt dect wcdma} {-> asked} $words {
+        set records {}
+        set limit ""
+        dict for {stack devices} $::headroom_stacks {
+            foreach {device stem} $devices {
+                foreach side {p n} {
+                    lassign [saturation_ratio [file join $folder headroom_${setting}_$stem$side.dat]] offsets ratios
+                    dict set records $stack $device $side [list $offsets $ratios]
+                    if {$device eq "triode" || [lindex $ratios 0] < 1.0} continue
+                    set end [saturation_limit $offsets $ratios]
+                    if {$end ne "" && ($limit eq "" || $end < $limit)} {
+                        set limit $end
+                    }
+                }
+            }
+        }
+        if {$limit eq ""} {
+            error "$setting: no saturated device leaves saturation within the sweep"
+        }
+        figure swing_${setting}_mv [expr {$limit * 1e3}]
+        set swing [expr {$asked > 0 ? $asked : $limit}]
+        figure swing_used_${setting}_mv [expr {$swing * 1e3}]
+        dict for {stack devices} $records {
+            dict for {device sides} $devices {
+                set at_vref {}
+                set at_swing {}
+                dict for {side record} $sides {
+                    lassign $record offsets ratios
+                    lappend at_vref [lindex $ratios 0]
+                    lappend at_swing [measure::interpolate $offsets $ratios $swing]
+                }
+                figure ${setting}_${stack}_${device} [measure::worst_min $at_vref]
+                figure ${setting}_${stack}_${device}_swing [measure::worst_min $at_swing]
+            }
+        }
+    }
+}
+
 set bench [lindex $argv 0]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {[llength $argv] > 1} {
     set folder [lindex $argv 1]
 }
-if {$bench ni {tune channels dr startup recovery osc osc_amplitude settle}} {
-    puts stderr "usage: post.tcl tune|channels|dr|startup|recovery|osc|osc_amplitude|settle ?folder?"
+if {$bench ni {tune channels dr startup recovery osc osc_amplitude settle headroom}} {
+    puts stderr "usage: post.tcl tune|channels|dr|startup|recovery|osc|osc_amplitude|settle|headroom ?folder?"
     exit 2
 }
 if {[catch {$bench $folder} message]} {

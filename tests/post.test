@@ -189,4 +189,78 @@ test recovery-never {a case still off in the last fifth of its record fails} -bo
     file delete -force [file join [temporaryDirectory] recovery_case]
 } -returnCodes error -match glob -result "*no settling*"
 
+# headroom records, vdsat 0.2 v: constant ratios but for the pmos cascodes' p sides (1.5 - 5 s),
+# the upper cascodes' n sides (1.2 - 4 s at the 2.5 mhz setting, 1.2 - s elsewhere), the pmos
+# sources (0.95, below saturation at vref) and the triode devices (0.5 - s)
+proc headroom_folder {asked} {
+    set folder [file join [temporaryDirectory] headroom_case]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder headroom_swing.dat] w]
+    puts $channel [join [lmap value $asked {format "1.0 %g" $value}]]
+    close $channel
+    foreach setting {bt dect wcdma} {
+        foreach stem {xpsd xpcd xnud xnbd xpld xnld xtdd xps2 xpc2 xnu2 xnb2 xpl2 xnl2 xtr2} {
+            foreach side {p n} {
+                set channel [open [file join $folder headroom_${setting}_$stem$side.dat] w]
+                for {set i 0} {$i <= 60} {incr i} {
+                    set s [expr {$i * 0.005}]
+                    switch -glob -- $stem$side {
+                        xpc?p {set ratio [expr {1.5 - 5.0 * $s}]}
+                        xnu?n {set ratio [expr {1.2 - ($setting eq "wcdma" ? 4.0 : 1.0) * $s}]}
+                        xps?? {set ratio 0.95}
+                        xt??? {set ratio [expr {0.5 - $s}]}
+                        default {set ratio 2.0}
+                    }
+                    puts $channel [format "%g %.9g %g 0.2" $s [expr {0.2 * $ratio}] $s]
+                }
+                close $channel
+            }
+        }
+    }
+    return $folder
+}
+
+test headroom-known {the largest offset that keeps every saturated device saturated, and the ratios there} -body {
+    set values [figures [exec tclsh [file join $root benches post.tcl] headroom [headroom_folder {0 0 0}]]]
+    lmap name {swing_bt_mv swing_wcdma_mv bt_diode_pmos_cascode_swing wcdma_branch_upper_cascode
+        wcdma_branch_upper_cascode_swing wcdma_diode_pmos_cascode_swing dect_diode_pmos_source bt_branch_triode_swing} {
+        format %.3f [dict get $values $name]
+    }
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] headroom_case]
+} -result {100.000 50.000 1.000 1.200 1.000 1.250 0.950 0.400}
+
+test headroom-asked {an offset asked for replaces the corner's own} -body {
+    set values [figures [exec tclsh [file join $root benches post.tcl] headroom [headroom_folder {0 0 0.025}]]]
+    lmap name {swing_wcdma_mv swing_used_wcdma_mv swing_used_dect_mv wcdma_diode_upper_cascode_swing wcdma_diode_pmos_cascode_swing} {
+        format %.3f [dict get $values $name]
+    }
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] headroom_case]
+} -result {50.000 25.000 100.000 1.100 1.375}
+
+test headroom-missing {a missing device record fails the bench} -body {
+    set folder [headroom_folder {0 0 0}]
+    file delete [file join $folder headroom_dect_xnl2n.dat]
+    exec tclsh [file join $root benches post.tcl] headroom $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] headroom_case]
+} -returnCodes error -match glob -result "*missing data file*"
+
+test headroom-garbled {a saturation voltage of zero, and an unparsed offset, fail the bench} -body {
+    set folder [headroom_folder {0 0 0}]
+    set channel [open [file join $folder headroom_bt_xnbdp.dat] a]
+    puts $channel "0.305 0.4 0.305 0"
+    close $channel
+    set first [catch {exec tclsh [file join $root benches post.tcl] headroom $folder} message]
+    set channel [open [file join [headroom_folder {0 0 0}] headroom_swing.dat] w]
+    puts $channel "1.0 0 1.0 nan 1.0 0"
+    close $channel
+    set second [catch {exec tclsh [file join $root benches post.tcl] headroom [file join [temporaryDirectory] headroom_case]} other]
+    list $first [string match "*not positive*" $message] $second [string match "*unparsed offsets*" $other]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] headroom_case]
+} -result {1 1 1 1}
+
 cleanupTests
