@@ -26,7 +26,7 @@ The overdrive case gave no figure. Its transient stopped with "timestep too smal
 | figure | ff_hot_lv | ss_hot_pb | ff_cold_pw | row |
 |---|---|---|---|---|
 | lowest / highest cutoff | 0.378 / 4.28 MHz | 0.362 / 3.87 MHz | 0.344 / 3.68 MHz | met |
-| int3 gain at the lowest / highest cutoff | 41.1 / 47.3 dB | 42.7 / 49.9 dB | no operating point | met at two crossings, not measured at ff_cold_pw |
+| int3 gain at the lowest / highest cutoff | 41.1 / 47.3 dB | 42.7 / 49.9 dB | no operating point, then 49.9 / 61.6 dB (below) | met |
 | start-up settling | 14.2 us | 14.3 us | 6.0 us | met |
 | bias loop margin, vctrl 0.1 / 1.0 V | 133.4 / 113.7 deg | 132.4 / 111.7 deg | 105.3 / 57.1 deg | met |
 | step-converter margin, vctrl 0.1 / 1.0 V | 91.8 / 70.8 deg | 87.8 / 72.3 deg | 72.6 / 39.8 deg | no row; listed |
@@ -41,3 +41,5 @@ The step converter's margin at ff_cold_pw and vctrl = 1.0 V (39.8 deg) is below 
 ### No operating point for the integ bench at ff_cold_pw
 
 At ff_cold_pw the integ bench stopped before its first AC run. Its first operating point, at vctrl = 1.0 V from a dead circuit, failed Newton, dynamic and true gmin stepping and source stepping, with singular-matrix warnings at resistors of the bias block (rv11, rs3), and the transient fallback then stopped with "timestep too small" at iref. A copy of the bench's deck that took its first operating point at 0.8 V failed in the same way (2026-12-24). The tune, startup, loops and osc benches, whose fixture is the whole filter with the same bias block, found their operating points at this crossing, so the failure lies with the integ fixture (the bias block and int3, with the node pair held by servo inductors). The rows integ_gain_lo and integ_gain_hi are not measured at ff_cold_pw, and the cause is not known. The same bench read 49.8 and 61.3 dB there on 2026-12-23, on the earlier circuit and with the earlier operating-point set-up, and that figure is no stand-in for the present circuit. The integ bench of 2a4f8e1, which took its operating points at 0.1 and 1.0 V from a dead circuit, fails in the same way at ff_cold_pw (`signoff sim` of a copy of that deck, 2026-12-24), so the failure comes with the present circuit and not with the walk down from 1.0 V. Scratch copies of the deck that took one operating point from a dead circuit converged at 0.15 V and fell back at 0.2, 0.3, 0.45 and 0.6 V, the last failing, and the fallback at 1.0 V failed with first steps of 5, 10 and 30 ns as with 20 ns.
+
+The cause lay in the path from a dead circuit. The bias block alone fails in the same way at 1.0 V at this crossing and converges with best-case resistors, its solution from a supply-ramp transient is an ordinary locked one, and the whole filter converges at 1.0 V from a dead circuit (note on the gain stack, problems met). The integ bench now starts every operating point of its fixture from nodesets copied from the whole filter at the same control voltage, and at ff_cold_pw it reads 49.87 and 61.59 dB for int3 alone and 43.80 and 55.17 dB with the ladder's load on a3 (`signoff sim benches/outside.toml integ --corner ff_cold_pw --samples 0`, revision 6363186, 2026-12-24, 139 s). At the other two crossings the same run gives 41.09 and 47.29 dB alone and 35.09 and 40.80 dB loaded at ff_hot_lv, and 42.69 and 49.83 dB alone and 36.22 and 43.29 dB loaded at ss_hot_pb. The loaded gain at the lowest cutoff at ff_hot_lv is below the 36 dB of the loaded rows, which hold the sign-off corners, and is on the pending list.
