@@ -148,7 +148,7 @@ xmsu vcas start_sense vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2
 * than a branch at the same bias, so vbp overfed every branch, the nodes sat 45 to 61 mv above vref and the
 * pmos stacks left saturation at 1.08 v
 xmrs_1 source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmrc_1 vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmrc_1 vbp vbpc source vdd sg13_lv_pmos w=32u l=2u ng=5
 xmru_1 vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_1 boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_1 boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
@@ -158,7 +158,7 @@ xmrt_1b stack_1_1 vref stack_1_2 vss sg13_lv_nmos w=8u l=2u ng=20
 xmrt_1c stack_1_2 vref stack_1_3 vss sg13_lv_nmos w=8u l=2u ng=20
 xmrt_1d stack_1_3 vref vss vss sg13_lv_nmos w=8u l=2u ng=20
 xmrs_2 source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmrc_2 vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmrc_2 vbp vbpc source vdd sg13_lv_pmos w=32u l=2u ng=5
 xmru_2 vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_2 boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_2 boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
@@ -168,7 +168,7 @@ xmrt_2b stack_2_1 vref stack_2_2 vss sg13_lv_nmos w=8u l=2u ng=20
 xmrt_2c stack_2_2 vref stack_2_3 vss sg13_lv_nmos w=8u l=2u ng=20
 xmrt_2d stack_2_3 vref vss vss sg13_lv_nmos w=8u l=2u ng=20
 xmrs_3 source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmrc_3 vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmrc_3 vbp vbpc source vdd sg13_lv_pmos w=32u l=2u ng=5
 xmru_3 vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_3 boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_3 boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
@@ -178,7 +178,7 @@ xmrt_3b stack_3_1 vref stack_3_2 vss sg13_lv_nmos w=8u l=2u ng=20
 xmrt_3c stack_3_2 vref stack_3_3 vss sg13_lv_nmos w=8u l=2u ng=20
 xmrt_3d stack_3_3 vref vss vss sg13_lv_nmos w=8u l=2u ng=20
 xmrs_4 source vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmrc_4 vbp vbpc source vdd sg13_lv_pmos w=16u l=1u ng=5
+xmrc_4 vbp vbpc source vdd sg13_lv_pmos w=32u l=2u ng=5
 xmru_4 vbp boost middle vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_4 boost middle drain vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_4 boost vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
@@ -188,7 +188,7 @@ xmrt_4b stack_4_1 vref stack_4_2 vss sg13_lv_nmos w=8u l=2u ng=20
 xmrt_4c stack_4_2 vref stack_4_3 vss sg13_lv_nmos w=8u l=2u ng=20
 xmrt_4d stack_4_3 vref vss vss sg13_lv_nmos w=8u l=2u ng=20
 xmbs_1 source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmbc_1 node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbc_1 node_b vbpc source_b vdd sg13_lv_pmos w=32u l=2u ng=5
 xmbu2_1 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_b_1 boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_b_1 boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
@@ -198,7 +198,7 @@ xmbt2_1b stack_b_1_1 gate_b stack_b_1_2 vss sg13_lv_nmos w=8u l=2u ng=20
 xmbt2_1c stack_b_1_2 gate_b stack_b_1_3 vss sg13_lv_nmos w=8u l=2u ng=20
 xmbt2_1d stack_b_1_3 gate_b vss vss sg13_lv_nmos w=8u l=2u ng=20
 xmbs_2 source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmbc_2 node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbc_2 node_b vbpc source_b vdd sg13_lv_pmos w=32u l=2u ng=5
 xmbu2_2 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_b_2 boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_b_2 boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
@@ -208,7 +208,7 @@ xmbt2_2b stack_b_2_1 gate_b stack_b_2_2 vss sg13_lv_nmos w=8u l=2u ng=20
 xmbt2_2c stack_b_2_2 gate_b stack_b_2_3 vss sg13_lv_nmos w=8u l=2u ng=20
 xmbt2_2d stack_b_2_3 gate_b vss vss sg13_lv_nmos w=8u l=2u ng=20
 xmbs_3 source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmbc_3 node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbc_3 node_b vbpc source_b vdd sg13_lv_pmos w=32u l=2u ng=5
 xmbu2_3 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_b_3 boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_b_3 boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5
@@ -218,7 +218,7 @@ xmbt2_3b stack_b_3_1 gate_b stack_b_3_2 vss sg13_lv_nmos w=8u l=2u ng=20
 xmbt2_3c stack_b_3_2 gate_b stack_b_3_3 vss sg13_lv_nmos w=8u l=2u ng=20
 xmbt2_3d stack_b_3_3 gate_b vss vss sg13_lv_nmos w=8u l=2u ng=20
 xmbs_4 source_b vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=5
-xmbc_4 node_b vbpc source_b vdd sg13_lv_pmos w=16u l=1u ng=5
+xmbc_4 node_b vbpc source_b vdd sg13_lv_pmos w=32u l=2u ng=5
 xmbu2_4 node_b boost_b middle_b vss sg13_lv_nmos w=4u l=1u ng=5
 xbboost_b_4 boost_b middle_b drain_b vss sg13_lv_nmos w=5u l=1u ng=5
 xlboost_b_4 boost_b vbb vdd vdd sg13_lv_pmos w=2.5u l=4u ng=5

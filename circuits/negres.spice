@@ -1,4 +1,4 @@
-.subckt negres vdd vss a1p a1n test_en vbp vbpc vref tail_length=130u
+.subckt negres vdd vss a1p a1n test_en vbp vbpc vref tail_length=97.5u
 
 * enables
 xm1 enable_n test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, near minimum
@@ -21,8 +21,8 @@ xm9 a1n a1p common vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u 
 
 * linear loss across a1, switched at its midpoint
 * the pair saturates like a tanh, so a fixed share of linear loss sets the amplitude by ratio and keeps it small when the source is open
-xr2 a1p mid_p vss rppd w=0.5u l=115u $ about 59 kohm
-xr3 a1n mid_n vss rppd w=0.5u l=115u $ about 59 kohm
+xr2 a1p mid_p vss rppd w=0.5u l=86u $ about 44 kohm
+xr3 a1n mid_n vss rppd w=0.5u l=86u $ about 44 kohm
 xm33 mid_p enable mid_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ midpoint has no swing, wide for low ron at 1.08 v
 xm34 mid_p enable_n mid_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ parallel with m33
 
@@ -54,9 +54,9 @@ xm10 ptat_gate feed_ref feed_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=
 xm43 feed_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
 xm44 feed_ref enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
 
-* tracking tail, 1/10 of the unit branch
-xm16 track_cascode vbp track_supply vdd sg13_lv_pmos w=3.2u l=4u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ unit pmos source at w/l scaled by 1/10
-xm17 track_ref vbpc track_cascode vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ unit pmos cascode scaled by 1/5, same l
+* tracking tail, 2/15 of the unit branch, a share of the a1 loss at int1's four fingers
+xm16 track_cascode vbp track_supply vdd sg13_lv_pmos w=3.2u l=3u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ unit pmos source at w/l scaled by 2/15
+xm17 track_ref vbpc track_cascode vdd sg13_lv_pmos w=8.5u l=2u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ unit pmos cascode scaled by 4/15, same l
 xm18 track_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, drop well under 1 mv
 xm19 track_ref track_ref track_ref_switch vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching
 xm20 track_ref_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches m22
@@ -67,14 +67,14 @@ xm22 track_switch enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 * feed to a1p, on with the tail
 xm23 a1p feed_ref feed_fixed_p vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m42
 xm24 feed_fixed_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
-xm25 feed_track_p vbp feed_supply_p vdd sg13_lv_pmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m16
-xm26 a1p vbpc feed_track_p vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m17
+xm25 feed_track_p vbp feed_supply_p vdd sg13_lv_pmos w=1.6u l=3u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m16
+xm26 a1p vbpc feed_track_p vdd sg13_lv_pmos w=4.25u l=2u ng=1 as=1.445p ad=1.445p ps=9.18u pd=9.18u $ half of m17
 xm27 feed_supply_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m18
 
 * feed to a1n, tracking part on after the ramp
 xm28 a1n feed_ref feed_fixed_n vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of m42
 xm29 feed_fixed_n enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m15
-xm30 feed_track_n vbp feed_supply_n vdd sg13_lv_pmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m16
-xm31 a1n vbpc feed_track_n vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m17
+xm30 feed_track_n vbp feed_supply_n vdd sg13_lv_pmos w=1.6u l=3u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ half of m16
+xm31 a1n vbpc feed_track_n vdd sg13_lv_pmos w=4.25u l=2u ng=1 as=1.445p ad=1.445p ps=9.18u pd=9.18u $ half of m17
 xm32 feed_supply_n late_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m18
 .ends negres
