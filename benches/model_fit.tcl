@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval model_fit {
     # ladder element values and node weights in unit branches, int1 to int5
     variable elements {2.2072 1.1279 3.1025 1.1279 2.2072}
-    variable weights {0.6 1.0 0.8 0.8 0.8}
+    variable weights {0.8 1.2 1.2 1.2 1.2}
 }
 
 # a spice number with its scale suffix (40f, 2.85u, 1meg)

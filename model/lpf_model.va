@@ -18,45 +18,45 @@ electrical l1, l2, l3, l4, l5;
 
 // unit branch; the defaults here and of the capacitors are the model bench's fit at the
 // 2.5 mhz setting at tt
-parameter real g = 46.4e-6 from (0:inf);
-parameter real loss = 36e-9 from [0:inf);
-parameter real tau = 1.68e-9 from [0:inf);
-parameter real vlim = 0.278 from (0:inf);
+parameter real g = 45.7e-6 from (0:inf);
+parameter real loss = 23.1e-9 from [0:inf);
+parameter real tau = 0.77e-9 from [0:inf);
+parameter real vlim = 0.280 from (0:inf);
 parameter real vref = 0.56;
 
 // node capacitances across each pair, parasitics included, and their leads
-parameter real c1 = 1.706e-12 from (0:inf);
-parameter real c2 = 1.666e-12 from (0:inf);
-parameter real c3 = 3.666e-12 from (0:inf);
-parameter real c4 = 1.333e-12 from (0:inf);
-parameter real c5 = 2.608e-12 from (0:inf);
-parameter real lead1 = 0.604e-9 from [0:inf);
+parameter real c1 = 2.280e-12 from (0:inf);
+parameter real c2 = 1.939e-12 from (0:inf);
+parameter real c3 = 5.334e-12 from (0:inf);
+parameter real c4 = 1.939e-12 from (0:inf);
+parameter real c5 = 3.795e-12 from (0:inf);
+parameter real lead1 = 0.605e-9 from [0:inf);
 parameter real lead2 = 0.603e-9 from [0:inf);
-parameter real lead3 = 1.48e-9 from [0:inf);
+parameter real lead3 = 1.505e-9 from [0:inf);
 parameter real lead4 = 0.606e-9 from [0:inf);
-parameter real lead5 = 0.604e-9 from [0:inf);
+parameter real lead5 = 0.602e-9 from [0:inf);
 parameter real ccm = 50e-15 from [0:inf);
 
 // input common-mode hold
 parameter real gcm = 100e-6 from (0:inf);
 
 // test mode: negative-conductance pair and its linear loss
-parameter real ineg = 1.1e-6 from [0:inf);
-parameter real track = 0.1 from [0:inf);
+parameter real ineg = 1.47e-6 from [0:inf);
+parameter real track = 0.133 from [0:inf);
 parameter real vneg = 68e-3 from (0:inf);
-parameter real rneg = 118e3 from (0:inf);
+parameter real rneg = 88.5e3 from (0:inf);
 parameter real kick = 20e-15;
 parameter real vsquare = 5e-3 from (0:inf);
 parameter real rout = 100 from (0:inf);
 
 // weights of the ladder in unit branches (fingers over five)
-localparam real w1 = 0.6;
-localparam real w2 = 1.0;
-localparam real w3 = 0.8;
-localparam real w4 = 0.8;
-localparam real w5 = 0.8;
+localparam real w1 = 0.8;
+localparam real w2 = 1.2;
+localparam real w3 = 1.2;
+localparam real w4 = 1.2;
+localparam real w5 = 1.2;
 localparam real wcm = 0.4;
-localparam real wout = 1.6;
+localparam real wout = 2.4;
 localparam real test_ratio = 0.85;
 
 real s, supply, f1p, f1n, f2p, f2n, f3p, f3n, f4p, f4n, f5p, f5n;

@@ -104,10 +104,10 @@ test lead-inductive {an admittance that is not capacitive fails} -body {
 
 test capacitances-known {ladder ratios from int3's node, less the source on a1} -body {
     set values [model_fit::capacitances 3.4e-12 0.15e-12 0.25e-12]
-    set unit [expr {3.55e-12 / (3.1025 * 0.8)}]
-    list [near [lindex $values 2] 3.55e-12 1e-9] [near [lindex $values 1] [expr {$unit * 1.1279}] 1e-9] \
-        [near [lindex $values 0] [expr {$unit * 2.2072 * 0.6 - 0.25e-12}] 1e-9] \
-        [near [lindex $values 4] [expr {$unit * 2.2072 * 0.8}] 1e-9]
+    set unit [expr {3.55e-12 / (3.1025 * 1.2)}]
+    list [near [lindex $values 2] 3.55e-12 1e-9] [near [lindex $values 1] [expr {$unit * 1.1279 * 1.2}] 1e-9] \
+        [near [lindex $values 0] [expr {$unit * 2.2072 * 0.8 - 0.25e-12}] 1e-9] \
+        [near [lindex $values 4] [expr {$unit * 2.2072 * 1.2}] 1e-9]
 } -result {1 1 1 1}
 
 test error-sign {model above the ladder is a positive error, below a negative one} -body {

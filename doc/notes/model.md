@@ -1,12 +1,12 @@
 # Verilog-A model
 
-lpf_model (model/lpf_model.va) is the ladder and its test oscillator written as their equations, for the long records and for the counter's testbench. Each node pair a1 to a5 is kept as two single-ended nodes, so the common mode is modelled as well as the differential mode. Every branch of the transistor ladder appears in it with its weight in unit branches (fingers over five: 0.6, 1.0, 0.8, 0.8, 0.8 for int1 to int5, 0.4 for each device of the common-mode loads, 1.6 for the output stage), and sinks from its drain node the current
+lpf_model (model/lpf_model.va) is the ladder and its test oscillator written as their equations, for the long records and for the counter's testbench. Each node pair a1 to a5 is kept as two single-ended nodes, so the common mode is modelled as well as the differential mode. Every branch of the transistor ladder appears in it with its weight in unit branches (fingers over five: 0.8, 1.2, 1.2, 1.2, 1.2 for int1 to int5, 0.4 for each device of the common-mode loads, 2.4 for the output stage), and sinks from its drain node the current
 
     i = w g vlim tanh(x / vlim)
 
 where x is its gate's voltage against vref after a first-order lag of time constant tau, so a branch's signal current is limited to w g vlim, its bias current. Each node carries its capacitance across the pair in series with a lead resistor, a drain conductance of loss for each unit branch that drains it, and a small common-mode capacitance. The input common mode is held at vref by a conductance gcm, in place of cmfb_in. The model is compiled by `make model` (OpenVAF) into build/model/lpf_model.osdi, which the [spice] osdi entry of the sign-off configuration loads into every simulation.
 
-In test mode the model does what the transistor circuit does. test_en above vdd/2 adds the test cross device of int1 at 0.85 of its diode, which leaves a loss of 0.15 of int1's g, switches off the int3 to int2 branch, and enables negres, a tail-limited cross-coupled pair on a1 with its linear loss. Each side of a1 then sees minus the tail current over vneg from the pair, about 21 uS at the 0.51 MHz setting at tt, as in the start-up margin of the test-mode blocks. Because the model is noiseless, the rising edge of test_en puts a charge step (kick) on a1, which starts the oscillation. With test_en high from the operating point the model stays at rest. osc_out is a smooth square of a2, at vdd while a2p is above a2n and low while test_en is low.
+In test mode the model does what the transistor circuit does. test_en above vdd/2 adds the test cross device of int1 at 0.85 of its diode, which leaves a loss of 0.15 of int1's g, switches off the int3 to int2 branch, and enables negres, a tail-limited cross-coupled pair on a1 with its linear loss. Each side of a1 then sees minus the tail current over vneg from the pair, about 28 uS at the 0.51 MHz setting at tt, as in the start-up margin of the test-mode blocks. Because the model is noiseless, the rising edge of test_en puts a charge step (kick) on a1, which starts the oscillation. With test_en high from the operating point the model stays at rest. osc_out is a smooth square of a2, at vdd while a2p is above a2n and low while test_en is low.
 
 ## Ports
 
@@ -24,24 +24,24 @@ The tuning enters as the parameter g, not through vctrl.
 
 | parameter | default | unit | description |
 |---|---|---|---|
-| g | 46.4e-6 | S | g_eff of one unit branch (five fingers) |
-| loss | 36e-9 | S | output conductance of one unit branch's drain |
-| tau | 1.68e-9 | s | excess phase of a branch, as a first-order lag at its gate |
-| vlim | 0.278 | V | range of a branch, the gate swing at which its signal current would reach its bias current |
+| g | 45.7e-6 | S | g_eff of one unit branch (five fingers) |
+| loss | 23.1e-9 | S | output conductance of one unit branch's drain |
+| tau | 0.77e-9 | s | excess phase of a branch, as a first-order lag at its gate |
+| vlim | 0.280 | V | range of a branch, the gate swing at which its signal current would reach its bias current |
 | vref | 0.56 | V | node voltage at rest |
-| c1 to c5 | 1.706, 1.666, 3.666, 1.333, 2.608 pF | F | node capacitance across each pair, parasitics included; c1 without the 0.5 pF per side of the input source |
-| lead1 to lead5 | 0.604, 0.603, 1.48, 0.606, 0.604 ns | s | time constant of each capacitor's lead resistor |
+| c1 to c5 | 2.280, 1.939, 5.334, 1.939, 3.795 pF | F | node capacitance across each pair, parasitics included; c1 without the 0.5 pF per side of the input source |
+| lead1 to lead5 | 0.605, 0.603, 1.505, 0.606, 0.602 ns | s | time constant of each capacitor's lead resistor |
 | ccm | 50e-15 | F | common-mode capacitance of each pair |
 | gcm | 100e-6 | S | input common-mode hold |
-| ineg | 1.1e-6 | A | fixed part of the negres tail current |
-| track | 0.1 | | part of the negres tail that follows the unit branch's bias current g vlim |
+| ineg | 1.47e-6 | A | fixed part of the negres tail current |
+| track | 0.133 | | part of the negres tail that follows the unit branch's bias current g vlim |
 | vneg | 68e-3 | V | input voltage scale of the negres pair, 2 n Vt in weak inversion |
-| rneg | 118e3 | ohm | negres linear loss across a1 |
+| rneg | 88.5e3 | ohm | negres linear loss across a1 |
 | kick | 20e-15 | C | charge put on a1 as test_en rises |
 | vsquare | 5e-3 | V | a2 voltage over which osc_out swings |
 | rout | 100 | ohm | output resistance of osc_out |
 
-The defaults of the branch and capacitor parameters are the model bench's fit at the 2.5 MHz setting at tt (below). The negres defaults are design values of the test-mode blocks and were not fitted.
+The defaults of the branch and capacitor parameters are the model bench's fit at the 2.5 MHz setting at tt on the ladder of 4, 6, 6, 6, 6 fingers with int3 as a schematic (`signoff sim signoff/lpf.toml model --corner tt --schematic --samples 0`, 2026-12-24). The negres defaults are design values of the test-mode blocks and were not fitted.
 
 ## Parameters from the int3 block
 
@@ -52,7 +52,7 @@ The model bench (`command = "tclsh benches/model.tcl"`) finds the control voltag
 | g | the transconductance of int3's output branch at the ladder's cutoff, over its weight |
 | tau | the phase of that transconductance at the cutoff, as a first-order lag |
 | loss | the node conductance at 1 kHz, over the two branch weights of the diode and cross stack |
-| vlim | int3's supply current over its eight branches of weight 0.8 and over g; the booster loads are counted in it |
+| vlim | int3's supply current over its eight branches of weight 1.2 and over g; the booster loads are counted in it |
 | c3 | the node capacitance of int3 at the cutoff, with the drains of int2's and int4's output branches (from int2's drain admittance at the cutoff) and the wire load that circuits/lpf.spice puts on a3 |
 | c1, c2, c4, c5 | c3 in the ratios of the ladder's element values times the node weights; c1 less the source's 0.5 pF per side, which the fixture adds |
 | lead3 | the real part of int3's node admittance at the cutoff, less its conductance |
