@@ -43,7 +43,7 @@ Every figure below comes from the clean-clone sign-off run of revision 218f05a (
 | flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | at least 0 ns | 1.72, 1.89, 0.224, 0.121 ns | | yes |
 | flow_violations, DRC and antenna after routing | none | 0 | | yes |
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The design notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its three recorded attempts, the test-mode blocks, the counter, the operating point and the int3 layout.
+Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The design notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its four recorded attempts, the test-mode blocks, the counter, the operating point and the int3 layout.
 
 ## Ports
 

@@ -12,6 +12,8 @@ The first ladder drew each weighted device as one finger of scaled width. A sing
 
 Sizing the MIM capacitors from g_eff alone left the source's 0.5 pF and about 0.25 pF of device and wire capacitance per side in every node. The inductor nodes (int2, int4), with the smallest capacitors, were 8 to 10% too large and a1 about 20% too large, and the passband ripple at the 2.5 MHz setting was 1.54 dB. The capacitors are now sized net of those estimates, and the ripple at tt is 0.87, 0.83 and 1.36 dB at the three settings.
 
+The ladder of 4, 6, 6, 6, 6 fingers was sized from measured parasitics. A scratch deck holds each node pair with its own integrator and the output branches that drain it, their other nodes at vref, the blocks that load it (cmfb_in, negres and the source on a1, osc_comp on a2, the output stage on a5) and the wire loads, and reads the capacitance across the pair at 2.5 MHz with the integrating capacitor at 1 um square. At tt it gave 0.42, 0.15, 0.12, 0.13 and 0.16 pF for a1 to a5 on the earlier ladder and 0.45, 0.20, 0.19, 0.20 and 0.23 pF on the new one. Each node's total (capacitor and parasitics) was scaled by its finger ratio, which keeps every node's time constant and the tuning map, and the capacitor is the total less the new parasitics, within 0.3% after rounding the side to 0.1 um. The side of int3's capacitor is 58.5 um, so each drawn quarter is 29.25 um, under the 30 um of the Magic generator.
+
 ## Phase lead of the integrating capacitors
 
 After the regulated stack raised the integrator gain to 43 to 61 dB, the channels bench gave 1.69 dB of ripple at the 2.5 MHz setting at tt and 1.70 dB at ff_cold (1.23 dB at ss_hot), against 1.36 and 1.40 dB for the first cut. int3's transconductance lags by 0.70 degrees at 2.5 MHz (tt, wcdma setting), no more than the first cut's 0.75 degrees. The first cut's node loss gave each integrator about 1/A of phase lead near its unity-gain frequency, 0.57 degrees at 40 dB, and that cancelled most of the lag. At 50 to 60 dB the lead is gone and the last ripple peak grows.

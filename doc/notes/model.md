@@ -103,7 +103,7 @@ With int2 in the same deck as int3, each with its own DC servo, the operating po
 
 ## Planted fault
 
-tests/faults/int2_capacitor.patch swaps two digits of int2's capacitor in circuits/lpf.spice (35.1 um square for 31.5 um). The search then finds control voltages where g_eff is higher, while the model's capacitors keep the ladder's ratios, and at tt the model bench gave +5.76, +5.76 and +6.33% at the three settings (`signoff sim signoff/lpf.toml model --corner tt --samples 0` on a patched copy, 2026-12-24). In `signoff run signoff/lpf.toml --only faults -j 1` (2026-12-24) the patched copy missed model_wcdma at all four corners, by 6.12 to 7.12% (ss_hot the largest), in 508 s. In the clean-clone sign-off run of b5c9272 the faults check caught it on model_wcdma in 366 s, the longest part of that check. The fault entry now holds it to model_wcdma_tt, a row of the project's own with the same limit at tt alone, so that its run is one model bench. The clean model rows pass at the four corners in the single runs above.
+tests/faults/int2_capacitor.patch swaps two digits of int2's capacitor in circuits/lpf.spice (35.1 um square for 31.5 um on the ladder of 3, 5, 4, 4, 4 fingers, 43.4 um for 34.4 um on that of 4, 6, 6, 6, 6). The search then finds control voltages where g_eff is higher, while the model's capacitors keep the ladder's ratios, and at tt the model bench gave +5.76, +5.76 and +6.33% at the three settings (`signoff sim signoff/lpf.toml model --corner tt --samples 0` on a patched copy, 2026-12-24). In `signoff run signoff/lpf.toml --only faults -j 1` (2026-12-24) the patched copy missed model_wcdma at all four corners, by 6.12 to 7.12% (ss_hot the largest), in 508 s. In the clean-clone sign-off run of b5c9272 the faults check caught it on model_wcdma in 366 s, the longest part of that check. The fault entry now holds it to model_wcdma_tt, a row of the project's own with the same limit at tt alone, so that its run is one model bench. The clean model rows pass at the four corners in the single runs above. On the ladder of 4, 6, 6, 6, 6 fingers with int3 as a schematic, the model bench at tt gives +1.04, +0.88 and +0.78% at the three settings, and +12.9, +12.9 and +13.1% on the patched copy (`signoff sim signoff/lpf.toml model --corner tt --schematic --samples 0`, 2026-12-24).
 
 ## Long records
 

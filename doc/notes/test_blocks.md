@@ -275,6 +275,14 @@ These agree with the osc figures at reltol = 1e-3 under "Run time of the test-co
 
 The AC probe deck behind the static-error and start-up-margin tables, the osc bench at ss_cold and ff_cold and under mismatch, most of `make settle` (counter note) and the testcode bench were not run on this circuit for these records.
 
+## Scaling with int1's weight
+
+With int1 at four fingers in place of three, negres's tail resistor went from 130u to 97.5u and its linear-loss resistors from 115u to 86u, so the pair's conductance and the linear loss both rise by 4/3 and their ratio, which sets the amplitude, is kept. The tracking part of the tail went from 1/10 to 2/15 of a unit branch (its PMOS source 3.2u/3u, its cascode 8.5u/2u, each feed half of them), in proportion to int1's weight. The osc_amplitude bench's default tail follows (97.5u), and `make osc-amplitude` sweeps the old points at 3/4 of their lengths.
+
+cmfb_in was left as it was. Its trims' 10 uA standing current and range of 0 to 20 uA a side are set by the input's common-mode current of 2 uA and the negres feeds, not by the ladder's weights, and the common-mode conductance that the larger int1 adds to a1 raised the loop's margin: the loops bench gives cmfb_pm_hi of 60.3, 56.9 and 54.3 deg at tt, ss_cold and ff_cold, against 57.6, 54.2 and 51.7 deg on revision 4f44f0b (`signoff sim signoff/lpf.toml loops --corner CORNER --schematic --samples 0`, 2026-12-24).
+
+On the ladder of 4, 6, 6, 6, 6 fingers the osc bench at tt gives -1.00% with the 500 kohm source and -1.07% with the source open, a2 at 122 and 135 mV (`signoff sim signoff/lpf.toml osc --corner tt --schematic --samples 0`, 2026-12-24), against -0.51% and -0.60% at 109 and 124 mV on the earlier ladder with int3 extracted. The larger amplitude follows the weights: a2's swing for a given swing on a1 goes as w1 / w2, which rose from 0.6 to 0.67. The other corners, the osc_amplitude sweep, the testcode bench and the start-up margin were not run on this ladder.
+
 ## Open issues
 
 With the source open the oscillation at the 0.51 MHz setting runs 5.88% slow at ff_cold on the present circuit (5.9% on the earlier ladder), and the osc_amplitude bench with the source gives -4.47% there. The excess of negative conductance in that case was 4.2 uS against 2.0 uS at ss_hot with the source (probe deck on the earlier ladder), and it is set by the rest of the loss on a1, which negres does not see. An amplitude loop that trims the tail to the loss would remove the excess at every corner. The a2 amplitude exceeds 0.1 V at the 2.5 MHz setting (109 mV at tt with the source and 124 mV open, osc bench, 2026-12-24) and now also at the 0.51 MHz setting at ss_hot with the source open (106 mV). On the earlier ladder the excess at the 2.5 MHz setting was 5.8 uS at tt against 2.7 uS at 0.51 MHz. A smaller tracking part of the tail would lower it, at the cost of the start-up margin at 2.5 MHz, which was 1.7 at ss_hot.
