@@ -66,4 +66,4 @@ Each cell gives the gain at the lowest and at the highest cutoff (vctrl = 1.0 an
 ## Open points
 
 - Since the booster change, the whole filter's operating point at ff_cold converged only through ngspice's transient fallback, at every control voltage, while the bias block alone, and the bias block with int3, converged directly. The cause was the ladder's common-mode null, which the lower output conductance of the regulated stacks made worse. The common-mode load on int1 removed it (see the ladder note).
-- At the ss_hot top the PMOS stack now carries the whole of the node's loss. Its headroom with the node at the top of its swing (vref + 0.2 V at 1.08 V) has not been simulated.
+- At the ss_hot top the PMOS stack now carries the whole of the node's loss. Its headroom with the node at the top of its swing (vref + 0.2 V at 1.08 V) has not been simulated. With the node at vref (0.628 V) and vctrl = 0.1 V, int3's PMOS source has 0.247 V against a vdsat of 0.237 V and its cascode 0.205 V against 0.197 V, from operating points of a scratch copy of the integ bench at ss_hot (2026-12-24), so the cascode is in triode for most of a 0.2 V swing above vref. At vctrl = 1.0 V the source has 0.155 V against 0.164 V in weak inversion.
