@@ -34,8 +34,8 @@ vo2n hold o2n 0
 * int3 loaded as the ladder loads a3: int2's second and int4's first output branch drain into
 * it, from copies of those integrators as lpf instantiates them, their own nodes held at vref
 xint3 vdd3 0 a3p a3n a2p a2n a4n a4p vbp vbpc vcas vbb vcas vbp integ_c3
-xint2 vdd3 0 hold hold hold hold a3n a3p vbp vbpc vcas vbb integ_l fingers=5 cw=31.5u cl=31.5u rl=2.85u
-xint4 vdd3 0 hold hold a3p a3n hold hold vbp vbpc vcas vbb integ_l fingers=4 cw=27.9u cl=27.9u rl=3.73u
+xint2 vdd3 0 hold hold hold hold a3n a3p vbp vbpc vcas vbb integ_l fingers=6 cw=34.4u cl=34.4u rl=2.35u
+xint4 vdd3 0 hold hold a3p a3n hold hold vbp vbpc vcas vbb integ_l fingers=6 cw=34.1u cl=34.1u rl=2.41u
 va2p hold a2p 0
 va2n hold a2n 0
 va4p hold a4p 0

@@ -8,3 +8,6 @@ op
 let const.ns_vctrl = @vctl[dc]
 .include build/nodesets/keep.inc
 reset
+* every analysis leaves a plot behind, and with dozens of them each later keep and operating
+* point slowed by up to ten times, so the plots are dropped once the nodes are kept
+destroy all

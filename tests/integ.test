@@ -81,7 +81,8 @@ test integ-loads-match {the bench's loaded int3 matches the ladder's instances o
 } -result {}
 
 test integ-loads-fingers {a ladder with other fingers on int2 no longer matches} -body {
-    regsub {(xint2 [^\n]*integ_l )fingers=5} $lpf_text {\1fingers=6} changed
+    regexp {xint2 [^\n]*integ_l fingers=(\d+)} $lpf_text -> count
+    regsub {(xint2 [^\n]*integ_l )fingers=\d+} $lpf_text "\\1fingers=[expr {$count + 2}]" changed
     llength [load_mismatches $bench_text $changed]
 } -result 1
 
