@@ -8,7 +8,9 @@ set loops {
     step {cell bias    net step_out devices {xmvn} driver xlpf.xbias.step_out loop xlpf.xbias.step_out_loop}
     cmfb {cell cmfb_in net control  devices {xm9 xm21 xm10 xm22} driver xlpf.xcmfb.control loop xlpf.xcmfb.control_loop}
 }
-set ends {lo 0.1 hi 1.0}
+# the 2.5 mhz setting's control voltage is found by the deck's own search (benches/search.inc),
+# which ends near it, so that end is run first
+set ends {wcdma const.found[2] lo 0.1 hi 1.0}
 
 # renames net to net_loop on the node list of each listed device line in one subcircuit
 proc break_net {text cell net devices} {
@@ -49,7 +51,7 @@ proc break_net {text cell net devices} {
 }
 
 proc deck {header netlist directory} {
-    set text "loops: bias and input common-mode loop gains\n"
+    set text "loops: bias, step converter and input common-mode loop gains\n"
     append text ".include $header\n.include $netlist\n"
     append text ".include circuits/lpf.spice\n.include benches/fixture.inc\n"
     append text ".options method=gear reltol=1e-4\n.include benches/op.inc\n\n"
@@ -57,14 +59,18 @@ proc deck {header netlist directory} {
         append text "vprobe_$name [dict get $loop loop] [dict get $loop driver] dc 0 ac 0\n"
         append text "iprobe_$name 0 [dict get $loop driver] dc 0 ac 0\n"
     }
-    append text "\n.control\nset num_threads=1\n"
+    append text "\n.csparam search_first=2\n"
+    append text "* the loop gains hardly move over 1% of the cutoff\n"
+    append text ".csparam search_tolerance=0.01\n"
+    append text ".control\nset num_threads=1\n.endc\n.include benches/search.inc\n"
+    append text ".control\nlet vsetting = const.found\[2\]\necho \"vctrl_wcdma_v = \$&vsetting\"\n"
     # each end's operating point is kept as nodesets for its ac runs (benches/op_move.inc). The
     # reset that applies them undoes every alter, so the quiet input and vctrl are set after it.
     # The fixture's input pair carries the ac drive of the response benches. It is switched off,
     # since any unbalance would turn its differential response into common mode at the cut
     foreach {end vctrl} $::ends {
         append text "let const.ns_goal = $vctrl\n.include benches/op_move.inc\n"
-        append text "alter iinp ac=0\nalter iinn ac=0\nalter vctl dc=$vctrl\n"
+        append text "alter iinp ac=0\nalter iinn ac=0\nalter vctl dc=const.ns_goal\n"
         foreach {name loop} $::loops {
             append text "alter vprobe_$name ac=1\nalter iprobe_$name ac=0\n"
             append text "ac dec 20 10 1g\n"
@@ -82,6 +88,22 @@ proc deck {header netlist directory} {
     }
     append text ".endc\n.end\n"
     return $text
+}
+
+# return ratio at the lowest frequency of the run, in db; a loop whose phase there is
+# nearer 180 than 0 degrees feeds back positively, and its gain is no dc loop gain
+proc dc_gain {freqs gains phases} {
+    set lowest 0
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        if {[lindex $freqs $i] < [lindex $freqs $lowest]} {
+            set lowest $i
+        }
+    }
+    set phase [lindex $phases $lowest]
+    if {abs($phase - 360.0 * round($phase / 360.0)) > 90} {
+        error "loop phase $phase deg at [lindex $freqs $lowest] Hz, not negative feedback"
+    }
+    return [lindex $gains $lowest]
 }
 
 proc main {} {
@@ -106,17 +128,39 @@ proc main {} {
     puts -nonewline $channel [deck $::env(SIGNOFF_HEADER) $netlist $directory]
     close $channel
 
-    if {[catch {exec ngspice -b $path > [file join $directory loops.log] 2>@1} message]} {
-        error "ngspice failed: $message"
+    set log [file join $directory loops.log]
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        error "ngspice failed: $message (see $log)"
     }
-    # a margin that can't be taken is left unprinted, so its row fails as not measured
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    if {![regexp -line {^vctrl_wcdma_v = (\S+)$} $output -> setting] || ![string is double -strict $setting]} {
+        error "no control voltage found for the 2.5 MHz setting (see $log)"
+    }
+    puts [format "vctrl_wcdma_v = %.4g" $setting]
+
+    report $directory
+}
+
+# a figure that can't be taken is left unprinted, so its row fails as not measured
+proc report {directory} {
     foreach {name loop} $::loops {
         foreach {end vctrl} $::ends {
             set rows [measure::read_table [file join $directory ${name}_$end.dat]]
-            if {[catch {measure::phase_margin [measure::column $rows 0] [measure::column $rows 1] [measure::column $rows 3]} margin]} {
+            set freqs [measure::column $rows 0]
+            set gains [measure::column $rows 1]
+            set phases [measure::column $rows 3]
+            if {[catch {measure::phase_margin $freqs $gains $phases} margin]} {
                 puts stderr "${name}_pm_${end}_deg: $margin"
             } else {
                 puts [format "%s_pm_%s_deg = %.4g" $name $end $margin]
+            }
+            if {$name ne "bias"} continue
+            if {[catch {dc_gain $freqs $gains $phases} gain]} {
+                puts stderr "bias_dc_${end}_db: $gain"
+            } else {
+                puts [format "bias_dc_%s_db = %.4g" $end $gain]
             }
         }
     }
