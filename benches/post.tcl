@@ -107,23 +107,69 @@ proc dr {folder} {
     }
 }
 
-# start-up from a 10 us supply ramp, the slowest of the node pairs' common modes and vcas
-proc startup {folder} {
-    set records [glob -nocomplain -directory $folder startup_*.dat]
-    if {[llength $records] != 2} {
-        error "expected two start-up records in $folder, found [llength $records]"
+# start-up cases of the deck, and the signals of each record in their order
+set startup_cases {ramp_lo ramp_hi iref_late test_mode}
+set startup_signals {a1 a2 a3 a4 a5 vcas vbp step_out}
+
+# one line a name and its value: the case's end of the last ramp, end of the record and its
+# operating point
+proc startup_reference {path} {
+    if {![file exists $path]} {
+        error "missing data file $path"
     }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set reference {}
+    foreach line $lines {
+        if {[llength $line] != 2 || ![measure::finite [lindex $line 1]]} {
+            error "unparsed line in $path: $line"
+        }
+        dict set reference {*}$line
+    }
+    foreach name [concat start stop vref $::startup_signals] {
+        if {![dict exists $reference $name]} {
+            error "$path has no $name"
+        }
+    }
+    return $reference
+}
+
+# time from the end of the last ramp until every signal stays within 10 mV of the operating
+# point: a2 to a5 against vref, a1 and the bias nodes against their own values. a1 carries the
+# fixture's 2 uA of common-mode current, which the input common-mode loop holds about 12 mV
+# from vref. A signal that never settles counts the whole record after the ramp
+proc startup {folder} {
     set worst 0.0
-    foreach path $records {
-        set rows [measure::read_table $path]
-        if {[llength [lindex $rows 0]] != 12} {
-            error "$path has [llength [lindex $rows 0]] columns, not twelve"
+    foreach case $::startup_cases {
+        set reference [startup_reference [file join $folder startup_${case}_op.dat]]
+        set rows [measure::read_table [file join $folder startup_$case.dat]]
+        set columns [expr {2 * [llength $::startup_signals]}]
+        if {[llength [lindex $rows 0]] != $columns} {
+            error "startup_$case.dat has [llength [lindex $rows 0]] columns, not $columns"
         }
         set times [measure::column $rows 0]
-        foreach index {1 3 5 7 9 11} {
-            set settle [measure::settle_time $times [measure::column $rows $index] 0.01 10e-6]
-            set worst [expr {max($worst, $settle)}]
+        set start [dict get $reference start]
+        set stop [dict get $reference stop]
+        if {[lindex $times end] < $stop * (1.0 - 1e-6)} {
+            error "startup_$case.dat ends at [lindex $times end] s, short of $stop s"
         }
+        set slowest 0.0
+        set index 1
+        foreach signal $::startup_signals {
+            set target [dict get $reference [expr {$signal in {a2 a3 a4 a5} ? "vref" : $signal}]]
+            if {[catch {measure::settle_time $times [measure::column $rows $index] 0.01 $start $target} settle]} {
+                if {![string match "no settling*" $settle]} {
+                    error $settle
+                }
+                puts stderr [format "startup %s: %s never settles within 10 mV of %.4f V (%s)" $case $signal $target $settle]
+                set settle [expr {[lindex $times end] - $start}]
+            }
+            set slowest [expr {max($slowest, $settle)}]
+            incr index 2
+        }
+        figure settle_${case}_us [expr {$slowest * 1e6}]
+        set worst [expr {max($worst, $slowest)}]
     }
     figure settle_us [expr {$worst * 1e6}]
 }

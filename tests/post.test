@@ -80,19 +80,35 @@ test usage {an unknown bench name fails} -body {
     exec tclsh [file join $root benches post.tcl] nobench
 } -returnCodes error -match glob -result "*usage*"
 
-# start-up records: time, then six signals, each a first-order settle after the ramp
-proc startup_folder {taus} {
+# start-up records: each case's operating point, and a record in which one signal settles
+# to its target with a time constant from the end of the last ramp, every other signal
+# sitting on its own. a1 sits 12 mV above vref, as with the fixture's common-mode current
+set startup_timing {ramp_hi {10e-6 60e-6} test_mode {10e-6 60e-6} ramp_lo {10e-6 60e-6} iref_late {30e-6 80e-6}}
+set startup_op {vref 0.5 a1 0.512 a2 0.5 a3 0.5 a4 0.5 a5 0.5 vcas 0.3 vbp 0.7 step_out 0.2}
+
+proc startup_folder {taus {signal vcas} {op {}}} {
     set folder [file join [temporaryDirectory] startup_case]
     file delete -force $folder
     file mkdir $folder
-    foreach vc {0.1 1.0} tau $taus {
-        set channel [open [file join $folder startup_$vc.dat] w]
-        for {set i 0} {$i <= 600} {incr i} {
+    foreach {case timing} $::startup_timing tau $taus {
+        lassign $timing start stop
+        set values [dict merge $::startup_op $op]
+        set channel [open [file join $folder startup_${case}_op.dat] w]
+        puts $channel "start $start\nstop $stop"
+        dict for {name value} $values {
+            puts $channel "$name $value"
+        }
+        close $channel
+        set channel [open [file join $folder startup_$case.dat] w]
+        for {set i 0} {$i <= round($stop / 0.1e-6)} {incr i} {
             set t [expr {$i * 0.1e-6}]
-            set x [expr {$t < 10e-6 ? 0.0 : 0.5 * (1.0 - exp(-($t - 10e-6) / $tau))}]
             set row {}
-            foreach signal {1 2 3 4 5 6} {
-                lappend row $t [expr {$signal == 4 ? $x : 0.5}]
+            foreach name {a1 a2 a3 a4 a5 vcas vbp step_out} {
+                set target [dict get $::startup_op [expr {$name in {a2 a3 a4 a5} ? "vref" : $name}]]
+                if {$name eq $signal} {
+                    set target [expr {$target - 0.5 * exp(-max(0.0, $t - $start) / $tau)}]
+                }
+                lappend row $t $target
             }
             puts $channel $row
         }
@@ -101,22 +117,101 @@ proc startup_folder {taus} {
     return $folder
 }
 
-test startup-worst {the slower of the two records sets the figure, in either order} -body {
-    set first [figures [exec tclsh [file join $root benches post.tcl] startup [startup_folder {1e-6 2e-6}]]]
-    set second [figures [exec tclsh [file join $root benches post.tcl] startup [startup_folder {2e-6 1e-6}]]]
+proc post_startup {folder} {
+    exec tclsh [file join $::root benches post.tcl] startup $folder 2>@1
+}
+
+test startup-worst {the slowest case sets the figure, whichever case it is} -body {
+    set first [figures [post_startup [startup_folder {1e-6 1e-6 1e-6 2e-6}]]]
+    set second [figures [post_startup [startup_folder {2e-6 1e-6 1e-6 1e-6}]]]
     # 2 us time constant, 0.5 v step, 10 mv band: 2 us times ln(50)
-    list [format %.1f [dict get $first settle_us]] [format %.1f [dict get $second settle_us]]
+    list [format %.1f [dict get $first settle_us]] [format %.1f [dict get $first settle_ramp_hi_us]] \
+        [format %.1f [dict get $second settle_us]] [format %.1f [dict get $second settle_iref_late_us]]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] startup_case]
-} -result {7.8 7.8}
+} -result {7.8 3.9 7.8 3.9}
+
+test startup-from-ramp {settling counts from the end of each case's own last ramp} -body {
+    set values [figures [post_startup [startup_folder {1e-6 1e-6 1e-6 1e-6} step_out]]]
+    list [format %.1f [dict get $values settle_iref_late_us]] [format %.1f [dict get $values settle_ramp_lo_us]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -result {3.9 3.9}
+
+test startup-dead {a record that never settles fails the 20 us row, and says so} -body {
+    set output [post_startup [startup_folder {1e-6 1e-6 1e-3 1e-6} vbp]]
+    list [dict get [figures $output] settle_us] [regexp {ramp_lo: vbp never settles} $output]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -result {50 1}
+
+test startup-vref {a2 to a5 are held to vref, not to their own operating point} -body {
+    set output [post_startup [startup_folder {1e-6 1e-6 1e-6 1e-6} vcas {a3 0.515}]]
+    list [format %.1f [dict get [figures $output] settle_us]] [regexp {a3 never settles} $output]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -result {3.9 0}
+
+test startup-off-vref {a node pair settled 15 mV from vref never settles} -body {
+    set folder [startup_folder {1e-6 1e-6 1e-6 1e-6}]
+    set path [file join $folder startup_test_mode_op.dat]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"vref 0.5" "vref 0.485"} $text]
+    close $channel
+    set output [post_startup $folder]
+    list [dict get [figures $output] settle_test_mode_us] [regexp {test_mode: a2 never settles} $output]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -result {50 1}
+
+test startup-a1-own {a1 is held to its own operating point, 12 mV above vref} -body {
+    format %.1f [dict get [figures [post_startup [startup_folder {1e-6 1e-6 1e-6 1e-6} a1]]] settle_us]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -result 3.9
 
 test startup-missing {a missing record fails the bench} -body {
-    set folder [startup_folder {1e-6 1e-6}]
-    file delete [file join $folder startup_1.0.dat]
-    exec tclsh [file join $root benches post.tcl] startup $folder
+    set folder [startup_folder {1e-6 1e-6 1e-6 1e-6}]
+    file delete [file join $folder startup_iref_late.dat]
+    post_startup $folder
 } -cleanup {
     file delete -force [file join [temporaryDirectory] startup_case]
-} -returnCodes error -match glob -result "*expected two start-up records*"
+} -returnCodes error -match glob -result "*missing data file*startup_iref_late.dat*"
+
+test startup-missing-op {a missing operating point fails the bench} -body {
+    set folder [startup_folder {1e-6 1e-6 1e-6 1e-6}]
+    file delete [file join $folder startup_ramp_hi_op.dat]
+    post_startup $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -returnCodes error -match glob -result "*missing data file*startup_ramp_hi_op.dat*"
+
+test startup-garbled-op {an unparsed operating-point line fails the bench} -body {
+    set folder [startup_folder {1e-6 1e-6 1e-6 1e-6}]
+    set channel [open [file join $folder startup_ramp_lo_op.dat] a]
+    puts $channel "vcas nan"
+    close $channel
+    post_startup $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -returnCodes error -match glob -result "*unparsed line*vcas nan*"
+
+test startup-short {a record that stops before its end fails the bench} -body {
+    set folder [startup_folder {1e-6 1e-6 1e-6 1e-6}]
+    set path [file join $folder startup_ramp_lo.dat]
+    set channel [open $path]
+    set lines [lrange [split [string trim [read $channel]] \n] 0 400]
+    close $channel
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    post_startup $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] startup_case]
+} -returnCodes error -match glob -result "*ends at*short of*"
 
 # a 2 v tone, and each case with an extra error of 0.5 v decaying with its own time constant after 50 us
 proc recovery_folder {taus} {
