@@ -54,46 +54,49 @@ xrdiv9 div8 div9 vss rhigh w=0.5u l=10u
 xrdiv10 div9 div10 vss rhigh w=0.5u l=10u
 xrdiv11 div10 vss vss rhigh w=0.5u l=10u
 
-* step current, tap less an offset over fifteen divider units
-* the tail unit feeds the tap side alone, and the half that crosses the offset resistor sets sense about 5 mv below the tap
+* step current, tap less an offset over fifteen rhigh units of 1u/10u, about 200 kohm
+* the tail unit feeds the tap side alone, and the half that crosses the offset resistor sets sense about 5 mv below the tap.
+* with units of 0.5u/10u the sense node's pole sat near the crossover at the largest step current,
+* leaving 40 deg of margin at ff_cold_pw. half the resistance at twice the current puts it an octave higher
 xmvt step_tail_t pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
 xroff step_tail_t step_tail_s vss rppd w=0.5u l=21u
-xmvi1 step_diode tap step_tail_t step_tail_t sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate on the 380 kohm sense node
+xmvi1 step_diode tap step_tail_t step_tail_t sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate on the 200 kohm sense node
 xmvi2 step_out sense step_tail_s step_tail_s sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmvl1 step_diode step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ near the density of xmvn at the top of the cutoff range
 xmvl2 step_out step_diode vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcstep step_out vss cap_cmim w=58u l=58u $ 5 pf, crossover well below the pole of the sense node
-xmvn step_p step_out vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.05 to 1 ua over the range
+xmvn step_p step_out vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 0.1 to 2 ua over the range
 xmvp step_p step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvs1 sense step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvs2 gate_b step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy into the string
 xmvs3 step_sink step_p vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy for the sink
 xmvd step_sink step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmvk vref step_sink vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrv1 sense rv1 vss rhigh w=0.5u l=10u
-xrv2 rv1 rv2 vss rhigh w=0.5u l=10u
-xrv3 rv2 rv3 vss rhigh w=0.5u l=10u
-xrv4 rv3 rv4 vss rhigh w=0.5u l=10u
-xrv5 rv4 rv5 vss rhigh w=0.5u l=10u
-xrv6 rv5 rv6 vss rhigh w=0.5u l=10u
-xrv7 rv6 rv7 vss rhigh w=0.5u l=10u
-xrv8 rv7 rv8 vss rhigh w=0.5u l=10u
-xrv9 rv8 rv9 vss rhigh w=0.5u l=10u
-xrv10 rv9 rv10 vss rhigh w=0.5u l=10u
-xrv11 rv10 rv11 vss rhigh w=0.5u l=10u
-xrv12 rv11 rv12 vss rhigh w=0.5u l=10u
-xrv13 rv12 rv13 vss rhigh w=0.5u l=10u
-xrv14 rv13 rv14 vss rhigh w=0.5u l=10u
-xrv15 rv14 vss vss rhigh w=0.5u l=10u
+xrv1 sense rv1 vss rhigh w=1u l=10u
+xrv2 rv1 rv2 vss rhigh w=1u l=10u
+xrv3 rv2 rv3 vss rhigh w=1u l=10u
+xrv4 rv3 rv4 vss rhigh w=1u l=10u
+xrv5 rv4 rv5 vss rhigh w=1u l=10u
+xrv6 rv5 rv6 vss rhigh w=1u l=10u
+xrv7 rv6 rv7 vss rhigh w=1u l=10u
+xrv8 rv7 rv8 vss rhigh w=1u l=10u
+xrv9 rv8 rv9 vss rhigh w=1u l=10u
+xrv10 rv9 rv10 vss rhigh w=1u l=10u
+xrv11 rv10 rv11 vss rhigh w=1u l=10u
+xrv12 rv11 rv12 vss rhigh w=1u l=10u
+xrv13 rv12 rv13 vss rhigh w=1u l=10u
+xrv14 rv13 rv14 vss rhigh w=1u l=10u
+xrv15 rv14 vss vss rhigh w=1u l=10u
 
 * gate step above vref
 * the first replica's gate stays on vref so that vbp copies a branch at its node voltage
 * the step current enters at gate_b and is sunk again at vref, so the vref diode carries none of it
-xrs1 gate_b rs1 vss rhigh w=0.5u l=10u
-xrs2 rs1 rs2 vss rhigh w=0.5u l=10u
-xrs3 rs2 rs3 vss rhigh w=0.5u l=10u
-xrs4 rs3 rs4 vss rhigh w=0.5u l=10u
-xrs5 rs4 vref vss rhigh w=0.5u l=10u
+* five units of the converter's own, so the step is a third of the sense voltage
+xrs1 gate_b rs1 vss rhigh w=1u l=10u
+xrs2 rs1 rs2 vss rhigh w=1u l=10u
+xrs3 rs2 rs3 vss rhigh w=1u l=10u
+xrs4 rs3 rs4 vss rhigh w=1u l=10u
+xrs5 rs4 vref vss rhigh w=1u l=10u
 
 * reference current into the second replica
 xmset1 node_b pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units, 2.5 ua, 0.625 ua for each replica unit
@@ -122,15 +125,14 @@ xmfs2 fold2 nbias vss vss sg13_lv_nmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.6
 xmfc1 leg ncas fold1 vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ about 4 ua
 xmfc2 vcas ncas fold2 vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* output leg and compensation
-* the leg reaches vcas through the resistor, which with its capacitor shapes the loop above 1 mhz
-xrshift shift vcas vss rppd w=0.5u l=115u
-xcshift shift vcas cap_cmim w=26u l=26u
+* compensation
 xccomp vcas vss cap_cmim w=146u l=146u $ 32 pf, the replica boosters add a pole near the crossover and four units a side give four times the loop gain
 
-* output mirror
+* output mirror, straight into vcas
+* a series resistor here carried the leg current and put xmlm2 in triode at 1.08 v once vcas rose
+* above 0.6 v, which left the loop 13 db of gain at ss_hot and vctrl = 0.1 v
 xmlm1 leg leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ simple mirror, one device of headroom at the top
-xmlm2 shift leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmlm2 vcas leg vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * start-up
 * until the replica carries current, vbp sits near the supply and the ota's input pair is starved,
