@@ -19,24 +19,28 @@ vtest test_en 0 dc {test_level * vdd} pwl(0 0 10u {test_level * vdd})
 set num_threads=1
 
 * cases: control voltage, iref delay, test_en level, end of the last ramp, end of the record.
-* The first operating point is kept at the top of the range, so the cases there come first
+* The first operating point is kept at the top of the range, so ramp_hi comes first
 setplot const
-compose case_vctrl values 1.0 1.0 0.1 0.1
-compose case_delay values 0 0 0 20e-6
-compose case_test values 0 1 0 0
-compose case_start values 10e-6 10e-6 10e-6 30e-6
-compose case_stop values 60e-6 60e-6 60e-6 80e-6
+compose case_vctrl values 1.0 0.1 0.1 1.0
+compose case_delay values 0 0 20e-6 0
+compose case_test values 0 0 0 1
+compose case_start values 10e-6 10e-6 30e-6 10e-6
+compose case_stop values 60e-6 60e-6 80e-6 60e-6
 let case_k = 0
 
-* operating point of each case at its final sources, the settled values of its record
-foreach case ramp_hi test_mode ramp_lo iref_late
+* operating point of each case at its final sources, the settled values of its record.
+* The kept point moves with test_en low, because Newton from a point in test mode failed at
+* every step of a walk from 0.1 to 1.0 V at ff_cold, and each fallback took about 40 s
+foreach case ramp_hi ramp_lo iref_late test_mode
+  alterparam test_level = 0
+  reset
+  let const.ns_goal = const.case_vctrl[const.case_k]
+.include benches/op_move.inc
   let value = const.case_delay[const.case_k]
   alterparam iref_delay = $&value
   let value = const.case_test[const.case_k]
   alterparam test_level = $&value
   reset
-  let const.ns_goal = const.case_vctrl[const.case_k]
-.include benches/op_move.inc
   alter vctl dc=const.ns_goal
   op
   let start = const.case_start[const.case_k]
@@ -68,7 +72,7 @@ end
 * supply, which gmin and source stepping failed at ss_cold
 save inp inn xlpf.a2p xlpf.a2n xlpf.a3p xlpf.a3n xlpf.a4p xlpf.a4n xlpf.a5p xlpf.a5n xlpf.vcas xlpf.vbp xlpf.xbias.step_out
 let const.case_k = 0
-foreach case ramp_hi test_mode ramp_lo iref_late
+foreach case ramp_hi ramp_lo iref_late test_mode
   let value = const.case_delay[const.case_k]
   alterparam iref_delay = $&value
   let value = const.case_test[const.case_k]
