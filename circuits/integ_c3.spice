@@ -1,5 +1,5 @@
 * lossless integrator int3, the drawn core
-.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas_n vbp_n fingers=6 cw=58.5u cl=58.5u rl=2.05u
+.subckt integ_c3 vdd vss ap an o1p o1n o2p o2n vbp vbpc vcas vbb vcas_n vbp_n fingers=6 cw=58.5u cl=58.5u rl=4.0u
 * unit branch of five fingers; a node's weight is its finger count over five
 * every finger copies the bias replica's, so weighted branches keep its current density
 * pmos source 3.2u/2u a finger, long for low gm and noise, wide to stay saturated at 1.08 v
@@ -14,8 +14,8 @@
 * integrating capacitor across the pair, sized net of node parasitics, as cw by cl
 * drawn as four quarters, two with the top plate on each side, so both sides see the same bottom-plate load
 * the series resistor gives the capacitor phase lead against the branches' excess phase, which the
-* node loss offset while the integrator gain was low; its 1.55 ns was set on the extracted core of
-* four fingers, whose node coupling added 0.5 db of peaking at 2.5 mhz at tt with 0.6 ns
+* node loss offset while the integrator gain was low; its length is set on the extracted core at ff_cold,
+* where 4u (about 3 ns) gave the least ripple at 2.5 mhz of 1.6u to 4u, and 5u lost again at ss_hot
 xc1 ap lead cap_cmim w={cw/2} l={cl/2}
 xc2 lead ap cap_cmim w={cw/2} l={cl/2}
 xc3 lead ap cap_cmim w={cw/2} l={cl/2}

@@ -1,5 +1,5 @@
 # sizes, in um and fingers
-set fingers 4
+set fingers 6
 set tri_w 0.4
 set tri_l 2.0
 set low_w 2.0
@@ -8,17 +8,17 @@ set boost_w 1.0
 set boost_l 1.0
 set up_w 0.8
 set up_l 1.0
-set pcas_w 3.2
-set pcas_l 1.0
+set pcas_w 6.4
+set pcas_l 2.0
 set psrc_w 3.2
 set psrc_l 2.0
 set load_w 0.5
 set load_l 4.0
 set switch_w 0.5
 set switch_l 1.0
-set cap_side 47.8
+set cap_side 58.5
 set res_w 2.0
-set res_l 3.2
+set res_l 4.0
 
 # floorplan rules
 set tap_every 4
