@@ -16,8 +16,12 @@ test: rtl unit signoff
 unit:
 	tclsh tests/run.tcl
 
+# signoff's spec check stops at the locked out_of_reach records and leaves the later rows
+# unjudged (the tool row in signoff/pending), so its own table of the filter's rows is read too
 signoff: layout nodesets model
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	tclsh tests/spec_table.tcl lpf build/signoff/lpf/spec/table.md signoff/pending signoff/lpf.limits.toml signoff/lpf.toml || status=1; \
+	exit $$status
 
 # magic exits 0 after a script error, so the written views are the check
 layout:

@@ -102,7 +102,7 @@ proc operating_path {names voltages} {
 
 # int3 at its ladder sizes on its own supply, with the bias block, its node held at vref by a
 # dc servo and its drains by sources, and the capacitors of the other integrators, each with
-# its lead resistor
+# its lead resistor; the drains of int2 and int4 come from int3's own output branch
 proc block_deck {header netlist directory voltages capacitors} {
     set text [block_header "int3 block and the integrating capacitors at the control voltages found" $header $netlist]
     append text "vdd3 vdd3 0 {vdd}\n"
@@ -133,22 +133,14 @@ proc block_deck {header netlist directory voltages capacitors} {
             append text "let capacitor = -i(vcp$index)\n"
             append text "wrdata $directory/block_${name}_capacitor$index.dat capacitor\n"
         }
-    }
-    append text ".endc\n.end\n"
-    return $text
-}
 
-# int2, whose output branch is one of those that drain a3 in the ladder, with its drains driven;
-# a deck of its own, because beside int3 the operating point failed at ss_hot
-proc drain_deck {header netlist directory voltages parameters} {
-    set text [block_header "int2 block, drains of its output branch" $header $netlist]
-    append text "x2 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb integ_l [instance_parameters $parameters]\n"
-    append text "* bench-only dc servo, open at every ac frequency used\n"
-    append text "lservop ap hold 1e15\nlservon an hold 1e15\nvo1p hold o1p 0\nvo1n hold o1n 0\n"
-    append text "vo2p hold o2p dc 0 ac 0.5\nvo2n hold o2n dc 0 ac -0.5\n"
-    append text "\n.control\nset num_threads=1\n"
-    foreach name $::settings vctrl $voltages {
-        append text "alter vctl dc=$vctrl\nac dec 50 500 20meg\n"
+        # drain admittance of int3's second output branch, the unit of the int2 and int4
+        # branches that drain a3, with every other drive off until the next reset
+        append text "alter iinp ac=0\nalter iinn ac=0\n"
+        foreach {index cell parameters lines} $capacitors {
+            append text "alter vcp$index ac=0\nalter vcn$index ac=0\n"
+        }
+        append text "alter vo2p ac=0.5\nalter vo2n ac=-0.5\nac dec 50 500 20meg\n"
         append text "let drain = i(vo2p) - i(vo2n)\n"
         append text "wrdata $directory/block_${name}_drain.dat drain\n"
     }
@@ -272,7 +264,6 @@ proc main {} {
     set weight2 [expr {[model_fit::number [dict get $parameters2 fingers]] / 5.0}]
     set weight3 [expr {[model_fit::number [dict get $parameters3 fingers]] / 5.0}]
     set weight4 [expr {[model_fit::number [dict get $parameters4 fingers]] / 5.0}]
-    run $directory drain [drain_deck $header $netlist $directory $voltages $parameters2]
     set output [run $directory block [block_deck $header $netlist $directory $voltages $capacitors]]
 
     set source [expr {[source_capacitance [read_file benches/ports.inc]] / 2.0}]
@@ -291,7 +282,7 @@ proc main {} {
         # the output branches of int2 and int4 that drain a3, and its wire load, are part of c3
         # in the ladder
         set drain [model_fit::read_complex [file join $directory block_${name}_drain.dat]]
-        set cdrain [model_fit::drain $drain $weight2 $cutoff]
+        set cdrain [model_fit::drain $drain $weight3 $cutoff]
         set others [expr {($weight2 + $weight4) * $cdrain / 2.0 + [wire $top a3p] / 2.0}]
         set values [model_fit::capacitances [dict get $block cnode] $others $source]
 

@@ -215,3 +215,91 @@ The revision that followed the first whole-circuit run (tuning map, gain stack, 
      - The first operating point of a bench is taken at vctrl = 1.0 V, where a dead circuit converges by gmin stepping at every corner, and moved from there to its goal. op.inc sets Newton first at every corner. The channels bench also walks its kept point through zero common-mode current to each sign, with the current as a fixture parameter that survives the resets, and the startup bench starts its transient from zero (uic) with no operating point at zero supply. channels at ff_cold kept its figures to four digits in 128 s against 204 s.
      - channels, tune, integ, model, startup, loops, osc and dr benches at ff_cold; channels at tt with three mismatch samples and at ss_cold; every bench through `signoff run`
      - yes
+
+Review of the landed filter
+---------------------------
+
+With every row of the specification built, one reader reviewed the landed circuit, benches and notes, and a second reader reviewed the fourth revision of the plan that followed. Each finding was checked against the files or the run it names before the plan changed. Rows 32 to 43 follow the review's own order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 32
+     - The startup bench took each record's own last sample as the settled value, so a bias that never starts (vbp at the supply, nodes flat) read 0 us and passed. vbp and the step converter were not recorded.
+     - high
+     - Each case takes the operating point at its final sources in the same deck. Node pairs a2 to a5 must come within 10 mV of its vref, and a1, vcas, vbp and the step converter's output within 10 mV of their own values. Four cases: both ends of the range, iref 20 us after vdd, and test_en high. A record that never settles counts its whole length (see the note on loops and start-up).
+     - startup bench at every corner; planted fault dead_bias (start-up pull-up's drain on vbp, caught with 50 us at every corner); tests/post.test
+     - yes
+   * - 33
+     - The bias loop settles in about 21 us after an upward step at ss_hot, while the counter ignores five edges, and the testcode bench steps downward only.
+     - high
+     - Not built yet. The held test oscillation and a counter wait after start are later work, with a settle bench over all six steps.
+     - not built yet (signoff/pending, testcode_step)
+     - no
+   * - 34
+     - The integ bench loaded a3 with int3's own stacks only, while int2's and int4's output branches also drain into it in the ladder, so the node's loss in the filter is 17/8 of the bench's. The filter's DC gain drooped by 1.4 to 1.8 dB at the 0.51 MHz setting, while the ports table said 0 dB.
+     - high
+     - The integ bench adds int3 loaded by copies of int2 and int4 as lpf instantiates them, at both ends and at the 2.5 MHz setting it finds on the whole filter, held to 36 dB by rows of the project's own (loaded_lo, loaded_hi, loaded_wcdma). The PMOS cascode went to 6.4u/2u (row 41). The channels bench prints the DC gain at each setting, and the ports table states it.
+     - integ bench at every corner and the crossings; tests/integ.test; channels bench (dcgain figures)
+     - yes
+   * - 35
+     - The bias main loop had about 5 dB of DC gain at the top of the range on ss_hot, with vcas at 0.60 V at 1.08 V, so the cutoff there was set by an OTA near its limit.
+     - medium
+     - The OTA's output mirror drives vcas directly, without the series resistor that put the mirror in triode above 0.6 V. The loops bench prints the DC loop gain at both ends and at the 2.5 MHz setting, held to 34 dB by rows of the project's own (bias_gain_lo, bias_gain_hi, bias_gain_wcdma). The step converter runs at twice the current with half the resistance, and its margins are rows too (step_pm_lo, step_pm_hi).
+     - loops bench at every corner and the crossings; tests/loops.test
+     - yes
+   * - 36
+     - The model's unit loss at the 2.5 MHz setting pointed at a device near triode at ss_hot, and the gain rows sampled only the ends of the range.
+     - medium
+     - The integ bench adds the 2.5 MHz setting (gain_wcdma, loaded_wcdma). The headroom bench prints VDS over VDSAT of every unit device at the three settings, with the node at vref and at the offset that 1.08 V admits, and the note on the gain stack has its table.
+     - integ bench; headroom bench outside CI (`make headroom`)
+     - yes
+   * - 37
+     - The crossings ran tune, integ, startup, loops and osc but not the response bench, so ripple and attenuation were unknown at ff, 1.08 V, 85 C and at the passive crossings. On the ladder before this revision the channels bench gave 1.56 dB of ripple at the 2.5 MHz setting at ff, 1.08 V, 85 C.
+     - medium
+     - `make crossings` runs the channels bench too. On this revision every ripple and attenuation row holds at the three crossings (1.21 dB at the 2.5 MHz setting at ff, 1.08 V, 85 C), and the integ bench's missing operating point at ff_cold_pw is mended by seeding the fixture from the whole filter (see the note on bad inputs and crossings).
+     - `make crossings`
+     - yes
+   * - 38
+     - Dynamic range: the noise is spread evenly at about 0.5% a finger and the five nodes reach the 1% point together, so 60 dB within 1 mW is out of reach for this architecture at 1.08 V.
+     - high
+     - The row stays printed as unmet with out_of_reach in the lock. The power budget is spent on it: the ladder at 4, 6, 6, 6, 6 fingers and about 0.91 mW at tt, recorded as attempt 4 (see the note on the dynamic range).
+     - dr bench at every corner; power bench
+     - yes
+   * - 39
+     - A regulated PMOS cascode adds no headroom, and the loaded gain is short only at the lowest cutoff, where the PMOS side carries 89% of the loss in weak inversion.
+     - high
+     - Every unit PMOS cascode is 6.4u/2u a finger (twice W and L, same W/L), which raised the loaded gain at ss_hot from 36.2 to about 40 dB at the lowest cutoff. Its excess phase was taken on the ripple at ff_cold, and the lead resistor of the drawn int3 was retuned there.
+     - loaded integ rows at every corner and the crossings; channels bench at ff_cold
+     - yes
+   * - 40
+     - Drawn rows need an even finger count, and a unit-branch change and a scaling made apart would redraw int3 twice.
+     - high
+     - One even set, 4, 6, 6, 6, 6, chosen with the cascode on the schematic, and int3 redrawn once through its script at six fingers.
+     - power bench; integ rows; the int3 configuration's DRC, LVS and extraction
+     - yes
+   * - 41
+     - An amplitude loop settles in a fixed time, about five times more edges at 2.5 MHz than at 0.51 MHz, while the counter's watchdog and edge count allow 7 to 15 ignored edges.
+     - high
+     - Not built yet. The held test oscillation and the counter's wait come with it.
+     - not built yet (signoff/pending, negres_amplitude)
+     - no
+   * - 42
+     - Magic extracts one device a finger, so six drawn cells grow the circuit two to three times and the testcode transient with it.
+     - high
+     - Not built yet for the other cells. The CI time of each sign-off run is stated with its run.
+     - not built yet (signoff/pending, ladder_drawn)
+     - no
+   * - 43
+     - Drawing int3 cost 0.12 dB of ripple at tt after its lead resistor was retuned, and four more cells at that rate would take the ripple margin at ff_cold.
+     - high
+     - Not built yet for the other cells. int3 at six fingers was retuned at ff_cold and ss_hot with a 4u lead resistor (see the note on the int3 layout).
+     - not built yet (signoff/pending, ladder_drawn); channels bench at every corner
+     - partly

@@ -206,12 +206,11 @@ test model-deck {the model deck carries the fitted card and writes its response}
 
 test block-decks {the block decks write a table of each kind at every setting} -body {
     set block [block_deck header.spice cells.spice /run {0.6 0.4 0.1} {1 integ_term {cw 31.3u} {{xc ap lead cap_cmim w={cw} l={cw}}}}]
-    set drain [drain_deck header.spice cells.spice /run {0.6 0.4 0.1} {fingers 5}]
     list [llength [regexp -all -inline {wrdata /run/block_\w+_(?:node|output|capacitor1)\.dat} $block]] \
-        [llength [regexp -all -inline {wrdata /run/block_\w+_drain\.dat} $drain]] \
-        [regexp {\nx2 vdd 0 ap an o1p o1n o2p o2n vbp vbpc vcas vbb integ_l fingers=5\n} $drain] \
+        [llength [regexp -all -inline {wrdata /run/block_\w+_drain\.dat} $block]] \
+        [llength [regexp -all -inline {\nalter vo2p ac=0\.5\nalter vo2n ac=-0\.5\n} $block]] \
         [llength [regexp -all -inline {\n\.include build/nodesets/integ_keep\.inc\n} $block]]
-} -result {9 3 1 7}
+} -result {9 3 3 7}
 
 proc rounded_path {names voltages} {
     set path {}
