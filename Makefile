@@ -4,14 +4,14 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff layout nodesets model layout-png response recovery crossings headroom osc-amplitude settle settle-step flow schematic model-fit model-thd model-two-tone model-oscillation counter-benches pending clean
+.PHONY: all test unit signoff faults layout headroom nodesets model layout-png response recovery crossings headroom osc-amplitude settle settle-step flow schematic model-fit model-thd model-two-tone model-oscillation counter-benches pending clean
 
 all: rtl
 
 -include rtl/rtl.mk
 
 # the test command: own unit tests, then every sign-off configuration
-test: rtl unit signoff
+test: rtl unit signoff faults
 
 unit:
 	tclsh tests/run.tcl
@@ -22,6 +22,16 @@ signoff: layout nodesets model
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	tclsh tests/spec_table.tcl lpf build/signoff/lpf/spec/table.md signoff/pending signoff/lpf.limits.toml signoff/lpf.toml || status=1; \
 	exit $$status
+
+# the filter's planted faults, each on a patched copy, while signoff's own faults check cannot
+# run past its stopped spec check (the tool row in signoff/pending)
+FAULTS := $(shell sed -n 's/^patch = "\(.*\)"/\1/p' signoff/lpf.toml)
+
+faults: layout nodesets model rtl
+	@mkdir -p build/faults; status=0; \
+	for patch in $(FAULTS); do tclsh tests/faults/check.tcl $$patch > build/faults/$$(basename $$patch .patch).log 2>&1 & done; \
+	for patch in $(FAULTS); do wait -n || status=1; done; \
+	cat build/faults/*.log; exit $$status
 
 # magic exits 0 after a script error, so the written views are the check
 layout:

@@ -39,7 +39,7 @@ Ports
      - differential input current into node a1, common mode held at vref
    * - outp, outn
      - current out
-     - differential output current, 0 dB DC current gain, into a virtual ground
+     - differential output current into a virtual ground; DC current gain -1.2, -0.75 and -0.28 dB at the 0.51, 0.87 and 2.5 MHz settings at tt (channels bench, sign-off run of f4286b0)
    * - vctrl
      - analog in
      - tuning voltage, 0.1 to 1.0 V; the cutoff falls as vctrl rises

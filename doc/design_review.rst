@@ -64,7 +64,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 9
      - The ladder's common mode has the null (1, -1, 1, -1, 1), so the smallest common-mode conductance is 0.12 g.
      - medium
-     - Common-mode load at 0.5 g on int5.
+     - A common-mode load on int5, a diode and cross pair (0.5 g on the first ladder, 0.33 g on the ladder of 4, 6, 6, 6, 6 fingers), and one on int1.
      - loop benches; startup bench
      - yes
    * - 10

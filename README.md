@@ -13,35 +13,35 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run of revision 218f05a (`bash .ci/run` with an empty HOME, 2026-12-24, 25 minutes), at the corners tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout and the other blocks as schematics with estimated wire loads. The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
+The figures below come from the sign-off run of revision f4286b0 (`signoff run` on both configurations in the work tree, 2026-12-24), with the model rows from `signoff sim signoff/lpf.toml model` on 2a21e61 and the code and start-up rows from the clean-clone run named under them. The corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout (six fingers, 6.4u/2u PMOS cascodes) and the other blocks as schematics with estimated wire loads. Rows without a name in the specification are the project's own, in signoff/lpf.toml. The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
 
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
-| fc_min_tt, lowest cutoff (vctrl = 1.0 V) | at most 0.5 MHz | 0.349 MHz | | yes |
-| fc_max_tt, highest cutoff (vctrl = 0.1 V) | at least 2.5 MHz | 3.73 MHz | | yes |
-| fc_min, every corner | at most 0.5 MHz | 0.349 MHz | 0.412 MHz (ff_cold) | yes |
-| fc_max, every corner | at least 2.5 MHz | 3.73 MHz | 3.20 MHz (ss_hot) | yes |
-| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.73 MHz | | yes |
-| ripple_bt, ripple_dect, ripple_wcdma | at most 1.5 dB | 0.78, 0.94, 1.10 dB | 1.23 dB (wcdma, ff_cold) | yes |
-| att_bt, att_dect, att_wcdma, at 2 fc | at least 40 dB | 44.9, 45.7, 46.5 dB | 44.7 dB (bt, ss_hot) | yes |
-| ripple and attenuation under mismatch (eight seeds, tt) | as above | | 1.24 dB, 44.3 dB | yes |
-| integ_gain_lo, int3 at the lowest cutoff (extracted) | at least 36 dB | 47.3 dB | 42.6 dB (ss_hot) | yes |
-| integ_gain_hi, int3 at the highest cutoff (extracted) | at least 36 dB | 58.0 dB | 49.7 dB (ss_hot) | yes |
-| code_bt, test code against AC cutoff | +-5% | -2.4% | -4.6% (ff_cold) | yes |
-| code_dect | +-5% | -1.5% | -3.2% (ff_cold) | yes |
-| code_wcdma | +-5% | -0.3% | -2.1% (ff_cold) | yes |
-| osc_mc, test oscillation against 0.634 fc at 2.5 MHz, eight seeds | +-5% | -0.51% (no mismatch) | -1.03% (seed 5) | yes |
-| osc_open, the same with the source open | +-5% | -0.60% | -1.81% (ff_cold) | yes |
-| dr_wcdma, 2.5 MHz | at least 60 dB | 52.5 dB | 50.9 dB (ss_hot) | no |
-| power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.73 mW | | yes |
-| bias_pm_lo, bias_pm_hi | at least 45 deg | 107, 134 deg | 66 deg (hi, ss_cold) | yes |
-| cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 109, 58 deg | 51.6 deg (hi, ff_cold) | yes |
-| startup, settling after a 10 us supply ramp | at most 20 us | 9.9 us | 15.4 us (ss_hot) | yes |
-| model_bt, model_dect, model_wcdma, model cutoff against the transistors' | +-3% | +0.73, +0.69, +1.12% | +1.68% (wcdma, ss_hot) | yes |
+| fc_min_tt, fc_min, lowest cutoff (vctrl = 1.0 V) | at most 0.5 MHz | 0.347 MHz | 0.410 MHz (ff_cold) | yes |
+| fc_max_tt, fc_max, highest cutoff (vctrl = 0.1 V) | at least 2.5 MHz | 3.62 MHz | 3.17 MHz (ss_hot) | yes |
+| fc_max_3mhz (stretch) | at least 3.0 MHz | 3.62 MHz | | yes |
+| ripple_bt, ripple_dect, ripple_wcdma | at most 1.5 dB | 0.79, 0.91, 0.92 dB | 1.17 dB (wcdma, ss_hot) | yes |
+| att_bt, att_dect, att_wcdma, at 2 fc | at least 40 dB | 45.3, 45.9, 46.3 dB | 45.2 dB (bt, ss_hot) | yes |
+| ripple and attenuation under mismatch (eight seeds, tt) | as above | | 1.03 dB, 45.3 dB | yes |
+| DC current gain at the 0.51, 0.87 and 2.5 MHz settings (no row) | | -1.22, -0.75, -0.28 dB | -1.33, -0.85, -0.58 dB (ss_hot) | |
+| integ_gain_lo, int3 alone at the lowest cutoff (extracted) | at least 36 dB | 50.8 dB | 46.3 dB (ss_hot) | yes |
+| integ_gain_hi, int3 alone at the highest cutoff (extracted) | at least 36 dB | 61.7 dB | 61.5 dB (ss_cold) | yes |
+| gain_wcdma, int3 alone at the 2.5 MHz setting | at least 36 dB | 60.0 dB | 44.6 dB (ss_hot) | yes |
+| loaded_lo, loaded_hi, loaded_wcdma, int3 loaded as the ladder loads a3 | at least 36 dB | 45.1, 55.7, 54.1 dB | 40.4 dB (lo, ss_hot), 38.6 dB (wcdma, ss_hot) | yes |
+| osc_mc, test oscillation against 0.634 fc at 2.5 MHz, eight seeds | +-5% | | -0.71% (seed 4) | yes |
+| osc_open, the same with the source open | +-5% | -0.27% | -2.50% (ss_hot) | yes |
+| dr_wcdma, 2.5 MHz | at least 60 dB | 53.3 dB | 50.2 dB (ss_hot) | no |
+| power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.914 mW | | yes |
+| bias_pm_lo, bias_pm_hi | at least 45 deg | 128.6, 89.8 deg | 47.1 deg (hi, ss_cold) | yes |
+| bias_gain_lo, bias_gain_hi, bias_gain_wcdma, bias loop DC gain | at least 34 dB | 43.4, 54.4, 46.0 dB | 36.4 dB (lo, ss_hot) | yes |
+| step_pm_lo, step_pm_hi, step converter margin | at least 45 deg | 85.7, 69.5 deg | 58.9 deg (hi, ss_cold) | yes |
+| cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 114.6, 60.3 deg | 54.3 deg (hi, ff_cold) | yes |
+| model_bt, model_dect, model_wcdma, model cutoff against the transistors' | +-3% | -0.91, -0.92, -0.17% | -0.63% (dect, ff_cold) | yes |
 | counter_bench, counter codes around the model within one count | no failure | 0 failures | | yes |
 | counter_reset, unknown outputs after reset | none | 0 | | yes |
 | flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | at least 0 ns | 1.72, 1.89, 0.224, 0.121 ns | | yes |
 | flow_violations, DRC and antenna after routing | none | 0 | | yes |
+CODE_ROWS
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The design notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its four recorded attempts, the test-mode blocks, the counter, the operating point and the int3 layout.
 
@@ -51,7 +51,7 @@ Rows that are not met, and parts not built yet, are listed in signoff/pending wi
 |---|---|---|
 | vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
 | inp, inn | current in | differential input current into node a1; common mode held at vref, -2 to +2 uA per side from the source |
-| outp, outn | current out | differential output current, 0 dB DC current gain, into a virtual ground at 0.45 to 0.70 V |
+| outp, outn | current out | differential output current into a virtual ground at 0.45 to 0.70 V; DC current gain -1.2, -0.75 and -0.28 dB at the 0.51, 0.87 and 2.5 MHz settings at tt (channels bench, run of f4286b0) |
 | vctrl | analog in | tuning voltage, 0.1 to 1.0 V; the cutoff falls as vctrl rises |
 | iref | current in | 5 uA reference current into the pin |
 | test_en | digital in | 1 selects the test oscillator |
@@ -104,7 +104,7 @@ The tests (unit tests of the measurement scripts, of the nodeset generator and o
 
 `bash .ci/run` installs the Debian packages it uses and runs the same test command, then prints the pending list.
 
-Some benches stay outside the sign-off run, in benches/outside.toml, which adds them and three crossing corners to the sign-off configuration. `make osc-amplitude` runs the oscillation frequency against its amplitude at tt with the negres tail swept, and `make settle` prints the period of every osc_out edge after test_en rises at four corners, from which the counter's number of ignored edges is chosen. `make recovery` runs the bad inputs (vctrl at 0 V and at vdd, ten times the full-scale input, and test_en raised, each for 20 us) and prints the time the output takes to return to its undisturbed response. `make crossings` runs the tune, integ, startup, loops and osc benches at the crossings ff_hot_lv (ff, 1.08 V, 85 C), ss_hot_pb (ss with best-case passives) and ff_cold_pw (ff with worst-case passives). Their results are in the notes.
+Some benches stay outside the sign-off run, in benches/outside.toml, which adds them and three crossing corners to the sign-off configuration. `make osc-amplitude` runs the oscillation frequency against its amplitude at tt with the negres tail swept, and `make settle` prints the period of every osc_out edge after test_en rises at four corners, from which the counter's number of ignored edges is chosen. `make recovery` runs the bad inputs (vctrl at 0 V and at vdd, ten times the full-scale input, and test_en raised, each for 20 us) and prints the time the output takes to return to its undisturbed response. `make crossings` runs the tune, channels, integ, startup, loops and osc benches at the crossings ff_hot_lv (ff, 1.08 V, 85 C), ss_hot_pb (ss with best-case passives) and ff_cold_pw (ff with worst-case passives). `make headroom` prints VDS over VDSAT of every device of int3's unit branch at the three settings, with the node pair at vref and at the offset that 1.08 V admits, on the schematic core. Their results are in the notes.
 
 ## Layout of the repository
 

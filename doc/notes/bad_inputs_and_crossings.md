@@ -21,22 +21,25 @@ The overdrive case gave no figure. Its transient stopped with "timestep too smal
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at three crossings that the specification's ranges allow beyond the sign-off corners: ff_hot_lv (ff, 1.08 V, 85 C, best-case passives), ss_hot_pb (ss, 1.08 V, 85 C, best-case passives) and ff_cold_pw (ff, 1.32 V, -40 C, worst-case passives). Slow and cold is the sign-off corner ss_cold. The figures below come from `make crossings` on 2026-12-24 at revision 5421bc3, whose circuit is that of 0855baf and whose benches take their first operating point at vctrl = 1.0 V. The run took 10 minutes with three runs at a time.
+`make crossings` runs each block's shortest bench, and the channels bench, at three crossings that the specification's ranges allow beyond the sign-off corners: ff_hot_lv (ff, 1.08 V, 85 C, best-case passives), ss_hot_pb (ss, 1.08 V, 85 C, best-case passives) and ff_cold_pw (ff, 1.32 V, -40 C, worst-case passives). Slow and cold is the sign-off corner ss_cold. The figures below come from `make crossings` on revision f4286b0 (2026-12-24), with the ladder at 4, 6, 6, 6, 6 fingers, the 6.4u/2u PMOS cascodes and int3 extracted at six fingers. The run took 22 minutes with three runs at a time and a sign-off run beside it.
 
 | figure | ff_hot_lv | ss_hot_pb | ff_cold_pw | row |
 |---|---|---|---|---|
-| lowest / highest cutoff | 0.378 / 4.28 MHz | 0.362 / 3.87 MHz | 0.344 / 3.68 MHz | met |
-| int3 gain at the lowest / highest cutoff | 41.1 / 47.3 dB | 42.7 / 49.9 dB | no operating point, then 49.9 / 61.6 dB (below) | met |
-| start-up settling | 14.2 us | 14.3 us | 6.0 us | met |
-| bias loop margin, vctrl 0.1 / 1.0 V | 133.4 / 113.7 deg | 132.4 / 111.7 deg | 105.3 / 57.1 deg | met |
-| step-converter margin, vctrl 0.1 / 1.0 V | 91.8 / 70.8 deg | 87.8 / 72.3 deg | 72.6 / 39.8 deg | no row; listed |
-| input common-mode margin, vctrl 0.1 / 1.0 V | 129.1 / 60.4 deg | 127.4 / 71.1 deg | 97.0 / 52.1 deg | met |
-| test oscillation at the 2.5 MHz setting against 0.634 fc, 500 kohm / open | -2.44 / -2.64% | -3.39 / -3.61% | +0.36 / +0.34% | met |
-| a2 amplitude at the 2.5 MHz setting, 500 kohm / open | 122 / 139 mV | 102 / 118 mV | 101 / 114 mV | above 0.1 V; listed |
+| lowest / highest cutoff | 0.374 / 4.11 MHz | 0.363 / 3.80 MHz | 0.342 / 3.48 MHz | met |
+| ripple, 0.51 / 0.87 / 2.5 MHz | 0.74 / 0.95 / 1.21 dB | 0.83 / 0.91 / 0.97 dB | 0.74 / 0.80 / 1.00 dB | met |
+| attenuation at 2 fc, lowest | 45.1 dB | 45.2 dB | 45.3 dB | met |
+| DC gain, 0.51 / 0.87 / 2.5 MHz | -1.38 / -0.86 / -0.34 dB | -1.55 / -0.98 / -0.52 dB | -1.08 / -0.66 / -0.24 dB | no row |
+| int3 alone, lowest / highest cutoff / 2.5 MHz | 43.1 / 49.3 / 51.4 dB | 46.4 / 64.8 / 45.8 dB | 53.2 / 65.1 / 63.5 dB | met |
+| int3 loaded, lowest / highest cutoff / 2.5 MHz | 37.8 / 43.3 / 45.6 dB | 40.5 / 58.8 / 39.7 dB | 47.9 / 59.3 / 57.7 dB | met |
+| start-up settling, worst case | 50 us (test_en high, a3) | 12.8 us | 3.6 us | missed at ff_hot_lv; listed |
+| bias loop margin, vctrl 0.1 / 1.0 V | 117.2 / 124.6 deg | 111.4 / 121.2 deg | 103.2 / 39.0 deg | missed at ff_cold_pw; listed |
+| bias loop DC gain, vctrl 0.1 / 2.5 MHz / 1.0 V | 33.8 / 37.7 / 34.1 dB | 32.2 / 37.5 / 46.1 dB | 51.9 / 53.8 / 62.3 dB | missed at two crossings; listed |
+| step-converter margin, vctrl 0.1 / 1.0 V | 93.9 / 77.0 deg | 90.5 / 78.1 deg | 79.2 / 54.5 deg | met |
+| input common-mode margin, vctrl 0.1 / 1.0 V | 133.0 / 63.0 deg | 135.5 / 73.1 deg | 101.6 / 54.7 deg | met |
+| test oscillation at 2.5 MHz against 0.634 fc, 500 kohm / open | -2.14 / -2.32% | -4.05 / -4.41% | +0.83 / +0.82% | met |
+| a2 amplitude at 2.5 MHz, 500 kohm / open | 134 / 149 mV | 110 / 124 mV | 112 / 123 mV | above 0.1 V; listed |
 
-The previous run (2026-12-23) was made on int3 as extracted before its lead resistor was lengthened, before the four replica units a side with 32 pF on vcas and the stacked replica triode, and before the loops bench switched off the fixture's input drive. Against it the bias loop margin at vctrl = 0.1 V is now 105 to 133 deg (51 to 77 deg before), and the input common-mode margins are 52 deg or more (5 to 21 deg before), as at the sign-off corners since the input drive was switched off. Start-up settles later, in 14.2 and 14.3 us at the two hot crossings (10.9 and 12.0 us before) and in 6.0 us at ff_cold_pw (2.8 us before). No step-converter margin moved by more than 1 deg, and no test-oscillation error by more than 0.6%.
-
-The step converter's margin at ff_cold_pw and vctrl = 1.0 V (39.8 deg) is below the 45 degrees that the locked bias rows ask of the main loop. At ss_cold the loops bench gives 45.0 deg at the same end (`signoff sim signoff/lpf.toml loops --corner ss_cold --samples 0`, 2026-12-24), together with 103.0 / 66.0 deg for the bias loop and 95.8 / 54.2 deg for the input common-mode loop. No locked row holds the step converter, and the case is on the pending list.
+On the ladder before this revision (3, 5, 4, 4, 4 fingers, 3.2u/1u cascodes) the channels bench gave 1.56 dB of ripple at the 2.5 MHz setting at ff_hot_lv, 0.06 dB above the row, 1.11 dB at ss_hot_pb and 0.89 dB at ff_cold_pw (`signoff sim benches/outside.toml channels --samples 0`, one crossing a run, revision 0485ee0, 2026-12-24). The longer cascode and the retuned lead of int3 bring it to 1.21 dB. The step converter's margin at ff_cold_pw, 39.8 deg on the earlier bias block, is 54.5 deg with the converter at twice the current (note on the bias block). The bias loop's margin at vctrl = 1.0 V at ff_cold_pw fell from 57.1 to 39.0 deg with the larger replica cascodes, the test_en-high start-up case at ff_hot_lv does not settle within its record, and the bias loop's DC gain is short of 34 dB at ff_hot_lv and ss_hot_pb. These three stay on the pending list with their figures.
 
 ### No operating point for the integ bench at ff_cold_pw
 

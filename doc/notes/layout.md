@@ -10,7 +10,7 @@ The core is a grid of columns. Each column is one finger of one whole branch, st
 | booster | sg13_lv_nmos | 1.0 / 1.0 | g, t, s | above |
 | lower cascode | sg13_lv_nmos | 2.0 / 1.0 | t, vcas or vcas_n, s | below |
 | upper cascode | sg13_lv_nmos | 0.8 / 1.0 | output, g, t | above |
-| PMOS cascode | sg13_lv_pmos | 3.2 / 1.0 | output, vbpc, h | below |
+| PMOS cascode | sg13_lv_pmos | 6.4 / 2.0 | output, vbpc, h | below |
 | PMOS source | sg13_lv_pmos | 3.2 / 2.0 | h, vbp or vbp_n, vdd | above |
 | booster load | sg13_lv_pmos | 0.5 / 4.0 | g, vbb, vdd (k in branch 1) | below |
 | switch | sg13_lv_pmos | 0.5 / 1.0 | k, vbp_n, vdd | above |
@@ -19,11 +19,11 @@ The switch row holds fingers only in the columns of output branch 1 and its end 
 
 Every finger is its own single-finger cell, so all fingers of a row are the same cell in the same orientation. Between the rows lie channels of Metal2 buses, 0.3 um wide at a 1.2 um pitch, one for each net that the rows on either side bring into it. Each terminal reaches its bus in a Metal1 stub with one Via1. Where a stub from below and a stub of another net from above share a position, the lower stub's bus is placed lower in the channel, so the two never overlap. Nets on more than one channel and the capacitor nodes ap and an have Metal3 risers; the 27 risers stand one a column from the second column on.
 
-The capacitor is four quarters of side cap_side/2 in a row above the transistors, with the top plates on ap, lead, lead and ap. Each quarter's bottom plate reaches a Metal4 line for its node in a Metal5 tab, and its top plate in a TopMetal1 tab down to a TopVia1 pad clear of the bottom plate. The rppd resistor (2 um by 1.09 um, no guard ring, 'bar 0') stands between the top channel and the Metal4 lines, on the an riser: its lower end takes that riser through a Via2, and its upper end a Metal3 strap up to the lead line.
+The capacitor is four quarters of side cap_side/2 in a row above the transistors, with the top plates on ap, lead, lead and ap. Each quarter's bottom plate reaches a Metal4 line for its node in a Metal5 tab, and its top plate in a TopMetal1 tab down to a TopVia1 pad clear of the bottom plate. The rppd resistor (2 um by 4 um, no guard ring, 'bar 0') stands between the top channel and the Metal4 lines, on the an riser: its lower end takes that riser through a Via2, and its upper end a Metal3 strap up to the lead line.
 
 Substrate taps and NWell taps stand in tap columns at both ends of every row and after every four branch columns, within the 20 um that latch-up rules LU.a and LU.b allow at the 5.8 um pitch. One NWell covers all four PMOS rows. The pitch is set by the 4 um booster load.
 
-With four fingers a unit branch and a 47.8 um capacitor the core is 249.4 um by 148.2 um (36954 um2), with 43 columns at a pitch of 5.8 um.
+With six fingers a unit branch and a 58.5 um capacitor the core is 58329 um2 (sign-off run of f4286b0 on the int3 configuration, 2026-12-24), with 63 columns. The script drew the six-finger core with the 6.4u/2u PMOS cascode from its size variables alone, and it passed DRC and LVS on the first run.
 
 | port | layer | place |
 |---|---|---|
@@ -38,7 +38,7 @@ Every port label sits at the left end of its bus.
 
 The triode columns are in common centroid along the row. The left half takes the eight triode devices in turn, alternating between the two halves of the pair, each for half its fingers, and the right half is its mirror image. Every triode device, and with them both halves of the pair, therefore has its centroid at the centre of the row. All fingers have their drain on the same side, so the current runs the same way in every finger. A dummy column with every terminal on the rail ends each row on both sides. The capacitor quarters are in the order ABBA, so ap and lead each carry the top plate of two quarters and the bottom plate of the other two.
 
-Magic's extraction (capacitance only) gives 2051 fF of wiring capacitance in all. The integrating nodes carry 185.3 fF (ap) and 102.3 fF (an), and lead 65.1 fF. To vss they have 88.2, 56.4 and 27.7 fF, so ap has about as much to vss as an and lead together. Between ap and an lie 14.8 fF, and 37.1 fF between ap and lead, across the resistor. ap also has 13.1 fF to tdp and 12.3 fF to hdn, which an does not match: in the channel over the lower cascodes its bus lies between tdp and vss and an's between vss and the channel's edge, and in the channel over the PMOS cascodes no balanced place meets the stub rule. Each output node (o1p and the like) carries about 76 fF, half of it to the t and h nodes of its own branch and of one other, and each booster gate node about 110 fF.
+Magic's extraction (capacitance only) gives 3054 fF of wiring capacitance in all at six fingers (2051 fF at four). The node figures below were taken at four fingers and were not taken again. The integrating nodes carry 185.3 fF (ap) and 102.3 fF (an), and lead 65.1 fF. To vss they have 88.2, 56.4 and 27.7 fF, so ap has about as much to vss as an and lead together. Between ap and an lie 14.8 fF, and 37.1 fF between ap and lead, across the resistor. ap also has 13.1 fF to tdp and 12.3 fF to hdn, which an does not match: in the channel over the lower cascodes its bus lies between tdp and vss and an's between vss and the channel's edge, and in the channel over the PMOS cascodes no balanced place meets the stub rule. Each output node (o1p and the like) carries about 76 fF, half of it to the t and h nodes of its own branch and of one other, and each booster gate node about 110 fF.
 
 These design failures came up while the core was drawn, each with its fix.
 
@@ -96,3 +96,16 @@ With the extracted core in the ladder, on the same revision and date (the schema
 tests/faults/cross_gate.patch changes one entry of the column order so that the n half's cross triode fingers have their gates on an instead of ap. `signoff run signoff/integ.toml --only faults` applies it, remakes the layout with `make layout`, and LVS must fail.
 
 The unit branch's finger count must stay even, since the triode row is mirrored finger by finger. ap still couples to tdp and hdn where an has no match, and the buses of a channel still run the whole width even for nets that use only part of it.
+
+Lead resistor at six fingers. The lead resistor was set on the extracted six-finger core with the channels bench at ff_cold, then checked at ss_hot and tt (`signoff sim signoff/lpf.toml channels --samples 0` on scratch copies with the length changed in the script and the schematic together, 2026-12-24). The schematic core gives 0.90, 0.98 and 1.02 dB at ff_cold and 1.32 dB at the 2.5 MHz setting at ss_hot.
+
+| lead length | ff_cold, 0.51 / 0.87 / 2.5 MHz | ss_hot, 2.5 MHz |
+|---|---|---|
+| 1.6 um | 0.91 / 1.14 / 1.36 dB | not run |
+| 2.05 um (the four-finger time constant) | 0.90 / 1.11 / 1.27 dB | not run |
+| 2.6 um | 0.88 / 1.08 / 1.16 dB | not run |
+| 3.2 um | 0.85 / 1.04 / 1.05 dB | not run |
+| 4.0 um, kept | 0.83 / 0.98 / 0.94 dB | 1.18 dB |
+| 5.0 um | not run | 1.28 dB |
+
+With 4 um the sign-off run of f4286b0 gives 0.79, 0.91 and 0.92 dB at tt, and its worst, 1.17 dB, at ss_hot at the 2.5 MHz setting.
