@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test unit signoff faults layout headroom nodesets model layout-png response recovery crossings headroom osc-amplitude settle settle-step flow schematic model-fit model-thd model-two-tone model-oscillation counter-benches pending clean
+.PHONY: all test unit signoff faults layout nodesets model layout-png response recovery crossings headroom osc-amplitude settle settle-step flow schematic model-fit model-thd model-two-tone model-oscillation counter-benches pending clean
 
 all: rtl
 

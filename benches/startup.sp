@@ -69,7 +69,9 @@ foreach case ramp_hi ramp_lo iref_late test_mode
 end
 
 * the transients start from zero as a dead circuit does, with no operating point at zero
-* supply, which gmin and source stepping failed at ss_cold
+* supply, which gmin and source stepping failed at ss_cold. The step is held to 10 ns, because
+* at ff_cold the ramps stopped with "timestep too small" at inp about 6.1 us in, with vdd near
+* 0.8 v, on the free step, on 20 ns, with reltol 1e-3 and with rshunt
 save inp inn xlpf.a2p xlpf.a2n xlpf.a3p xlpf.a3n xlpf.a4p xlpf.a4n xlpf.a5p xlpf.a5n xlpf.vcas xlpf.vbp xlpf.xbias.step_out
 let const.case_k = 0
 foreach case ramp_hi ramp_lo iref_late test_mode
@@ -80,7 +82,7 @@ foreach case ramp_hi ramp_lo iref_late test_mode
   reset
   alter vctl dc=const.case_vctrl[const.case_k]
   let value = const.case_stop[const.case_k]
-  tran 20n $&value uic
+  tran 20n $&value 0 10n uic
   let a1 = (v(inp) + v(inn)) / 2
   let a2 = (v(xlpf.a2p) + v(xlpf.a2n)) / 2
   let a3 = (v(xlpf.a3p) + v(xlpf.a3n)) / 2

@@ -137,3 +137,7 @@ After the bias block was rebuilt around the replica pair, the same bench gave 31
 The pull-up speeds the start but does not keep the chip alive. With its gate on vdd, in a scratch copy of the circuit of 89b792d with 400 us records at vctrl = 1.0 V (2026-12-24), the bias still started from the OTA's starved tail: vbp left the supply and the loop snapped into place about 34 us after the ramp at ss_cold, and within 5 us at ss_hot. The planted fault for the start-up row (tests/faults/dead_bias.patch) therefore puts the pull-up's drain on vbp instead of vcas. While the sense node is low the pull-up then holds vbp at the supply against the replica, which keeps the sense node low, and the block stays dead. At the end of the 60 us records of ramp_hi, vbp sat at 0.91 to 1.25 V, vcas at 0.19 to 0.26 V and a2 within 5 mV of ground at the four corners. The operating point is that of the unbroken circuit, since the pull-up is off there. In a copy of 89b792d with the patch applied (and the start-up deck of 32da2d8 at all corners but tt), `signoff sim signoff/lpf.toml startup --corner CORNER --samples 0` printed settle_us = 50 at tt, ss_cold, ss_hot and ff_cold, with 24 signals named on stderr at each corner (2026-12-24).
 
 The fixture's supply stays a plain DC source. With a PWL supply in the shared fixture, the transient operating point that ngspice falls back on failed at ss_cold in the channels search, so the ramp lives in the start-up deck alone.
+
+### Start-up transient at ff_cold on the ladder of six fingers
+
+In the sign-off run of f4286b0 the startup bench gave no figure at ff_cold: three of its four transients stopped with "timestep too small" at inp about 6.1 us into the supply ramp, with vdd near 0.8 V, and only the case with iref 20 us late finished. On the bias branch before the ladder's new fingers and cascodes it had finished. The case at vctrl = 1.0 V alone (`signoff sim signoff/lpf.toml startup --corner ff_cold --samples 0` on scratch copies, 2026-12-24) stopped in the same way with a 20 ns maximum step, with reltol 1e-3 and with rshunt = 1e12, and finished with maximum steps of 5 and 10 ns. The bench now holds the step to 10 ns, which takes about 2 minutes a case at ff_cold against 3 with 5 ns. The cause at inp was not traced.
