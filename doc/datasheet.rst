@@ -108,7 +108,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 Results
 -------
 
-The extracted column and the worst corner come from the clean-clone sign-off run of revision 218f05a (2026-12-24, 25 minutes), which gave the figures of the run of 507457d to the digits shown except the start-up settling, in which every filter bench simulates int3 extracted and the other blocks as schematics with estimated wire loads. The schematic column comes from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0 --schematic` on the same revision (2026-12-24), with int3 as its schematic too. The model column comes from the model bench (the note on the model), which compares the Verilog-A model with the transistor ladder at each corner.
+The extracted columns come from the sign-off run of revision f4286b0 (`signoff run` on both configurations in the work tree, 2026-12-24), in which every filter bench simulates int3 extracted at six fingers and the other blocks as schematics with estimated wire loads. The schematic column comes from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0 --schematic` on revision 2a21e61, whose circuit is the same, with int3 as its schematic too. The model column comes from the model bench at tt on 2a21e61 (`signoff sim signoff/lpf.toml model --corner tt --samples 0`), which compares the Verilog-A model with the transistor ladder, and its worst corner from the same bench at the four corners. The start-up and test-code rows come from the clean-clone run named in the README, since the run of f4286b0 gave no figure for them. An empty cell was not simulated in that view.
 
 .. list-table::
    :header-rows: 1
@@ -123,100 +123,112 @@ The extracted column and the worst corner come from the clean-clone sign-off run
    * - lowest cutoff (vctrl = 1.0 V)
      - at most 0.5 MHz
      -
-     - 0.357 MHz
-     - 0.349 MHz
-     - 0.412 MHz (ff_cold)
+     - 0.355 MHz
+     - 0.347 MHz
+     - 0.410 MHz (ff_cold)
    * - highest cutoff (vctrl = 0.1 V)
      - at least 2.5 MHz
      -
-     - 3.76 MHz
-     - 3.73 MHz
-     - 3.20 MHz (ss_hot)
+     - 3.64 MHz
+     - 3.62 MHz
+     - 3.17 MHz (ss_hot)
    * - ripple, 0.51 / 0.87 / 2.5 MHz
      - at most 1.5 dB
      -
-     - 0.78 / 0.83 / 0.98 dB
-     - 0.78 / 0.94 / 1.10 dB
-     - 1.23 dB (2.5 MHz, ff_cold); 1.24 dB under mismatch
+     - 0.81 / 0.90 / 1.15 dB
+     - 0.79 / 0.91 / 0.92 dB
+     - 1.17 dB (2.5 MHz, ss_hot); 1.03 dB under mismatch
    * - attenuation at 2 fc, 0.51 / 0.87 / 2.5 MHz
      - at least 40 dB
      -
-     - 44.9 / 45.6 / 46.2 dB
-     - 44.9 / 45.7 / 46.5 dB
-     - 44.7 dB (0.51 MHz, ss_hot); 44.3 dB under mismatch
-   * - int3 DC gain, lowest / highest cutoff
+     - 45.3 / 45.8 / 46.0 dB
+     - 45.3 / 45.9 / 46.3 dB
+     - 45.2 dB (0.51 MHz, ss_hot); 45.3 dB under mismatch
+   * - DC current gain, 0.51 / 0.87 / 2.5 MHz
+     -
+     -
+     - -1.24 / -0.76 / -0.28 dB
+     - -1.22 / -0.75 / -0.28 dB
+     - -1.33 / -0.85 / -0.58 dB (ss_hot)
+   * - int3 alone, DC gain, lowest / highest cutoff / 2.5 MHz
      - at least 36 dB
      -
-     - 47.3 / 58.0 dB
-     - 47.3 / 58.0 dB
-     - 42.6 / 49.7 dB (ss_hot)
-   * - test code error, 0.51 / 0.87 / 2.5 MHz
-     - +-5%
+     - 50.7 / 61.7 / 60.0 dB
+     - 50.8 / 61.7 / 60.0 dB
+     - 46.3 dB (lowest, ss_hot), 44.6 dB (2.5 MHz, ss_hot)
+   * - int3 loaded as in the ladder, lowest / highest cutoff / 2.5 MHz
+     - at least 36 dB
      -
-     - -3.3 / -2.3 / -1.2%
-     - -2.4 / -1.5 / -0.3%
-     - -4.6 / -3.2 / -2.1% (ff_cold)
+     - 45.1 / 55.7 / 54.1 dB
+     - 45.1 / 55.7 / 54.1 dB
+     - 40.4 dB (lowest, ss_hot), 38.6 dB (2.5 MHz, ss_hot)
    * - test oscillation over 0.634 fc, 2.5 MHz, 500 kohm / open
      - +-5%
      -
-     - -0.89 / -0.98%
-     - -0.51 / -0.60%
-     - -1.79 / -1.81% (ff_cold); -1.03% under mismatch
+     - -0.35 / -0.43%
+     - -0.19 / -0.27%
+     - -2.50% open (ss_hot); -0.71% under mismatch
+   * - a2 amplitude of the test oscillation, 2.5 MHz, 500 kohm / open
+     -
+     -
+     - 122 / 135 mV
+     - 120 / 134 mV
+     -
    * - dynamic range, 2.5 MHz
      - at least 60 dB
      -
-     - 52.5 dB
-     - 52.5 dB
-     - 50.9 dB (ss_hot), not met
+     - 53.3 dB
+     - 53.3 dB
+     - 50.2 dB (ss_hot), not met
+   * - full scale at 1% THD, output rms, 2.5 MHz
+     -
+     -
+     - 12.6 uA
+     - 12.9 uA
+     -
    * - power, 2.5 MHz
      - at most 1 mW
      -
-     - 0.72 mW
-     - 0.73 mW
+     - 0.908 mW
+     - 0.914 mW
      -
    * - bias loop phase margin, vctrl 0.1 / 1.0 V
      - at least 45 deg
      -
-     - 107 / 134 deg
-     - 107 / 134 deg
-     - 66 deg (1.0 V, ss_cold)
+     - 128.5 / 89.9 deg
+     - 128.6 / 89.8 deg
+     - 47.1 deg (1.0 V, ss_cold)
+   * - bias loop DC gain, vctrl 0.1 V / 2.5 MHz / 1.0 V
+     - at least 34 dB
+     -
+     - 43.4 / 46.0 / 54.4 dB
+     - 43.4 / 46.0 / 54.4 dB
+     - 36.4 dB (0.1 V, ss_hot)
+   * - step converter phase margin, vctrl 0.1 / 1.0 V
+     - at least 45 deg
+     -
+     - 85.7 / 69.5 deg
+     - 85.7 / 69.5 deg
+     - 58.9 deg (1.0 V, ss_cold)
    * - input common-mode loop phase margin, vctrl 0.1 / 1.0 V
      - at least 45 deg
      -
-     - 107 / 58 deg
-     - 109 / 58 deg
-     - 51.6 deg (1.0 V, ff_cold)
-   * - settling after a 10 us supply ramp
-     - at most 20 us
-     -
-     - 9.9 us
-     - 9.9 us
-     - 15.4 us (ss_hot)
+     - 112.3 / 60.3 deg
+     - 114.6 / 60.3 deg
+     - 54.3 deg (1.0 V, ff_cold)
    * - model cutoff against the transistors', 0.51 / 0.87 / 2.5 MHz
      - +-3%
-     - +0.73 / +0.69 / +1.12%
+     - -0.91 / -0.92 / -0.17%
      -
      -
-     - +1.68% (2.5 MHz, ss_hot)
-   * - full scale at 1% THD of a 500 kHz input, output rms, 2.5 MHz setting
-     -
-     - 6.0 uA
-     - 10.0 uA
-     - 10.1 uA
-     - 7.8 uA (ff_cold)
-   * - test oscillation over 0.634 fc, 2.5 MHz, 500 kohm
-     - +-5%
-     - -2.46%
-     -
-     - -0.51%
-     -
+     - +1.56% (2.5 MHz, ss_hot)
 
-The model column comes from the model bench at tt and at the four corners (`signoff sim signoff/lpf.toml model --corner CORNER --samples 0`, 2026-12-24) and from the model's long records (`make model-thd model-oscillation`, 2026-12-24), with the parameters that the bench fitted at the 2.5 MHz setting at tt. The model is fitted on the small-signal response, so its range limit is not a fit of the transistors' third-order term and its THD is worse than theirs, and its negative-conductance parameters are design values that were not fitted. An empty cell was not simulated in that view. The dynamic range stays short of its limit after three recorded attempts (the note on the dynamic range). With int3 as its schematic the integ bench gives 42.6 and 49.7 dB at ss_hot (`signoff sim signoff/lpf.toml integ --corner ss_hot --samples 0 --schematic`, 2026-12-24), the same as the extracted core to 0.01 dB.
+The schematic core carries the 4 um lead resistor that was set on the extracted core, so its ripple at the 2.5 MHz setting is higher than the extracted one's (the note on the int3 layout). The model's long records (`make model-thd model-two-tone model-oscillation`) were not run again on this revision. The dynamic range stays short of its limit after four recorded attempts (the note on the dynamic range). The crossings are in the note on bad inputs and crossings.
 
 Response and tuning
 -------------------
 
-The response at the three channel settings, tt, 2 uA of common-mode current into each input and the load at 0.45 V (channels bench, clean-clone sign-off run of 507457d):
+The response at the three channel settings, tt, 2 uA of common-mode current into each input and the load at 0.45 V (channels bench, clean-clone sign-off run of 507457d, on the ladder before the six-finger revision):
 
 .. image:: response.png
 
@@ -227,7 +239,7 @@ The cutoff against vctrl at every corner (tune bench, `signoff sim signoff/lpf.t
 Noise and linearity
 -------------------
 
-The output noise current density at the 2.5 MHz setting, tt, with the share of each device class in the noise integrated from 10 kHz to the cutoff (dr bench, clean-clone sign-off run of 507457d). ngspice's devices are silent in transient, so the noise is from .noise alone.
+The output noise current density at the 2.5 MHz setting, tt, with the share of each device class in the noise integrated from 10 kHz to the cutoff (dr bench, clean-clone sign-off run of 507457d, on the ladder before the six-finger revision). ngspice's devices are silent in transient, so the noise is from .noise alone.
 
 .. image:: noise.png
 
