@@ -206,14 +206,19 @@ proc record {path} {
     return [list [measure::column $rows 0] [measure::column $rows 1]]
 }
 
-proc cutoff_found {folder} {
-    set path [file join $folder osc_cutoff.dat]
+proc read_words {path} {
     if {![file exists $path]} {
         error "missing data file $path"
     }
     set channel [open $path]
     set words [string trim [read $channel]]
     close $channel
+    return $words
+}
+
+proc cutoff_found {folder} {
+    set path [file join $folder osc_cutoff.dat]
+    set words [read_words $path]
     if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
         error "unparsed cutoff in $path: $words"
     }
@@ -313,12 +318,7 @@ proc saturation_limit {offsets ratios} {
 # device's figure is the lower of its p and n sides
 proc headroom {folder} {
     set path [file join $folder headroom_swing.dat]
-    if {![file exists $path]} {
-        error "missing data file $path"
-    }
-    set channel [open $path]
-    set words [string trim [read $channel]]
-    close $channel
+    set words [read_words $path]
     if {[llength $words] != 6} {
         error "unparsed offsets in $path: $words"
     }

@@ -228,18 +228,18 @@ The schematic core carries the 4 um lead resistor that was set on the extracted 
 Response and tuning
 -------------------
 
-The response at the three channel settings, tt, 2 uA of common-mode current into each input and the load at 0.45 V (channels bench, clean-clone sign-off run of 507457d, on the ladder before the six-finger revision):
+The response at the three channel settings, tt, 2 uA of common-mode current into each input and the load at 0.45 V (channels bench, sign-off run of f4286b0):
 
 .. image:: response.png
 
-The cutoff against vctrl at every corner (tune bench, `signoff sim signoff/lpf.toml tune --corner CORNER --samples 0` on ea5f6b8, 2026-12-24). The dashed lines mark the three channel cutoffs.
+The cutoff against vctrl at every corner (tune bench, sign-off run of f4286b0, 2026-12-24). The dashed lines mark the three channel cutoffs.
 
 .. image:: tuning.png
 
 Noise and linearity
 -------------------
 
-The output noise current density at the 2.5 MHz setting, tt, with the share of each device class in the noise integrated from 10 kHz to the cutoff (dr bench, clean-clone sign-off run of 507457d, on the ladder before the six-finger revision). ngspice's devices are silent in transient, so the noise is from .noise alone.
+The output noise current density at the 2.5 MHz setting, tt, with the share of each device class in the noise integrated from 10 kHz to the cutoff (dr bench, sign-off run of f4286b0). ngspice's devices are silent in transient, so the noise is from .noise alone.
 
 .. image:: noise.png
 

@@ -12,11 +12,19 @@ proc read_text {path} {
     return $text
 }
 
+# the text of every [[kind]] block of a configuration, up to the next table
+proc blocks {text kind} {
+    set found {}
+    foreach block [lrange [split [string map [list "\[\[$kind\]\]" \x01] $text] \x01] 1 end] {
+        lappend found [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+    }
+    return $found
+}
+
 # name and about of every [[spec]] block of a configuration's text
 proc spec_rows {text} {
     set rows {}
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+    foreach block [blocks $text spec] {
         if {![regexp -line {^name = "([^"]+)"} $block -> name]} {
             error "a spec block has no name"
         }

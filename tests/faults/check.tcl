@@ -2,20 +2,11 @@
 # the locked out_of_reach records (the tool row in signoff/pending): the patch is applied to a copy
 # of the tracked files, and the bench of the row it names must miss that row at tt
 
-proc read_text {path} {
-    if {![file exists $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] .. spec_table.tcl]
 
 # fails and build of the [[fault]] block with this patch
 proc fault_entry {text patch} {
-    foreach block [lrange [split [string map {"\[\[fault\]\]" \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+    foreach block [blocks $text fault] {
         if {[regexp -line {^patch = "([^"]+)"} $block -> path] && $path eq $patch} {
             if {![regexp -line {^fails = "spec:([^"]+)"} $block -> row]} {
                 error "the fault $patch names no spec row"
@@ -31,7 +22,7 @@ proc fault_entry {text patch} {
 # bench of a row, from its figure BENCH.NAME in any of the configurations
 proc row_bench {texts row} {
     foreach text $texts {
-        foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        foreach block [blocks $text spec] {
             if {[regexp -line "^name = \"$row\"" $block] && [regexp -line {^figure = "([a-z_]+)\.} $block -> bench]} {
                 return $bench
             }

@@ -36,7 +36,7 @@ The figures below come from the sign-off run of revision f4286b0 (`signoff run` 
 | bias_gain_lo, bias_gain_hi, bias_gain_wcdma, bias loop DC gain | at least 34 dB | 43.4, 54.4, 46.0 dB | 36.4 dB (lo, ss_hot) | yes |
 | step_pm_lo, step_pm_hi, step converter margin | at least 45 deg | 85.7, 69.5 deg | 58.9 deg (hi, ss_cold) | yes |
 | cmfb_pm_lo, cmfb_pm_hi | at least 45 deg | 114.6, 60.3 deg | 54.3 deg (hi, ff_cold) | yes |
-| model_bt, model_dect, model_wcdma, model cutoff against the transistors' | +-3% | -0.91, -0.92, -0.17% | -0.63% (dect, ff_cold) | yes |
+| model_bt, model_dect, model_wcdma, model cutoff against the transistors' | +-3% | -0.91, -0.92, -0.17% | +1.56% (wcdma, ss_hot) | yes |
 | counter_bench, counter codes around the model within one count | no failure | 0 failures | | yes |
 | counter_reset, unknown outputs after reset | none | 0 | | yes |
 | flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | at least 0 ns | 1.72, 1.89, 0.224, 0.121 ns | | yes |
@@ -98,7 +98,7 @@ The datasheet's plots, from the spec folder of a sign-off run:
 
     tclsh doc/plots.tcl build/signoff/lpf/spec
 
-The tests (unit tests of the measurement scripts, of the nodeset generator and of the counter, the layout and the benches' nodesets, then `signoff run` on every configuration in signoff/):
+The tests (unit tests of the measurement scripts, of the nodeset generator and of the counter, the layout and the benches' nodesets, then `signoff run` on every configuration in signoff/, a read of signoff's own table of the filter's rows, and the filter's planted faults on patched copies with `make faults`):
 
     make test
 
@@ -118,5 +118,5 @@ Some benches stay outside the sign-off run, in benches/outside.toml, which adds 
 | flow/ | the counter's stock-flow script, its configuration, constraints and report reader |
 | xschem/ | the filter's symbol, whose netlist includes circuits/lpf.spice, its testbench schematic and the check against the plain deck |
 | signoff/ | the sign-off configurations (the filter, and the drawn int3 core alone), the copies of the locked limits, and the pending list |
-| tests/ | unit tests of the measurement scripts, of the nodeset generator, of the model, flow and xschem checks and of the counter, and the planted faults |
+| tests/ | unit tests of the measurement scripts, of the nodeset generator, of the model, flow and xschem checks and of the counter, the planted faults, and the two stand-ins for signoff's spec and faults checks (spec_table.tcl, faults/check.tcl) while those stop on the locked out_of_reach records |
 | doc/ | the datasheet with its plots and their script, the design review table, the design-failure notes, and the layout picture with its script |

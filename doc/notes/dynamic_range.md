@@ -51,4 +51,4 @@ The full scale rose by 1.28 times where the weights rose by 1.2 to 1.5, so a2, s
 
 ## Result
 
-The row stays unmet. The best recorded figure is 54.0 dB at tt (attempt 2, at 0.89 mW, on the earlier ladder), and the product's figure is 53.3 dB at tt on the schematic (attempt 4). Closing 7 dB within 1 mW would need a branch with much less noise per unit of g than a cascoded PMOS current source, which this architecture does not have.
+The row stays unmet. The best recorded figure is 54.0 dB at tt (attempt 2, at 0.89 mW, on the earlier ladder), and the product's figure is 53.3 dB at tt on the schematic (attempt 4). With int3 extracted at six fingers the sign-off run of f4286b0 (2026-12-24) gives 53.3, 53.4, 50.2 and 51.8 dB at tt, ss_cold, ss_hot and ff_cold. Closing 7 dB within 1 mW would need a branch with much less noise per unit of g than a cascoded PMOS current source, which this architecture does not have.

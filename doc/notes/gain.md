@@ -33,6 +33,20 @@ The gain figures are from `signoff sim signoff/lpf.toml integ --corner ss_hot` o
 
 In the ladder, int2's second output branch and int4's first also drain into a3, so the node carries the output conductance of 17 fingers of stack where int3 alone has 8. The integ bench measures int3 alone, as the locked rows hold it, and int3 with copies of int2 and int4 as lpf instantiates them (same fingers, capacitors and polarity, their own nodes held at vref), at both ends of the control range and at the control voltage of the 2.5 MHz setting. tests/integ.test fails when the bench's loads no longer match the instances that drain into a3 in lpf. The bench finds the 2.5 MHz setting on the whole filter with the channels search at 1% tolerance, and every operating point of its fixture starts from nodesets copied from the whole filter at the same control voltage (the seed file that benches/nodesets.tcl writes for the fixture integ_gain).
 
+On the present ladder (4, 6, 6, 6, 6 fingers, 6.4u/2u PMOS cascodes, int3 extracted at six fingers) the a3 node carries 24 fingers of stack where int3 alone has 12, twice the loss. The sign-off run of f4286b0 (2026-12-24) and `make crossings` on the same revision give:
+
+| corner | int3 alone, lowest / highest cutoff / 2.5 MHz | loaded, lowest / highest cutoff / 2.5 MHz |
+|---|---|---|
+| tt | 50.77 / 61.68 / 60.04 dB | 45.09 / 55.73 / 54.12 dB |
+| ss_cold | 50.79 / 61.52 / 58.64 dB | 44.83 / 55.52 / 52.63 dB |
+| ss_hot | 46.32 / 71.48 / 44.58 dB | 40.41 / 65.57 / 38.57 dB |
+| ff_cold | 53.25 / 65.02 / 62.41 dB | 47.90 / 59.18 / 56.65 dB |
+| ff_hot_lv (crossing) | 43.13 / 49.30 / 51.40 dB | 37.76 / 43.35 / 45.56 dB |
+| ss_hot_pb (crossing) | 46.41 / 64.81 / 45.76 dB | 40.50 / 58.83 / 39.75 dB |
+| ff_cold_pw (crossing) | 53.24 / 65.14 / 63.45 dB | 47.90 / 59.30 / 57.66 dB |
+
+The worst loaded figure at the sign-off corners is 38.6 dB at the 2.5 MHz setting at ss_hot, where the upper NMOS cascode sits at the edge of saturation (headroom table below), and at the crossings 37.8 dB at the lowest cutoff at ff_hot_lv. The table that follows is the first run of the bench, on the ladder before this revision (3, 5, 4, 4, 4 fingers, 3.2u/1u cascodes).
+
 | corner | vctrl, 2.5 MHz | int3 alone, lowest / highest cutoff / 2.5 MHz | loaded, lowest / highest cutoff / 2.5 MHz |
 |---|---|---|---|
 | tt | 0.1410 V | 47.30 / 58.01 / 56.18 dB | 40.99 / 51.52 / 49.71 dB |

@@ -45,7 +45,7 @@ The defaults of the branch and capacitor parameters are the model bench's fit at
 
 ## Parameters from the int3 block
 
-The model bench (`command = "tclsh benches/model.tcl"`) finds the control voltage of each channel setting with the shared search on the transistor ladder, in the ladder's own fixture (500 kohm and 0.5 pF source, +2 uA of common-mode current, loads at 0.55 V), and takes the ladder's AC response there. At the same control voltages it runs int3 at its ladder sizes with the bias block, its node held at vref by a DC servo and its drains held by sources, as the integ bench does, with the other integrators' capacitors and their lead resistors beside it, and int2 at its ladder sizes in a deck of its own with its drains driven. From these AC runs it takes, at each setting:
+The model bench (`command = "tclsh benches/model.tcl"`) finds the control voltage of each channel setting with the shared search on the transistor ladder, in the ladder's own fixture (500 kohm and 0.5 pF source, +2 uA of common-mode current, loads at 0.55 V), and takes the ladder's AC response there. At the same control voltages it runs int3 at its ladder sizes with the bias block, its node held at vref by a DC servo and its drains held by sources, as the integ bench does, with the other integrators' capacitors and their lead resistors beside it, and in the same deck drives the drains of int3's second output branch, the unit that int2's and int4's branches into a3 share. From these AC runs it takes, at each setting:
 
 | parameter | taken from |
 |---|---|
@@ -53,7 +53,7 @@ The model bench (`command = "tclsh benches/model.tcl"`) finds the control voltag
 | tau | the phase of that transconductance at the cutoff, as a first-order lag |
 | loss | the node conductance at 1 kHz, over the two branch weights of the diode and cross stack |
 | vlim | int3's supply current over its eight branches of weight 1.2 and over g; the booster loads are counted in it |
-| c3 | the node capacitance of int3 at the cutoff, with the drains of int2's and int4's output branches (from int2's drain admittance at the cutoff) and the wire load that circuits/lpf.spice puts on a3 |
+| c3 | the node capacitance of int3 at the cutoff, with the drains of int2's and int4's output branches (from the drain admittance of int3's second output branch at the cutoff) and the wire load that circuits/lpf.spice puts on a3 |
 | c1, c2, c4, c5 | c3 in the ratios of the ladder's element values times the node weights; c1 less the source's 0.5 pF per side, which the fixture adds |
 | lead3 | the real part of int3's node admittance at the cutoff, less its conductance |
 | lead1, lead2, lead4, lead5 | each capacitor and its lead resistor alone, at the sizes in circuits/lpf.spice |
@@ -136,3 +136,7 @@ Two tones of equal amplitude at 1.0 and 1.1 MHz, with third-order products at 0.
 | 8 uA | 15.1, 14.7 uA | 2019, 2895 nA | -14.1 dBc | 18.0 uA |
 
 In test mode, with test_en rising at 2 us, the model oscillates at 1.5658 MHz over the last 12 periods of 40 us, against 0.634 times its own cutoff of 2.532 MHz, so it runs 2.46% slow. The osc bench puts the transistor oscillation at -0.52% at tt, so the model's test loop is a little slower. Its negres parameters are design values and were not fitted.
+
+## Drain deck from a dead circuit
+
+In the sign-off run of f4286b0 the model bench stopped at every corner: its deck for int2's drains took each operating point from a dead circuit at the control voltage of a setting, and on the ladder of 4, 6, 6, 6, 6 fingers with the 6.4u/2u cascodes Newton, gmin and source stepping and the transient fallback all failed there at tt. The drains are now taken in the block deck, whose operating points walk from the top of the range with kept nodesets, from int3's second output branch, which has the same unit and fingers as int2's. That branch is int3's extracted one with its wiring to the pins, which the earlier bench had avoided (section above). `signoff sim signoff/lpf.toml model --samples 0` on 2a21e61 (2026-12-24) gives -0.91, -0.92 and -0.17% at tt, -0.54, -0.63 and -0.17% at ff_cold, -0.85, -0.68 and +1.56% at ss_hot and -1.29, -1.18 and -0.23% at ss_cold at the three settings.
