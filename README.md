@@ -41,7 +41,8 @@ The figures below come from the sign-off run of revision f4286b0 (`signoff run` 
 | counter_reset, unknown outputs after reset | none | 0 | | yes |
 | flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | at least 0 ns | 1.72, 1.89, 0.224, 0.121 ns | | yes |
 | flow_violations, DRC and antenna after routing | none | 0 | | yes |
-CODE_ROWS
+| code_bt, code_dect, code_wcdma, test code against AC cutoff (clean-clone run of 004e320) | +-5% | -2.47, -1.49, -0.47% | -4.22% (bt, ff_cold), -3.01% (dect, ff_cold), -2.38% (wcdma, ss_hot) | yes |
+| startup, settling after power-up (four cases, clean-clone run of 004e320) | at most 20 us | 6.53 us | 12.1 us (ss_hot, vctrl = 0.1 V) | yes |
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The design notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its four recorded attempts, the test-mode blocks, the counter, the operating point and the int3 layout.
 
