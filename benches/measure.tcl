@@ -398,15 +398,9 @@ proc measure::rising_crossings {times values {level 0.0}} {
 
 # frequency and half the peak-to-peak swing over the last periods of an oscillation;
 # at least as many periods again must come before them, so a record that has not
-# settled or stopped early fails
-proc measure::oscillation {times values periods} {
-    set crossings [measure::rising_crossings $times $values]
-    set count [llength $crossings]
-    if {$count < 2 * $periods + 1} {
-        error "$count rising crossings, fewer than [expr {2 * $periods + 1}]"
-    }
-    set first [lindex $crossings end-$periods]
-    set last [lindex $crossings end]
+# settled or stopped early fails, and the swing over the last periods must hold at 0.9 of
+# the swing over those before them, so a ringing that dies away fails too
+proc measure::swing {times values first last} {
     set top ""
     set bottom ""
     foreach t $times v $values {
@@ -415,8 +409,25 @@ proc measure::oscillation {times values periods} {
             if {$bottom eq "" || $v < $bottom} {set bottom $v}
         }
     }
-    return [dict create frequency [expr {$periods / ($last - $first)}] \
-        amplitude [expr {($top - $bottom) / 2.0}]]
+    return [expr {($top - $bottom) / 2.0}]
+}
+
+proc measure::oscillation {times values periods} {
+    set crossings [measure::rising_crossings $times $values]
+    set count [llength $crossings]
+    if {$count < 2 * $periods + 1} {
+        error "$count rising crossings, fewer than [expr {2 * $periods + 1}]"
+    }
+    set before [lindex $crossings end-[expr {2 * $periods}]]
+    set first [lindex $crossings end-$periods]
+    set last [lindex $crossings end]
+    set amplitude [measure::swing $times $values $first $last]
+    set earlier [measure::swing $times $values $before $first]
+    if {$amplitude < 0.9 * $earlier} {
+        error [format "the oscillation decays: %.3g over the last %d periods against %.3g before them" \
+            $amplitude $periods $earlier]
+    }
+    return [dict create frequency [expr {$periods / ($last - $first)}] amplitude $amplitude]
 }
 
 # period of each rising edge against the one before it

@@ -255,6 +255,11 @@ proc osc_amplitude {folder} {
     figure amp_mv [expr {[dict get $result amplitude] * 1e3}]
 }
 
+# the 0.51 mhz setting under mismatch, with the figures of a point of the amplitude sweep
+proc osc_bt {folder} {
+    osc_amplitude $folder
+}
+
 # period of each rising edge of osc_out after test_en rises, the edges a count of eight
 # periods must ignore to read every period within 0.5% of the settled one, and the time
 # from the start of the record after which every period is within it
@@ -370,8 +375,8 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 if {[llength $argv] > 1} {
     set folder [lindex $argv 1]
 }
-if {$bench ni {tune channels dr startup recovery osc osc_amplitude settle headroom}} {
-    puts stderr "usage: post.tcl tune|channels|dr|startup|recovery|osc|osc_amplitude|settle|headroom ?folder?"
+if {$bench ni {tune channels dr startup recovery osc osc_bt osc_amplitude settle headroom}} {
+    puts stderr "usage: post.tcl tune|channels|dr|startup|recovery|osc|osc_bt|osc_amplitude|settle|headroom ?folder?"
     exit 2
 }
 if {[catch {$bench $folder} message]} {

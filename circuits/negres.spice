@@ -1,4 +1,4 @@
-.subckt negres vdd vss a1p a1n test_en vbp vbpc vref tail_length=97.5u
+.subckt negres vdd vss a1p a1n test_en vbp vbpc vref tail_length=105u
 
 * enables
 xm1 enable_n test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, near minimum
@@ -6,25 +6,73 @@ xm2 enable_n test_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 xm3 enable enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, near minimum
 xm4 enable enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic, twice the nmos
 
-* delayed enable for the a1n tracking feed
+* delayed enable for the a1n tracking feed and end of the gate preset
 * the late feed steps the differential mode, which a transient would otherwise leave at rest
 * only the small tracking part is delayed, so the first excursion stays below the final amplitude
-xr1 enable ramp vss rppd w=0.5u l=960u $ about 500 kohm
-xc1 ramp vss cap_cmim w=48u l=48u $ about 3.5 pf, rc near 1.7 us
+* the ramp is charged by a copy of the tracking tail, so the preset lasts about 3 us at the
+* 0.51 mhz setting and 1.2 us at 2.5 mhz (tt), as long as a1 takes to settle
+xm58 ramp_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m18
+xm59 ramp_cascode vbp ramp_supply vdd sg13_lv_pmos w=3.2u l=3u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ matches m16
+xm60 ramp vbpc ramp_cascode vdd sg13_lv_pmos w=8.5u l=2u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u $ matches m17
+xc1 ramp vss cap_cmim w=48u l=48u $ about 3.5 pf
 xm5 ramp enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clears the ramp at once when disabled
 xm6 late_n ramp vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to limit crowbar current on the slow ramp
 xm7 late_n ramp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long to limit crowbar current on the slow ramp
 
-* cross-coupled pair
-xm8 a1p a1n common vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ deep weak inversion for a narrow tanh
-xm9 a1n a1p common vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches m8
+* cross-coupled pair on held gates
+* mismatch leaves up to about 70 mv across a1 in test mode at the 0.51 mhz setting, which stalls a
+* pair this narrow, so its gates take a1 through capacitors that keep a1's differential of the end of the preset
+xm8 a1p hold_n common vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ deep weak inversion for a narrow tanh
+xm9 a1n hold_p common vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches m8
+xc2 hold_n a1n cap_cmim w=26u l=26u $ about 1 pf, 50 times the gate side, bottom plate on a1 in both modes
+xc3 hold_p a1p cap_cmim w=26u l=26u $ matches c2
 
-* linear loss across a1, switched at its midpoint
+* gates follow a1 while test_en is low
+xm46 hold_n enable_n a1n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ shorts c2, small for its junction on the held node
+xm47 hold_n enable a1n vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parallel with m46
+xm48 hold_p enable_n a1p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches m46
+xm49 hold_p enable a1p vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m47
+
+* gates shorted together from test_en to the end of the ramp
+* the preset logic is long for a slow release, since sharp edges there stopped transients at
+* reltol 1e-3 with "timestep too small" on some mismatch samples
+xm50 hold_n preset hold_p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ well on at 1.08 v and -40 c
+xm51 hold_n preset_n hold_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ parallel with m50
+xm52 preset_n enable preset_stack vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, long for a slow release of the preset
+xm53 preset_stack late_n vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, long for a slow release of the preset
+xm54 preset_n enable vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, long as m52
+xm55 preset_n late_n vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nand, long as m52
+xm56 preset preset_n vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long as m52
+xm57 preset preset_n vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long as m52, twice the nmos
+
+* damping across a1 while the gates are preset, switched at its midpoint
+* with the pair and the linear loss both idle, the loop would ring through the preset
+xr2 a1p mid_p vss rppd w=0.5u l=86u $ about 44 kohm, as the linear loss
+xr3 a1n mid_n vss rppd w=0.5u l=86u $ matches r2
+xm33 mid_p preset mid_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ midpoint has no swing, wide for low ron at 1.08 v
+xm34 mid_p preset_n mid_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ parallel with m33
+
+* linear loss across a1, a degenerated pair on the held gates
 * the pair saturates like a tanh, so a fixed share of linear loss sets the amplitude by ratio and keeps it small when the source is open
-xr2 a1p mid_p vss rppd w=0.5u l=86u $ about 44 kohm
-xr3 a1n mid_n vss rppd w=0.5u l=86u $ about 44 kohm
-xm33 mid_p enable mid_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ midpoint has no swing, wide for low ron at 1.08 v
-xm34 mid_p enable_n mid_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ parallel with m33
+* held like the pair, because a resistor across a1 turns a1's offset into dc current that pushes a2 off zero
+xm61 a1p hold_p loss_p vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, 2 / gm about a quarter of the loss
+xm62 a1n hold_n loss_n vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches m61
+xr6 loss_p loss_n vss rppd w=0.5u l=125u $ about 65 kohm, 88 kohm with 2 / gm, which follows rppd with the ptat current
+xm63 loss_p loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the replica current, three times the signal peak
+xm64 loss_n loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m63
+xm65 loss_ref loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m63
+xm66 loss_ref enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
+xm67 loss_ref feed_ref loss_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm68 loss_ref feed_ref loss_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm69 loss_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m43, same current
+
+* feeds of the linear loss
+xm70 a1p feed_ref loss_feed_p vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm71 a1p feed_ref loss_feed_p vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm72 loss_feed_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m69
+xm73 a1n feed_ref loss_feed_n vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm74 a1n feed_ref loss_feed_n vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm75 loss_feed_n enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m69
 
 * start-up current from iref
 xm12 fixed_ref vref fixed_ref_switch vss sg13_lv_nmos w=0.6u l=8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 0.3 iref

@@ -48,7 +48,7 @@ Ports
      - 5 uA reference current into the pin
    * - test_en
      - digital in
-     - 1 selects the test oscillator
+     - 1 selects the test oscillator, which starts at the end of a preset of about 3 us at the 0.51 MHz setting and 1.2 us at 2.5 MHz (tt); raise it after power-up and again after each change of vctrl, because the preset takes up the offset on a1 of that moment
    * - osc_out
      - digital out
      - squared test oscillation, low when test_en is 0
@@ -108,7 +108,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 Results
 -------
 
-The extracted columns come from the sign-off run of revision f4286b0 (`signoff run` on both configurations in the work tree, 2026-12-24), in which every filter bench simulates int3 extracted at six fingers and the other blocks as schematics with estimated wire loads. The schematic column comes from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0 --schematic` on revision 2a21e61, whose circuit is the same, with int3 as its schematic too. The model column comes from the model bench at tt on 2a21e61 (`signoff sim signoff/lpf.toml model --corner tt --samples 0`), which compares the Verilog-A model with the transistor ladder, and its worst corner from the same bench at the four corners. The start-up and test-code rows come from the clean-clone run named in the README, since the run of f4286b0 gave no figure for them. An empty cell was not simulated in that view.
+The extracted columns come from the sign-off run of revision f4286b0 (`signoff run` on both configurations in the work tree, 2026-12-24), in which every filter bench simulates int3 extracted at six fingers and the other blocks as schematics with estimated wire loads. The schematic column comes from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0 --schematic` on revision 2a21e61, whose circuit is the same, with int3 as its schematic too. The model column comes from the model bench at tt on 2a21e61 (`signoff sim signoff/lpf.toml model --corner tt --samples 0`), which compares the Verilog-A model with the transistor ladder, and its worst corner from the same bench at the four corners. The test-oscillation rows come from the osc, osc_bt and osc_amplitude benches (`signoff sim`, work tree with negres's held gates, 2026-12-25, int3 extracted), whose schematic column was not run on that circuit. An empty cell was not simulated in that view.
 
 .. list-table::
    :header-rows: 1
@@ -165,15 +165,21 @@ The extracted columns come from the sign-off run of revision f4286b0 (`signoff r
    * - test oscillation over 0.634 fc, 2.5 MHz, 500 kohm / open
      - +-5%
      -
-     - -0.35 / -0.43%
-     - -0.19 / -0.27%
-     - -2.50% open (ss_hot); -0.71% under mismatch
+     -
+     - -0.45 / -0.52%
+     - -2.65% open (ss_hot); -0.96% under mismatch
    * - a2 amplitude of the test oscillation, 2.5 MHz, 500 kohm / open
      -
      -
-     - 122 / 135 mV
-     - 120 / 134 mV
      -
+     - 119 / 133 mV
+     -
+   * - test oscillation over 0.634 fc, 0.51 MHz, 500 kohm
+     - +-5%
+     -
+     -
+     - -2.24%
+     - -3.87% (ff_cold); -4.38% under mismatch
    * - dynamic range, 2.5 MHz
      - at least 60 dB
      -

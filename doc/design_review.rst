@@ -52,7 +52,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 7
      - The oscillation amplitude grows until a2 compresses, which moves the frequency by 7 to 15% over corners.
      - high
-     - Defined test-mode loss (test cross device at 0.85, PMOS source and cascode included) and a tail-limited negres. The shift follows the excess of negative conductance over the loss, and the start-up margin of 2 at ss_hot leaves the most excess at the cold corners with the source open (see the note on the test-mode blocks).
+     - Defined test-mode loss (test cross device at 0.85, PMOS source and cascode included) and a tail-limited negres. The shift follows the excess of negative conductance over the loss, and the start-up margin of 1.6 at ss_hot leaves the most excess at the cold corners with the source open (see the note on the test-mode blocks).
      - testcode bench at the four corners; osc_amplitude sweep outside the sign-off run
      - yes
    * - 8
@@ -94,7 +94,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 14
      - A source of more than 500 kohm lowers the loss on a1, so the oscillation grows until the integrators compress and the code moves.
      - high
-     - The defined loss dominates the source's, and negres is tail-limited. With the source open a2 reaches 92 mV at tt and 106 mV at ss_hot at the 0.51 MHz setting (osc_amplitude bench) and 124 mV at tt at 2.5 MHz (osc bench), and the 0.51 MHz oscillation runs 5.88% slow at ff_cold (osc_amplitude bench, 2026-12-24; pending).
+     - The defined loss dominates the source's, and negres is tail-limited. With the source open a2 reaches 93 mV at tt and 108 mV at ss_hot at the 0.51 MHz setting (osc_amplitude bench) and 133 mV at tt at 2.5 MHz (osc bench), and the 0.51 MHz oscillation runs 4.89% slow at ff_cold (osc_amplitude bench, 2026-12-25).
      - osc bench with 500 kohm and with 5 Mohm per side (osc_open row); osc_amplitude bench with the source open (`--at source=5meg`)
      - yes
    * - 15
@@ -303,3 +303,9 @@ With every row of the specification built, one reader reviewed the landed circui
      - Not built yet for the other cells. int3 at six fingers was retuned at ff_cold and ss_hot with a 4u lead resistor (see the note on the int3 layout).
      - not built yet (signoff/pending, ladder_drawn); channels bench at every corner
      - partly
+   * - 44
+     - Mismatch leaves up to 71 mV on a1 in test mode at 0.51 MHz, and the oscillation dies on three of eight seeds.
+     - high
+     - Pair and linear loss on gates held by capacitors, preset at test_en.
+     - osc_bt_mc, eight seeds
+     - yes

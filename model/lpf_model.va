@@ -41,7 +41,7 @@ parameter real ccm = 50e-15 from [0:inf);
 parameter real gcm = 100e-6 from (0:inf);
 
 // test mode: negative-conductance pair and its linear loss
-parameter real ineg = 1.47e-6 from [0:inf);
+parameter real ineg = 2.26e-6 from [0:inf);
 parameter real track = 0.133 from [0:inf);
 parameter real vneg = 68e-3 from (0:inf);
 parameter real rneg = 88.5e3 from (0:inf);
@@ -184,6 +184,8 @@ analog begin
 
     // negres: tail-limited cross-coupled pair and its linear loss across a1
     // its tail has a fixed part and a part that tracks the unit branch current
+    // both act on gates that hold a1's differential of the end of the preset, which is zero here
+    // because the model has no mismatch
     tail = ineg + track * g * vlim;
     pair = 0.5 * tail * tanh((V(inn, vss) - V(inp, vss)) / vneg);
     I(inp, vss) <+ s * pair;

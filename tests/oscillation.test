@@ -67,6 +67,21 @@ test oscillation-short {a record with too few periods fails} -body {
     measure::oscillation $times $values 16
 } -returnCodes error -match glob -result "*fewer than 33*"
 
+test oscillation-decays {a ringing that dies away fails, though it crosses zero throughout} -body {
+    lassign [growing 3.2e5 0.08 2e-6 40] times values
+    set decaying {}
+    foreach t $times v $values {lappend decaying [expr {$v * exp(-$t / 30e-6)}]}
+    measure::oscillation $times $decaying 8
+} -returnCodes error -match glob -result "*decays*"
+
+test oscillation-slow-decay {a swing that falls by 5% over the counted periods still passes} -body {
+    lassign [growing 3.2e5 0.08 2e-6 40] times values
+    set sagging {}
+    foreach t $times v $values {lappend sagging [expr {$v * exp(-$t / 500e-6)}]}
+    set result [measure::oscillation $times $sagging 8]
+    format %.5f [expr {[dict get $result frequency] / 3.2e5}]
+} -result 1.00000
+
 test oscillation-flat {a record that never oscillates fails} -body {
     measure::oscillation {0 1 2 3} {0.1 0.1 0.1 0.1} 8
 } -returnCodes error -match glob -result "*0 rising crossings*"
@@ -154,6 +169,46 @@ test osc-no-cutoff {a search that found no cutoff fails the bench} -body {
 } -cleanup {
     file delete -force [file join [temporaryDirectory] osc_case]
 } -returnCodes error -match glob -result "*no cutoff*"
+
+# the 0.51 mhz record of the osc_bt bench, its a2 scaled by a decay factor over time
+proc osc_bt_folder {fc frequency tau_decay} {
+    set folder [file join [temporaryDirectory] osc_bt_case]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder osc_cutoff.dat] w]
+    puts $channel [format " 0.00000000e+00  %.8e" $fc]
+    close $channel
+    lassign [growing $frequency 0.080 2e-6 22] times values
+    set scaled {}
+    foreach t $times v $values {lappend scaled [expr {$v * exp(-$t / $tau_decay)}]}
+    write_record [file join $folder osc_a2.dat] $times $scaled
+    return $folder
+}
+
+test osc-bt-known {error against 0.634 fc and amplitude at the 0.51 mhz setting} -body {
+    # 4% slow, settled
+    set folder [osc_bt_folder 0.51e6 [expr {0.96 * 0.634 * 0.51e6}] 1.0]
+    set values [figures [exec tclsh [file join $root benches post.tcl] osc_bt $folder]]
+    list [format %.2f [dict get $values err_pct]] [format %.1f [dict get $values amp_mv]] \
+        [format %.2f [dict get $values f_osc_khz]]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] osc_bt_case]
+} -result {-4.00 80.0 310.41}
+
+test osc-bt-dies {an oscillation that dies away prints no figure and fails the bench} -body {
+    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 20e-6]
+    exec tclsh [file join $root benches post.tcl] osc_bt $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] osc_bt_case]
+} -returnCodes error -match glob -result "*decays*"
+
+test osc-bt-missing {a missing record fails the bench} -body {
+    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 1.0]
+    file delete [file join $folder osc_a2.dat]
+    exec tclsh [file join $root benches post.tcl] osc_bt $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] osc_bt_case]
+} -returnCodes error -match glob -result "*missing data file*"
 
 # square wave at 1.2 v from a list of periods, 20 samples a period, high for 40% of each
 proc settle_folder {periods} {

@@ -24,22 +24,38 @@ The compression does not follow the a2 amplitude alone. Raising the linear loss 
 
 ## Start-up margin
 
-The margin is the net small-signal conductance that negres puts on a1 (its pair less its own linear loss), over the conductance of everything else on a1 (ladder, source and cmfb_in), both differential at the zero of the imaginary part. It comes from the same probe deck, with negres enabled and disabled. The tail resistor of 130u was chosen for a margin of 2 at ss_hot.
+The margin is the net small-signal conductance that negres puts on a1 (its pair less its own linear loss), over the conductance of everything else on a1 (ladder, source and cmfb_in), both differential at the zero of the imaginary part of a1's admittance, with the 500 kohm source. It comes from a probe deck (not kept), an AC run in test mode at the control voltage that the shared search finds, once with negres enabled and once with its test_en tied low. For the enabled run, resistors of 1 Gohm between the held gates and 100 Gohm from each gate to its capacitor's a1 side stand in for the preset, because the held gates have no DC path of their own. The figures below are from the held circuit with the 105u tail, 2026-12-25.
 
-| corner, 0.51 MHz setting | rest of a1 | negres, net | margin |
+| case | rest of a1 | negres, net | margin |
 |---|---|---|---|
-| tt | 1.35 uS | -4.05 uS | 3.0 |
-| ss_hot | 1.85 uS | -3.85 uS | 2.08 |
-| ff_cold | 1.27 uS | -4.48 uS | 3.5 |
-| ss_cold | 1.34 uS | -4.97 uS | 3.7 |
+| 0.51 MHz, tt | 2.49 uS | -7.91 uS | 3.2 |
+| 0.51 MHz, ss_cold | 2.56 uS | -8.54 uS | 3.3 |
+| 0.51 MHz, ss_hot | 3.04 uS | -4.74 uS | 1.56 |
+| 0.51 MHz, ff_cold | 2.37 uS | -8.73 uS | 3.7 |
+| 0.51 MHz, tt, eight seeds | 1.98 to 2.67 uS | -7.14 to -8.82 uS | 2.79 to 4.39 |
+| 2.5 MHz, tt | 5.62 uS | -17.95 uS | 3.19 |
+| 2.5 MHz, ss_hot | 8.27 uS | -13.85 uS | 1.67 |
 
-At the 2.5 MHz setting the same tail gives a margin of 3.5 at tt and 1.7 at ss_hot, where the rest of a1 rises to 4.39 uS.
+ss_hot has the least margin at both settings. The rest of a1 is larger than in the first whole-circuit revision (1.35 uS at tt) because int1 now has four fingers.
 
 ## Tail that follows the thermal voltage
 
 The pair works in weak inversion, so its gm is I / (2 n Vt), while the linear loss is a pair of rppd resistors. The tail is now a beta multiplier: one unit against sixteen over an rppd resistor, with the PMOS mirror of the replica closing the loop. It holds Vt ln(16) across the resistor, plus a little from the iref share that starts the loop, so the tail follows Vt over rppd and the pair's gm over the linear loss stays the same at every corner. At a tail resistor of 90u, half the pair's gm over the effective linear loss is 1.79 at tt, ss_hot and ff_cold alike. The replica feeds the PMOS mirror that supplies the tail current to a1, so the tail and the feeds match without a second reference.
 
-A ratio that stays fixed over corners does not give a fixed amplitude, because the rest of the loss on a1 does not follow rppd. It is 1.85 uS at ss_hot against 1.27 uS at ff_cold, and the source adds 1 uS of it, which it loses when it is open. The margin of 2 at ss_hot therefore leaves an excess of 3.2 uS at ff_cold and 3.6 uS at ss_cold with the 500 kohm source, and 4.2 and 4.6 uS with the source open, against 2.0 uS at ss_hot.
+A ratio that stays fixed over corners does not give a fixed amplitude, because the rest of the loss on a1 does not follow rppd. It is 3.04 uS at ss_hot against 2.37 uS at ff_cold at the 0.51 MHz setting, and the source adds about 1 uS of it, which it loses when it is open. On the held circuit negres's net conductance is not the same at every corner either (-4.74 uS at ss_hot, -8.73 uS at ff_cold), so the excess over the rest of a1 is 1.7 uS at ss_hot against 5.4 to 6.4 uS at tt and the cold corners (start-up margin above).
+
+## Held gates
+
+In test mode int2 integrates every offset current into a2, so a1 settles where int1's output current cancels them, and its differential is that offset current over int1's g. The g is smallest at the 0.51 MHz setting, where the kit's mismatch leaves up to 71 mV on a1 (eight seeds at tt, below), against none without mismatch. The pair works in weak inversion with a tanh range of about 70 mV, so negres is built so that none of its currents depends on that differential.
+
+- The cross-coupled pair (m8, m9) and the linear loss take their gates from a1 through 1 pF capacitors (c2, c3). While test_en is low the gates follow a1 through switches (m46 to m49), so the normal mode sees the gate load it always had, and the capacitors hold no charge.
+- From the rising edge of test_en until the ramp ends, the two gates are shorted together (m50, m51). Each capacitor then charges to its side of a1's differential, and once the short opens the pair and the loss see only what a1 does after that moment. The gates' common mode follows a1's, because the preset shorts the gates to each other and not to a reference.
+- The linear loss is a degenerated NMOS pair on the held gates (m61, m62 with 65 kohm between their sources, 88 kohm with 2 / gm), at twice the replica current a side, fed from the replica like the pair. Its current follows Vt over rppd through the PTAT replica, so its ratio to the pair is kept over corners as the resistors' was.
+- While the gates are preset, both the pair and the loss are idle, and two 44 kohm resistors across a1, switched at their midpoint by the preset (m33, m34), damp the loop. At the 0.51 MHz setting the loop is then nearly critically damped, with its slower pole near 1 us.
+- The ramp that ends the preset and turns on the late part of the a1n feed is charged by a copy of the tracking tail (m58 to m60), so it lasts about 3 us at the 0.51 MHz setting and 1.2 us at 2.5 MHz (tt), in step with the settling of a1, which goes as 1 / fc.
+- The preset logic (m52 to m57) is 8 um long, so the gates are released over some tens of nanoseconds.
+
+The oscillation therefore starts 3 us after test_en at the 0.51 MHz setting, from the kick of the late feed at the end of the preset. The capacitors hold their charge through the off switches' leakage only, so the preset is renewed by taking test_en low and high again, and test_en must rise after the supply, iref and vctrl have settled.
 
 ## Figures of the first whole-circuit revision
 
@@ -239,50 +255,63 @@ The osc bench's two transients now take a 5 ns step in place of 2 ns. At tt the 
 
 ## Test oscillation on the present circuit
 
-The runs in this section were made on 2026-12-24 at revision 5421bc3. Its circuit is that of 0855baf (regulated stacks, stacked replica triode, extracted int3 and the beta-multiplier tail at 130u), and its benches take their first operating point at vctrl = 1.0 V. Each ran with up to five other simulations on the machine.
+The runs in this section were made on 2026-12-25 on the work tree with negres's held gates and the 105u tail, with int3 extracted and up to seven other simulations on the machine. At the 0.51 MHz setting they come from the osc_amplitude bench (`signoff sim benches/outside.toml osc_amplitude --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, with `--at source=5meg` for the source open, 5 Mohm a side as in the osc bench).
 
-Negres tail swept at the 0.51 MHz setting, tt, 500 kohm source (`make osc-amplitude`, five runs in 9 minutes, three at a time):
-
-| tail resistor | a2 amplitude, differential peak | error against 0.634 fc |
-|---|---|---|
-| 200u | 7.4 mV | -0.20% |
-| 140u | 64 mV | -1.62% |
-| 130u (default) | 74 mV | -2.39% |
-| 100u | 110 mV | -6.24% |
-| 70u | 175 mV | -13.8% |
-
-The error grows with the amplitude as it did with the first PTAT tail, and slightly faster (-1.6% at 64 mV and -6.2% at 110 mV, against -1.0% at 59 mV and -4.1% at 93 mV then). The smallest amplitude puts the static error at tt near -0.2%. The AC probe deck was not run on this circuit. In the runs at 100u and 140u the operating point of the transient fell back to the transient fallback, which finished.
-
-Test oscillation at the 0.51 MHz setting at the default tail (`signoff sim benches/outside.toml osc_amplitude --corner CORNER --samples 0`, with `--at source=5meg` for the source open, 5 Mohm a side as in the osc bench; the tt figures with the source come from the sweep above). The figures of the first whole-circuit revision follow each one in parentheses.
-
-| corner | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
+| corner, 0.51 MHz | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
 |---|---|---|---|---|
-| tt | -2.39% (-2.2%) | 74 mV (74 mV) | -3.61% (-3.5%) | 92 mV (92 mV) |
-| ss_cold | -2.25% (-2.6%) | 69 mV (69 mV) | -3.28% (-3.7%) | 84 mV (83 mV) |
-| ss_hot | -1.72% (+0.02%) | 83 mV (76 mV) | -2.84% (-1.07%) | 106 mV (97 mV) |
-| ff_cold | -4.47% (-4.45%) | 60 mV (61 mV) | -5.88% (-5.9%) | 73 mV (74 mV) |
+| tt | -2.24% | 76 mV | -3.12% | 93 mV |
+| ss_cold | -1.54% | 62 mV | -2.24% | 75 mV |
+| ss_hot | -1.67% | 87 mV | -2.46% | 108 mV |
+| ff_cold | -3.87% | 61 mV | -4.89% | 73 mV |
 
-Each run took about 5 minutes. With the source open the oscillation at ff_cold still runs 5.88% slow, outside the 5% that the osc_open row allows at the 2.5 MHz setting. No row holds this case at 0.51 MHz, and it stays on the pending list. At ss_hot the error moved by 1.7% toward slow, and a2 with the source open now peaks at 106 mV, above 0.1 V, at this setting as well.
+At the 2.5 MHz setting, osc bench (`signoff sim signoff/lpf.toml osc --corner tt,ss_cold,ss_hot,ff_cold --samples 0`):
 
-Test oscillation at the 2.5 MHz setting, osc bench (`signoff sim signoff/lpf.toml osc --corner tt,ss_hot --samples 0 -j 2`, 2026-12-24, 166 s for both):
-
-| corner | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
+| corner, 2.5 MHz | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
 |---|---|---|---|---|
-| tt | -0.51% | 109 mV | -0.60% | 124 mV |
-| ss_hot | -1.45% | 105 mV | -1.68% | 121 mV |
+| tt | -0.45% | 119 mV | -0.52% | 133 mV |
+| ss_cold | +0.87% | 96 mV | +0.78% | 107 mV |
+| ss_hot | -2.26% | 109 mV | -2.65% | 125 mV |
+| ff_cold | -1.70% | 100 mV | -1.71% | 111 mV |
 
-These agree with the osc figures at reltol = 1e-3 under "Run time of the test-code bench" to 0.01%. ss_cold and ff_cold were not run here. The osc bench at the three crossings is in the note on bad inputs and crossings.
+Under mismatch, eight seeds at tt, the osc bench gives -0.36 to -0.96% at 2.5 MHz (osc_mc), and the osc_bt bench -2.56 to -4.38% at 0.51 MHz (osc_bt_mc) and -1.68 to -2.75% at 0.87 MHz (`--at setting=1`). At ss_hot the eight seeds at 0.51 MHz give -1.68 to -2.78%. At ff_cold they do not hold 5%: six seeds give -4.12 to -10.1%, seed 6 oscillates with a2 centred at -59 mV, outside its swing of 56 mV, so a2 never crosses zero, and on seed 4 the search finds 0.51 MHz outside the control range (`signoff sim signoff/lpf.toml osc_bt --corner ss_hot,ff_cold --samples 8`). No row holds mismatch at ff_cold, and the case is on the pending list. It was not mended. At ff_cold the swing is the smallest of the four corners and the static error without mismatch the largest (-1.5%, margin probe), but where the extra error and a2's offset on seed 6 come from was not traced.
 
-The AC probe deck behind the static-error and start-up-margin tables, the osc bench at ss_cold and ff_cold and under mismatch, most of `make settle` (counter note) and the testcode bench were not run on this circuit for these records.
+The testcode bench gives -2.31, -1.63 and -0.47% at tt, -1.64, -0.67 and +1.01% at ss_cold, -1.79, -1.57 and -2.38% at ss_hot and -4.00, -3.14 and -1.49% at ff_cold (code_bt, code_dect, code_wcdma; `signoff sim signoff/lpf.toml testcode --corner tt,ss_cold,ss_hot,ff_cold --samples 0`). The tail sweep of `make osc-amplitude` was not run on the held gates.
 
 ## Scaling with int1's weight
 
-With int1 at four fingers in place of three, negres's tail resistor went from 130u to 97.5u and its linear-loss resistors from 115u to 86u, so the pair's conductance and the linear loss both rise by 4/3 and their ratio, which sets the amplitude, is kept. The tracking part of the tail went from 1/10 to 2/15 of a unit branch (its PMOS source 3.2u/3u, its cascode 8.5u/2u, each feed half of them), in proportion to int1's weight. The osc_amplitude bench's default tail follows (97.5u), and `make osc-amplitude` sweeps the old points at 3/4 of their lengths.
+With int1 at four fingers in place of three, negres's tail resistor went from 130u to 97.5u and its linear-loss resistors from 115u to 86u, so the pair's conductance and the linear loss both rise by 4/3 and their ratio, which sets the amplitude, is kept. The tracking part of the tail went from 1/10 to 2/15 of a unit branch (its PMOS source 3.2u/3u, its cascode 8.5u/2u, each feed half of them), in proportion to int1's weight. The osc_amplitude bench's default tail follows negres's own, now 105u, and `make osc-amplitude` sweeps the old points at 3/4 of their lengths.
 
 cmfb_in was left as it was. Its trims' 10 uA standing current and range of 0 to 20 uA a side are set by the input's common-mode current of 2 uA and the negres feeds, not by the ladder's weights, and the common-mode conductance that the larger int1 adds to a1 raised the loop's margin: the loops bench gives cmfb_pm_hi of 60.3, 56.9 and 54.3 deg at tt, ss_cold and ff_cold, against 57.6, 54.2 and 51.7 deg on revision 4f44f0b (`signoff sim signoff/lpf.toml loops --corner CORNER --schematic --samples 0`, 2026-12-24).
 
 On the ladder of 4, 6, 6, 6, 6 fingers the osc bench at tt gives -1.00% with the 500 kohm source and -1.07% with the source open, a2 at 122 and 135 mV (`signoff sim signoff/lpf.toml osc --corner tt --schematic --samples 0`, 2026-12-24), against -0.51% and -0.60% at 109 and 124 mV on the earlier ladder with int3 extracted. The larger amplitude follows the weights: a2's swing for a given swing on a1 goes as w1 / w2, which rose from 0.6 to 0.67. The other corners, the osc_amplitude sweep, the testcode bench and the start-up margin were not run on this ladder.
 
+## Offset on a1 under mismatch
+
+At the 0.51 MHz setting the test oscillation died on some mismatch samples. The osc_bt bench (0.51 MHz setting, 500 kohm source, test_en through 100 ohm, eight fixed seeds at tt, each against 0.634 of its own cutoff found within 0.2%) gave the following on the circuit of 24f1397, in which negres's pair and its linear loss sat directly on a1 (`signoff sim signoff/lpf.toml osc_bt --corner tt --samples 8`, 2026-12-25, with the bench added to the work tree). Without mismatch the same bench gave -2.46% with its 20 ns step and -2.42% with a 5 ns step.
+
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| error against 0.634 fc | dies (1 crossing) | dies (8 crossings) | -6.11% | -5.04% | -3.61% | dies (0 crossings) | -3.79% | -2.80% |
+| a1 differential at the test-mode operating point | 55 mV | 43 mV | -22 mV | 20 mV | 19 mV | 71 mV | 21 mV | 1 mV |
+| static error, AC zero | not found | -1.76% | -2.23% | -1.03% | -0.57% | -1.82% | -0.43% | -1.01% |
+
+The last two rows come from a probe deck (a copy of the bench's runs with negres's test_en tied low and test_en high at the operating point, not kept), which takes the AC zero of the imaginary part of a1's admittance. The cause was the pair's tanh range: a differential of 50 to 70 mV moves it far down its slope, and its conductance then falls below the linear loss on a1.
+
+Two more faults showed once the pair was held. The linear loss, two resistors across a1, carried a1's differential into a1 as a DC current, which int2 must cancel, so a2 sat at about -1.75 times a1's differential (-156 mV on seed 6) and further from zero than its swing of about 70 mV. a2 then never crosses zero and osc_comp gives no edges. And the first preset, the 1.2 us RC ramp, ended before a1 had settled, because at the 0.51 MHz setting the damped loop's slower pole lies near 1 us.
+
+| attempt | change | run, tt | before | after |
+|---|---|---|---|---|
+| 1 | gates held on 1 pF capacitors, preset from test_en to the end of the 1.2 us RC ramp; linear loss still two resistors across a1 | osc_bt, eight seeds | three seeds die, worst -6.11% | seed 6 oscillates with a2 centred at -115 mV and no crossing; seed 3 -6.26%; the rest -2.0 to -3.6% |
+| 2 | ramp charged by one finger of the branch current (preset 2.0 us at 0.51 MHz, 0.8 us at 2.5 MHz) | probe copy of osc_bt, eight seeds | held imbalance up to 29 mV | 2 to 13 mV; seed 6 still no crossing (a2 at -156 mV); the other seven -2.2 to -4.0% |
+| 3 | linear loss moved to a2, 52 kohm a side for C1 / C2 | the same | | every seed latched, a1 at -320 to -370 mV: with a loss on a2, int2 no longer holds a1's DC, and the pair's negative conductance latches it; reverted |
+| 4 | linear loss as a degenerated pair on the held gates, resistors across a1 only during the preset, ramp from a copy of the tracking tail (3 us and 1.2 us) | the same | | seven seeds oscillate at -3.0 to -4.9% with a2 centred within 51 mV of zero, seed 2 stopped at the release with "timestep too small"; -2.82% at 84 mV without mismatch |
+| 5 | tail resistor 97.5u to 105u; preset logic 2 um long; the bench keeps the transient's operating point at the setting | osc_amplitude at four corners without mismatch, then osc_bt, eight seeds | -2.79, -1.96, -2.02, -4.68% (tt, ss_cold, ss_hot, ff_cold) | -2.24, -1.54, -1.67, -3.87%; seven seeds at -2.47 to -4.26%, seed 7 stopped at the release |
+| 6 | preset logic 8 um long | osc_bt, eight seeds | | every seed at -2.56 to -4.38% (row osc_bt_mc met) |
+
+Attempt 2 and 4 ran a probe copy of the bench deck that also recorded a1 and the held gates, in a scratch configuration outside the repository. Before attempt 4 a behavioural current source on the held gates stood in for the loss on three seeds, which put a2 within 51 mV of zero and showed that the loss had to be held as well. On seeds 1 and 6 of attempt 5 the transient's own operating point failed at reltol 1e-3 from the search's last nodes (NaN in the bias block), where it converged at 1e-4 from the same nodes, so the bench now keeps an operating point at the found control voltage before the transient, as the channels bench does. The "timestep too small" of attempts 4 and 5 came at the release of the preset on one seed each and went away with any small change there (the PMOS halves of the switches removed, the late feed moved, or slower logic); the 8 um logic was kept.
+
+The static error under mismatch (-0.4 to -2.2% in the first table, with negres disabled) belongs to the test loop itself, and negres cannot remove it. The eight seeds carry it on top of the compression, about -2.2% at tt.
+
 ## Open issues
 
-With the source open the oscillation at the 0.51 MHz setting runs 5.88% slow at ff_cold on the present circuit (5.9% on the earlier ladder), and the osc_amplitude bench with the source gives -4.47% there. The excess of negative conductance in that case was 4.2 uS against 2.0 uS at ss_hot with the source (probe deck on the earlier ladder), and it is set by the rest of the loss on a1, which negres does not see. An amplitude loop that trims the tail to the loss would remove the excess at every corner. The a2 amplitude exceeds 0.1 V at the 2.5 MHz setting (109 mV at tt with the source and 124 mV open, osc bench, 2026-12-24) and now also at the 0.51 MHz setting at ss_hot with the source open (106 mV). On the earlier ladder the excess at the 2.5 MHz setting was 5.8 uS at tt against 2.7 uS at 0.51 MHz. A smaller tracking part of the tail would lower it, at the cost of the start-up margin at 2.5 MHz, which was 1.7 at ss_hot.
+With the source open the oscillation at the 0.51 MHz setting runs 4.89% slow at ff_cold, inside the 5% but with little to spare, and the excess of negative conductance over the rest of a1 there is 6.4 uS against 1.7 uS at ss_hot (start-up margin above). That excess is set by the rest of the loss on a1, which negres does not see, and an amplitude loop that trims the tail to the loss would remove it at every corner. The a2 amplitude exceeds 0.1 V at the 2.5 MHz setting (119 mV at tt with the source and 133 mV open) and at the 0.51 MHz setting at ss_hot with the source open (108 mV). Under mismatch at ff_cold the 0.51 MHz oscillation does not hold 5% (above).
