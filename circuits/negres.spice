@@ -62,17 +62,16 @@ xm63 loss_p loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.
 xm64 loss_n loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m63
 xm65 loss_ref loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m63
 xm66 loss_ref enable_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ park, off in test mode
-xm67 loss_ref feed_ref loss_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
-xm68 loss_ref feed_ref loss_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
-xm69 loss_supply enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m43, same current
+xm67 loss_ref feed_ref feed_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm68 loss_ref feed_ref feed_supply vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
 
 * feeds of the linear loss
-xm70 a1p feed_ref loss_feed_p vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
-xm71 a1p feed_ref loss_feed_p vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
-xm72 loss_feed_p enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m69
-xm73 a1n feed_ref loss_feed_n vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
-xm74 a1n feed_ref loss_feed_n vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
-xm75 loss_feed_n enable_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches m69
+* on the fixed feeds' switched supplies, because switches of their own left three more floating
+* nodes in normal mode, and the integ bench's fixture then found no operating point at ss_cold
+xm70 a1p feed_ref feed_fixed_p vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm71 a1p feed_ref feed_fixed_p vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm73 a1n feed_ref feed_fixed_n vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
+xm74 a1n feed_ref feed_fixed_n vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m42
 
 * start-up current from iref
 xm12 fixed_ref vref fixed_ref_switch vss sg13_lv_nmos w=0.6u l=8u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 0.3 iref

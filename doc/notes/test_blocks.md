@@ -310,6 +310,8 @@ Two more faults showed once the pair was held. The linear loss, two resistors ac
 
 Attempt 2 and 4 ran a probe copy of the bench deck that also recorded a1 and the held gates, in a scratch configuration outside the repository. Before attempt 4 a behavioural current source on the held gates stood in for the loss on three seeds, which put a2 within 51 mV of zero and showed that the loss had to be held as well. On seeds 1 and 6 of attempt 5 the transient's own operating point failed at reltol 1e-3 from the search's last nodes (NaN in the bias block), where it converged at 1e-4 from the same nodes, so the bench now keeps an operating point at the found control voltage before the transient, as the channels bench does. The "timestep too small" of attempts 4 and 5 came at the release of the preset on one seed each and went away with any small change there (the PMOS halves of the switches removed, the late feed moved, or slower logic); the 8 um logic was kept.
 
+In the clean-clone run of 8b0299b (2026-12-25) the integ bench found no operating point for its fixture at ss_cold in both configurations (singular matrix at the fixture's bias block, then the transient fallback stopped), although the loss's feeds and reference copies are off in normal mode and the filter's own operating point was unchanged. Those copies had switches of their own, which left three more floating nodes between off devices. With their sources on the supplies of the replica mirror and of the fixed feeds the integ bench passes at the four corners (`signoff sim signoff/lpf.toml integ`, 2026-12-25, ss_cold 50.8 / 61.5 dB alone), and osc_bt gives -2.37 to -4.35% over the eight seeds.
+
 The static error under mismatch (-0.4 to -2.2% in the first table, with negres disabled) belongs to the test loop itself, and negres cannot remove it. The eight seeds carry it on top of the compression, about -2.2% at tt.
 
 ## Open issues
