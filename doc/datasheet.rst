@@ -67,7 +67,7 @@ Ports
      - asynchronous reset, active low
    * - start
      - in
-     - a rising edge, synchronous to clk, starts a measurement and clears done on the next clock; ignored during a measurement
+     - a rising edge, synchronous to clk, starts a measurement and clears done on the next clock; ignored during a measurement; after a change of vctrl it must come at least 22 us later, while the bias settles (21.2 us at ss_hot after the step from the 0.87 to the 2.5 MHz setting, run at ss_hot only, and at most 10.2 us after a step down between settings at the four corners; settle bench, revision 5421bc3), because the five ignored edges cover only the start of the oscillation
    * - osc_in
      - in
      - osc_out of the filter, synchronised inside

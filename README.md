@@ -43,7 +43,7 @@ The figures below come from the sign-off run of revision f4286b0 (`signoff run` 
 | flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | at least 0 ns | 1.72, 1.89, 0.224, 0.121 ns | | yes |
 | flow_violations, DRC and antenna after routing | none | 0 | | yes |
 | code_bt, code_dect, code_wcdma, test code against AC cutoff | +-5% | -2.31, -1.63, -0.47% | -4.00% (bt, ff_cold), -3.14% (dect, ff_cold), -2.38% (wcdma, ss_hot) | yes |
-| startup, settling after power-up (four cases) | at most 20 us | 6.53 us | 12.1 us (ss_hot, vctrl = 0.1 V) | yes |
+| startup, settling counted from the end of the last 10 us supply or iref ramp until a2 to a5 are within 10 mV of vref and a1, vcas, vbp and the step converter's output within 10 mV of their operating point (four cases) | at most 20 us | 6.53 us | 12.1 us (ss_hot, vctrl = 0.1 V) | yes |
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The design notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its four recorded attempts, the test-mode blocks, the counter, the operating point and the int3 layout.
 
@@ -65,7 +65,7 @@ The counter (rtl/fc_counter.sv) has its own ports:
 |---|---|---|
 | clk | in | 50 MHz counter clock |
 | rst_n | in | asynchronous reset, active low |
-| start | in | synchronous to clk; a rising edge starts a measurement and clears done on the next clock; ignored during a measurement |
+| start | in | synchronous to clk; a rising edge starts a measurement and clears done on the next clock; ignored during a measurement; after a change of vctrl it must come at least 22 us later, while the bias settles (21.2 us at ss_hot after the step from the 0.87 to the 2.5 MHz setting, run at ss_hot only, and at most 10.2 us after a step down between settings at the four corners; settle bench, revision 5421bc3), because the five ignored edges cover only the start of the oscillation |
 | osc_in | in | osc_out of the filter |
 | code[10:0] | out | clk cycles over eight oscillation periods after five ignored edges, saturating at 2047; held until the next result |
 | done | out | valid flag, held until the next start; a timeout of 4096 cycles gives done with 2047 |
