@@ -67,7 +67,7 @@ recovery: layout nodesets model
 
 # frequency of the test oscillation against its amplitude, 0.51 MHz setting, negres tail swept
 osc-amplitude: layout nodesets model
-	$(SIGNOFF) sim benches/outside.toml osc_amplitude --corner tt --at tail=52.5u,75u,97.5u,105u,150u -j 3 --out build/osc_amplitude
+	$(SIGNOFF) sim benches/outside.toml osc_amplitude --corner tt --at tail=105u,150u,200u,270u -j 3 --out build/osc_amplitude
 
 # period of each osc_out edge after test_en rises, at the three settings
 settle: layout nodesets model

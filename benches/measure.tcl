@@ -413,7 +413,12 @@ proc measure::swing {times values first last} {
 }
 
 proc measure::oscillation {times values periods} {
-    set crossings [measure::rising_crossings $times $values]
+    return [measure::oscillation_at [measure::rising_crossings $times $values] $times $values $periods]
+}
+
+# the same from the rising edges of a squared copy (a comparator's output), for a signal
+# that may not cross zero
+proc measure::oscillation_at {crossings times values periods} {
     set count [llength $crossings]
     if {$count < 2 * $periods + 1} {
         error "$count rising crossings, fewer than [expr {2 * $periods + 1}]"

@@ -6,7 +6,7 @@ osc_amplitude: test oscillation against its amplitude, negres tail swept
 
 * the negres tail resistor, the setting (0 bt, 1 dect, 2 wcdma) and the source resistance
 * are set by signoff sim --at
-.param tail=105u setting=0 source=500k test_at=1u stop=65u
+.param tail=200u setting=0 source=500k test_at=1u stop=65u
 .csparam tail={tail}
 .csparam setting={setting}
 .csparam source={source}

@@ -38,10 +38,12 @@ let const.ns_goal = vsetting
 .include benches/op_move.inc
 alter vctl dc=vsetting
 
-save v(xlpf.a2p) v(xlpf.a2n)
+save v(xlpf.a2p) v(xlpf.a2n) v(osc_out) v(vdd)
 option reltol=1e-3
 tran $&step $&stop
 let a2 = v(xlpf.a2p) - v(xlpf.a2n)
 wrdata osc_a2.dat a2
+wrdata osc_out.dat v(osc_out)
+wrdata osc_vdd.dat v(vdd)
 .endc
 .end

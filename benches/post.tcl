@@ -255,9 +255,20 @@ proc osc_amplitude {folder} {
     figure amp_mv [expr {[dict get $result amplitude] * 1e3}]
 }
 
-# the 0.51 mhz setting under mismatch, with the figures of a point of the amplitude sweep
+# the 0.51 mhz setting under mismatch, timed on the rising edges of osc_out at half the supply,
+# which the counter counts, with the swing of a2 over the same periods
 proc osc_bt {folder} {
-    osc_amplitude $folder
+    set fc [cutoff_found $folder]
+    lassign [record [file join $folder osc_out.dat]] edge_times edges
+    lassign [record [file join $folder osc_vdd.dat]] supply_times supplies
+    lassign [record [file join $folder osc_a2.dat]] times values
+    set crossings [measure::rising_crossings $edge_times $edges [expr {[lindex $supplies 0] / 2.0}]]
+    set result [measure::oscillation_at $crossings $times $values 8]
+    set frequency [dict get $result frequency]
+    figure fc_mhz [expr {$fc / 1e6}]
+    figure f_osc_khz [expr {$frequency / 1e3}]
+    figure err_pct [expr {($frequency / (0.634 * $fc) - 1.0) * 100.0}]
+    figure amp_mv [expr {[dict get $result amplitude] * 1e3}]
 }
 
 # period of each rising edge of osc_out after test_en rises, the edges a count of eight

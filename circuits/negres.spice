@@ -1,4 +1,4 @@
-.subckt negres vdd vss a1p a1n test_en vbp vbpc vref tail_length=105u
+.subckt negres vdd vss a1p a1n test_en vbp vbpc vref tail_length=200u
 
 * enables
 xm1 enable_n test_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic, near minimum
@@ -55,9 +55,9 @@ xm34 mid_p preset_n mid_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p p
 * linear loss across a1, a degenerated pair on the held gates
 * the pair saturates like a tanh, so a fixed share of linear loss sets the amplitude by ratio and keeps it small when the source is open
 * held like the pair, because a resistor across a1 turns a1's offset into dc current that pushes a2 off zero
-xm61 a1p hold_p loss_p vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, 2 / gm about a quarter of the loss
+xm61 a1p hold_p loss_p vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, 2 / gm about a third of the loss
 xm62 a1n hold_n loss_n vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches m61
-xr6 loss_p loss_n vss rppd w=0.5u l=125u $ about 65 kohm, 88 kohm with 2 / gm, which follows rppd with the ptat current
+xr6 loss_p loss_n vss rppd w=0.5u l=160u $ about 83 kohm, 128 kohm with 2 / gm, which follows rppd with the ptat current
 xm63 loss_p loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the replica current, three times the signal peak
 xm64 loss_n loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m63
 xm65 loss_ref loss_ref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches m63

@@ -309,3 +309,9 @@ With every row of the specification built, one reader reviewed the landed circui
      - Pair and linear loss on gates held by capacitors, preset at test_en.
      - osc_bt_mc, eight seeds
      - yes
+   * - 45
+     - At ff_cold under mismatch, a2 sits off zero beyond its swing (no code on one seed), and 0.51 MHz runs up to 9.9% slow.
+     - high
+     - osc_comp decides on a2's own mean, and negres's excess is halved.
+     - osc_bt_mc_corners (pending)
+     - yes

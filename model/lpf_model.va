@@ -41,10 +41,10 @@ parameter real ccm = 50e-15 from [0:inf);
 parameter real gcm = 100e-6 from (0:inf);
 
 // test mode: negative-conductance pair and its linear loss
-parameter real ineg = 2.26e-6 from [0:inf);
+parameter real ineg = 1.41e-6 from [0:inf);
 parameter real track = 0.133 from [0:inf);
 parameter real vneg = 68e-3 from (0:inf);
-parameter real rneg = 88.5e3 from (0:inf);
+parameter real rneg = 123e3 from (0:inf);
 parameter real kick = 20e-15;
 parameter real vsquare = 5e-3 from (0:inf);
 parameter real rout = 100 from (0:inf);

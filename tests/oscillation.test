@@ -170,8 +170,9 @@ test osc-no-cutoff {a search that found no cutoff fails the bench} -body {
     file delete -force [file join [temporaryDirectory] osc_case]
 } -returnCodes error -match glob -result "*no cutoff*"
 
-# the 0.51 mhz record of the osc_bt bench, its a2 scaled by a decay factor over time
-proc osc_bt_folder {fc frequency tau_decay} {
+# the 0.51 mhz records of the osc_bt bench: a2 scaled by a decay factor over time and moved
+# by an offset, and osc_out at 1.2 v, high while a2 lies above its own mean
+proc osc_bt_folder {fc frequency tau_decay offset} {
     set folder [file join [temporaryDirectory] osc_bt_case]
     file delete -force $folder
     file mkdir $folder
@@ -180,14 +181,20 @@ proc osc_bt_folder {fc frequency tau_decay} {
     close $channel
     lassign [growing $frequency 0.080 2e-6 22] times values
     set scaled {}
-    foreach t $times v $values {lappend scaled [expr {$v * exp(-$t / $tau_decay)}]}
+    set squared {}
+    foreach t $times v $values {
+        lappend scaled [expr {$offset + $v * exp(-$t / $tau_decay)}]
+        lappend squared [expr {$v >= 0.0 ? 1.2 : 0.0}]
+    }
     write_record [file join $folder osc_a2.dat] $times $scaled
+    write_record [file join $folder osc_out.dat] $times $squared
+    write_record [file join $folder osc_vdd.dat] {0.0 1e-4} {1.2 1.2}
     return $folder
 }
 
-test osc-bt-known {error against 0.634 fc and amplitude at the 0.51 mhz setting} -body {
-    # 4% slow, settled
-    set folder [osc_bt_folder 0.51e6 [expr {0.96 * 0.634 * 0.51e6}] 1.0]
+test osc-bt-known {error against 0.634 fc and amplitude, a2 off zero by more than its swing} -body {
+    # 4% slow, settled, a2 centred at -0.1 v
+    set folder [osc_bt_folder 0.51e6 [expr {0.96 * 0.634 * 0.51e6}] 1.0 -0.1]
     set values [figures [exec tclsh [file join $root benches post.tcl] osc_bt $folder]]
     list [format %.2f [dict get $values err_pct]] [format %.1f [dict get $values amp_mv]] \
         [format %.2f [dict get $values f_osc_khz]]
@@ -196,15 +203,32 @@ test osc-bt-known {error against 0.634 fc and amplitude at the 0.51 mhz setting}
 } -result {-4.00 80.0 310.41}
 
 test osc-bt-dies {an oscillation that dies away prints no figure and fails the bench} -body {
-    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 20e-6]
+    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 20e-6 0.0]
     exec tclsh [file join $root benches post.tcl] osc_bt $folder
 } -cleanup {
     file delete -force [file join [temporaryDirectory] osc_bt_case]
 } -returnCodes error -match glob -result "*decays*"
 
+test osc-bt-no-edges {a2 oscillating with osc_out stuck low gives no code and fails the bench} -body {
+    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 1.0 0.0]
+    set times [measure::column [measure::read_table [file join $folder osc_out.dat]] 0]
+    write_record [file join $folder osc_out.dat] $times [lrepeat [llength $times] 0.0]
+    exec tclsh [file join $root benches post.tcl] osc_bt $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] osc_bt_case]
+} -returnCodes error -match glob -result "*0 rising crossings*"
+
 test osc-bt-missing {a missing record fails the bench} -body {
-    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 1.0]
-    file delete [file join $folder osc_a2.dat]
+    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 1.0 0.0]
+    file delete [file join $folder osc_out.dat]
+    exec tclsh [file join $root benches post.tcl] osc_bt $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] osc_bt_case]
+} -returnCodes error -match glob -result "*missing data file*"
+
+test osc-bt-supply-missing {a missing supply record fails the bench} -body {
+    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 1.0 0.0]
+    file delete [file join $folder osc_vdd.dat]
     exec tclsh [file join $root benches post.tcl] osc_bt $folder
 } -cleanup {
     file delete -force [file join [temporaryDirectory] osc_bt_case]

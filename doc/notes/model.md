@@ -6,7 +6,7 @@ lpf_model (model/lpf_model.va) is the ladder and its test oscillator written as 
 
 where x is its gate's voltage against vref after a first-order lag of time constant tau, so a branch's signal current is limited to w g vlim, its bias current. Each node carries its capacitance across the pair in series with a lead resistor, a drain conductance of loss for each unit branch that drains it, and a small common-mode capacitance. The input common mode is held at vref by a conductance gcm, in place of cmfb_in. The model is compiled by `make model` (OpenVAF) into build/model/lpf_model.osdi, which the [spice] osdi entry of the sign-off configuration loads into every simulation.
 
-In test mode the model does what the transistor circuit does. test_en above vdd/2 adds the test cross device of int1 at 0.85 of its diode, which leaves a loss of 0.15 of int1's g, switches off the int3 to int2 branch, and enables negres, a tail-limited cross-coupled pair on a1 with its linear loss. Each side of a1 then sees minus the tail current over vneg from the pair, about 38 uS at the 0.51 MHz setting at tt, as in the start-up margin of the test-mode blocks. The transistor cell drives its pair and loss from gates held on capacitors after a preset of about 3 us at that setting, which removes the DC differential that mismatch leaves on a1. The model has no mismatch, so its pair and loss act on a1 directly and the preset is left out. Because the model is noiseless, the rising edge of test_en puts a charge step (kick) on a1, which starts the oscillation. With test_en high from the operating point the model stays at rest. osc_out is a smooth square of a2, at vdd while a2p is above a2n and low while test_en is low.
+In test mode the model does what the transistor circuit does. test_en above vdd/2 adds the test cross device of int1 at 0.85 of its diode, which leaves a loss of 0.15 of int1's g, switches off the int3 to int2 branch, and enables negres, a tail-limited cross-coupled pair on a1 with its linear loss. Each side of a1 then sees minus the tail current over vneg from the pair, about 26 uS at the 0.51 MHz setting at tt. The transistor cell drives its pair and loss from gates held on capacitors after a preset of about 3 us at that setting, which removes the DC differential that mismatch leaves on a1. The model has no mismatch, so its pair and loss act on a1 directly and the preset is left out. Because the model is noiseless, the rising edge of test_en puts a charge step (kick) on a1, which starts the oscillation. With test_en high from the operating point the model stays at rest. osc_out is a smooth square of a2, at vdd while a2p is above a2n and low while test_en is low. The transistor comparator takes a2 through followers and a 0.7 us high-pass, so it decides on a2 about its own mean, which mismatch moves off zero. The model's a2 has no offset, so the model squares it about zero.
 
 ## Ports
 
@@ -33,15 +33,15 @@ The tuning enters as the parameter g, not through vctrl.
 | lead1 to lead5 | 0.605, 0.603, 1.505, 0.606, 0.602 ns | s | time constant of each capacitor's lead resistor |
 | ccm | 50e-15 | F | common-mode capacitance of each pair |
 | gcm | 100e-6 | S | input common-mode hold |
-| ineg | 2.26e-6 | A | fixed part of the negres tail current |
+| ineg | 1.41e-6 | A | fixed part of the negres tail current |
 | track | 0.133 | | part of the negres tail that follows the unit branch's bias current g vlim |
 | vneg | 68e-3 | V | input voltage scale of the negres pair, 2 n Vt in weak inversion |
-| rneg | 88.5e3 | ohm | negres linear loss across a1, a degenerated pair in the transistor cell |
+| rneg | 123e3 | ohm | negres linear loss across a1, a degenerated pair in the transistor cell |
 | kick | 20e-15 | C | charge put on a1 as test_en rises |
 | vsquare | 5e-3 | V | a2 voltage over which osc_out swings |
 | rout | 100 | ohm | output resistance of osc_out |
 
-The defaults of the branch and capacitor parameters are the model bench's fit at the 2.5 MHz setting at tt on the ladder of 4, 6, 6, 6, 6 fingers with int3 as a schematic (`signoff sim signoff/lpf.toml model --corner tt --schematic --samples 0`, 2026-12-24). The negres defaults are not fitted by the model bench. vneg and rneg are design values of the test-mode blocks, and ineg and track make the model's net negres conductance at tt match the transistor cell's from the start-up margin probe of the test-mode blocks, -7.9 uS at the 0.51 MHz setting and -18 uS at 2.5 MHz.
+The defaults of the branch and capacitor parameters are the model bench's fit at the 2.5 MHz setting at tt on the ladder of 4, 6, 6, 6, 6 fingers with int3 as a schematic (`signoff sim signoff/lpf.toml model --corner tt --schematic --samples 0`, 2026-12-24). The negres defaults are not fitted by the model bench. vneg and rneg are design values of the test-mode blocks. ineg and track were first set so that the model's net negres conductance at tt matched the transistor cell's, -7.9 uS at the 0.51 MHz setting and -18 uS at 2.5 MHz as the earlier margin probe counted them. When the cell's tail resistor went from 105u to 200u and its loss resistor from 125u to 160u, its net conductance at tt fell to 0.61 of its old value at the 0.51 MHz setting and to 0.875 at 2.5 MHz, and its linear loss to 0.72 (negres probe of the test-mode blocks, 2026-12-25). rneg and ineg were scaled to match, with track kept, since the cell's tracking part did not change.
 
 ## Parameters from the int3 block
 
@@ -143,4 +143,4 @@ In the sign-off run of f4286b0 the model bench stopped at every corner: its deck
 
 ## Decaying test oscillation at the 0.51 MHz setting
 
-With ineg at the design value of 1.47 uA, the model's net negres conductance at the 0.51 MHz setting was about -1.3 uS against some 1.2 uS of other loss on a1, so its test oscillation decayed after the kick: in the counter bench's search at that setting osc_out's swing fell from 0.6 V to under 1 mV over 75 us. The counter bench still read its codes from the ringing and passed. The oscillation measure now fails a record whose swing over the counted periods falls below 0.9 of that over the periods before them, and the counter bench then stopped at the search. ineg was raised to 2.26 uA from the margin probe (above), and the bench gives codes 252, 725, 1235 and 1795 within one count of the expected ones with 0 failures (`signoff sim signoff/lpf.toml counter --corner tt --samples 0`, 2026-12-25).
+With ineg at the design value of 1.47 uA and rneg at 88.5 kohm, the model's net negres conductance at the 0.51 MHz setting was about -1.3 uS against some 1.2 uS of other loss on a1, so its test oscillation decayed after the kick: in the counter bench's search at that setting osc_out's swing fell from 0.6 V to under 1 mV over 75 us. The counter bench still read its codes from the ringing and passed. The oscillation measure now fails a record whose swing over the counted periods falls below 0.9 of that over the periods before them, and the counter bench then stopped at the search. With the present ineg and rneg the bench gives codes 253, 722, 1241 and 1802 within one count of the expected ones with 0 failures (`signoff sim signoff/lpf.toml counter --corner tt --samples 0`, work tree, 2026-12-25).

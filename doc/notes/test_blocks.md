@@ -24,25 +24,24 @@ The compression does not follow the a2 amplitude alone. Raising the linear loss 
 
 ## Start-up margin
 
-The margin is the net small-signal conductance that negres puts on a1 (its pair less its own linear loss), over the conductance of everything else on a1 (ladder, source and cmfb_in), both differential at the zero of the imaginary part of a1's admittance, with the 500 kohm source. It comes from a probe deck (not kept), an AC run in test mode at the control voltage that the shared search finds, once with negres enabled and once with its test_en tied low. For the enabled run, resistors of 1 Gohm between the held gates and 100 Gohm from each gate to its capacitor's a1 side stand in for the preset, because the held gates have no DC path of their own. The figures below are from the held circuit with the 105u tail, 2026-12-25.
+The margin is the net small-signal conductance that negres puts on a1 (its pair less its own linear loss), over the conductance of everything else on a1 (ladder, source and cmfb_in). Both are differential, the current into a1p over the voltage across a1, at 320 kHz and 1.58 MHz. negres's figure comes from a probe deck of negres with the bias block, a1 held at vref with 1 V across it in the AC run, test_en high, and resistors of 1 Gohm between the held gates and 100 Mohm from each gate to its capacitor's a1 side in place of the preset, because the held gates have no DC path of their own. With 100 Gohm there, the off switches' junction leakage pulled the gates 0.26 V above a1 at ss_hot and cut negres's net conductance there from -3.20 to -1.15 uS (105u tail), which the held gates do only over milliseconds. The rest of a1 comes from the whole filter in test mode with negres disabled, the 500 kohm source and +2 uA of common-mode current, at the zero of the imaginary part of a1's impedance. Each case runs at a control voltage that puts that zero within 6% of 0.634 times the setting. The probe decks are not kept in the repository. The figures are from the circuit with the 200u tail and the 160u loss resistor, 2026-12-25.
 
 | case | rest of a1 | negres, net | margin |
 |---|---|---|---|
-| 0.51 MHz, tt | 2.49 uS | -7.91 uS | 3.2 |
-| 0.51 MHz, ss_cold | 2.56 uS | -8.54 uS | 3.3 |
-| 0.51 MHz, ss_hot | 3.04 uS | -4.74 uS | 1.56 |
-| 0.51 MHz, ff_cold | 2.37 uS | -8.73 uS | 3.7 |
-| 0.51 MHz, tt, eight seeds | 1.98 to 2.67 uS | -7.14 to -8.82 uS | 2.79 to 4.39 |
-| 2.5 MHz, tt | 5.62 uS | -17.95 uS | 3.19 |
-| 2.5 MHz, ss_hot | 8.27 uS | -13.85 uS | 1.67 |
+| 0.51 MHz, tt | 1.25 uS | -2.35 uS | 1.88 |
+| 0.51 MHz, ss_cold | 1.26 uS | -2.68 uS | 2.12 |
+| 0.51 MHz, ss_hot | 1.53 uS | -2.49 uS | 1.63 |
+| 0.51 MHz, ff_cold | 1.19 uS | -2.38 uS | 2.00 |
+| 2.5 MHz, tt | 2.77 uS | -7.72 uS | 2.79 |
+| 2.5 MHz, ss_hot | 4.21 uS | -7.42 uS | 1.76 |
 
-ss_hot has the least margin at both settings. The rest of a1 is larger than in the first whole-circuit revision (1.35 uS at tt) because int1 now has four fingers.
+ss_hot has the least margin at both settings. On the earlier circuit with the 105u tail and the 125u loss resistor the same probes gave -3.88, -3.82 and -4.19 uS of net conductance at tt, ss_hot and ff_cold at the 0.51 MHz setting, an excess over the rest of a1 of 2.63, 2.29 and 2.98 uS, against 1.10, 0.96 and 1.19 uS now (see "Test oscillation under mismatch at ff_cold" below).
 
 ## Tail that follows the thermal voltage
 
-The pair works in weak inversion, so its gm is I / (2 n Vt), while the linear loss is a pair of rppd resistors. The tail is now a beta multiplier: one unit against sixteen over an rppd resistor, with the PMOS mirror of the replica closing the loop. It holds Vt ln(16) across the resistor, plus a little from the iref share that starts the loop, so the tail follows Vt over rppd and the pair's gm over the linear loss stays the same at every corner. At a tail resistor of 90u, half the pair's gm over the effective linear loss is 1.79 at tt, ss_hot and ff_cold alike. The replica feeds the PMOS mirror that supplies the tail current to a1, so the tail and the feeds match without a second reference.
+The pair works in weak inversion, so its gm is I / (2 n Vt), while the linear loss conducts as an rppd resistor in series with 2 / gm of a pair biased from the same PTAT current (see "Held gates" below). The tail is now a beta multiplier: one unit against sixteen over an rppd resistor, with the PMOS mirror of the replica closing the loop. It holds Vt ln(16) across the resistor, plus a little from the iref share that starts the loop, so the tail follows Vt over rppd and the pair's gm over the linear loss stays the same at every corner. With the 200u tail and the 160u loss resistor, the pair's conductance is 1.30 times the linear loss's at tt (-10.15 against 7.8 uS in the probe of the start-up margin, with the loss pair removed and then the whole cell). The replica feeds the PMOS mirror that supplies the tail current to a1, so the tail and the feeds match without a second reference.
 
-A ratio that stays fixed over corners does not give a fixed amplitude, because the rest of the loss on a1 does not follow rppd. It is 3.04 uS at ss_hot against 2.37 uS at ff_cold at the 0.51 MHz setting, and the source adds about 1 uS of it, which it loses when it is open. On the held circuit negres's net conductance is not the same at every corner either (-4.74 uS at ss_hot, -8.73 uS at ff_cold), so the excess over the rest of a1 is 1.7 uS at ss_hot against 5.4 to 6.4 uS at tt and the cold corners (start-up margin above).
+A ratio that stays fixed over corners does not give a fixed amplitude, because the rest of the loss on a1 does not follow rppd. At the 0.51 MHz setting it is 1.53 uS at ss_hot against 1.19 uS at ff_cold, and the source carries most of it (0.90 of the 1.25 uS at tt, from the same probe with 5 Mohm a side), which it loses when it is open. The tracking part of the tail follows the ladder's bias and not Vt over rppd, so negres's net conductance also falls as vctrl rises, from -2.70 to -1.80 uS over 0.55 to 0.85 V at tt (negres probe).
 
 ## Held gates
 
@@ -50,7 +49,7 @@ In test mode int2 integrates every offset current into a2, so a1 settles where i
 
 - The cross-coupled pair (m8, m9) and the linear loss take their gates from a1 through 1 pF capacitors (c2, c3). While test_en is low the gates follow a1 through switches (m46 to m49), so the normal mode sees the gate load it always had, and the capacitors hold no charge.
 - From the rising edge of test_en until the ramp ends, the two gates are shorted together (m50, m51). Each capacitor then charges to its side of a1's differential, and once the short opens the pair and the loss see only what a1 does after that moment. The gates' common mode follows a1's, because the preset shorts the gates to each other and not to a reference.
-- The linear loss is a degenerated NMOS pair on the held gates (m61, m62 with 65 kohm between their sources, 88 kohm with 2 / gm), at twice the replica current a side, fed from the replica like the pair. Its current follows Vt over rppd through the PTAT replica, so its ratio to the pair is kept over corners as the resistors' was.
+- The linear loss is a degenerated NMOS pair on the held gates (m61, m62 with 83 kohm between their sources, 128 kohm with 2 / gm), at twice the replica current a side, fed from the replica like the pair. Its current follows Vt over rppd through the PTAT replica, so its ratio to the pair is kept over corners as the resistors' was.
 - While the gates are preset, both the pair and the loss are idle, and two 44 kohm resistors across a1, switched at their midpoint by the preset (m33, m34), damp the loop. At the 0.51 MHz setting the loop is then nearly critically damped, with its slower pole near 1 us.
 - The ramp that ends the preset and turns on the late part of the a1n feed is charged by a copy of the tracking tail (m58 to m60), so it lasts about 3 us at the 0.51 MHz setting and 1.2 us at 2.5 MHz (tt), in step with the settling of a1, which goes as 1 / fc.
 - The preset logic (m52 to m57) is 8 um long, so the gates are released over some tens of nanoseconds.
@@ -279,7 +278,7 @@ The testcode bench gives -2.31, -1.63 and -0.47% at tt, -1.64, -0.67 and +1.01% 
 
 ## Scaling with int1's weight
 
-With int1 at four fingers in place of three, negres's tail resistor went from 130u to 97.5u and its linear-loss resistors from 115u to 86u, so the pair's conductance and the linear loss both rise by 4/3 and their ratio, which sets the amplitude, is kept. The tracking part of the tail went from 1/10 to 2/15 of a unit branch (its PMOS source 3.2u/3u, its cascode 8.5u/2u, each feed half of them), in proportion to int1's weight. The osc_amplitude bench's default tail follows negres's own, now 105u, and `make osc-amplitude` sweeps the old points at 3/4 of their lengths.
+With int1 at four fingers in place of three, negres's tail resistor went from 130u to 97.5u and its linear-loss resistors from 115u to 86u, so the pair's conductance and the linear loss both rise by 4/3 and their ratio, which sets the amplitude, is kept. The tracking part of the tail went from 1/10 to 2/15 of a unit branch (its PMOS source 3.2u/3u, its cascode 8.5u/2u, each feed half of them), in proportion to int1's weight. The osc_amplitude bench's default tail follows negres's own, now 200u, and `make osc-amplitude` sweeps 105u, 150u, 200u and 270u.
 
 cmfb_in was left as it was. Its trims' 10 uA standing current and range of 0 to 20 uA a side are set by the input's common-mode current of 2 uA and the negres feeds, not by the ladder's weights, and the common-mode conductance that the larger int1 adds to a1 raised the loop's margin: the loops bench gives cmfb_pm_hi of 60.3, 56.9 and 54.3 deg at tt, ss_cold and ff_cold, against 57.6, 54.2 and 51.7 deg on revision 4f44f0b (`signoff sim signoff/lpf.toml loops --corner CORNER --schematic --samples 0`, 2026-12-24).
 
@@ -314,6 +313,23 @@ In the clean-clone run of 8b0299b (2026-12-25) the integ bench found no operatin
 
 The static error under mismatch (-0.4 to -2.2% in the first table, with negres disabled) belongs to the test loop itself, and negres cannot remove it. The eight seeds carry it on top of the compression, about -2.2% at tt.
 
+## Test oscillation under mismatch at ff_cold
+
+With the held gates every seed started and held 5% at the 0.51 MHz setting at tt and ss_hot, but not at ff_cold. The osc_bt bench at ff_cold (eight seeds, +2 uA of common-mode current, each against 0.634 of its own cutoff) gave -9.87, -7.19, -6.68, -4.79, -4.53 and -5.46% on seeds 1, 2, 3, 5, 7 and 8 (`signoff sim signoff/lpf.toml osc_bt --corner ff_cold --samples 8` on the circuit of f08b015, 2026-12-25, with osc_out recorded). Seed 6 gave one edge on osc_out in 65 us. Its a2 oscillated about -64 mV with a swing of 60 mV, so a2 never crossed zero, where osc_comp decided. On seed 4 the search finds 0.51 MHz outside the control range (fc_min_mismatch_ff_cold on the pending list).
+
+a2 sits off zero in test mode because it settles where int2's branch into a1 cancels the offset currents on a1, and that offset over int2's g is largest at the 0.51 MHz setting. During the preset the damping resistors also carry a1's differential, so a2 sits further off then (-220 mV on seed 6 at the end of the preset) and moves back over several periods once the damping is off. A value of a2 taken at the end of the preset would not give its mean during the oscillation. osc_comp therefore takes a2 through two NMOS followers and a 0.7 us high-pass (1 pF and 0.7 Mohm a side, the resistors to vref, where a2's common mode sits), and its pair decides on a2 about its running mean. The followers keep the high-pass off a2. In normal mode their sinks are off, and a2 sees only the followers' gates.
+
+The slow error at ff_cold is the compression of the oscillation by negres's excess of negative conductance over the rest of a1, which is largest at ff_cold, on top of the static error of the loop. negres's tail resistor went from 105u to 200u and its loss resistor from 125u to 160u, which cuts the excess at ff_cold from 2.98 to 1.19 uS and at ss_hot from 2.29 to 0.96 uS, with the start-up margin still 1.63 at ss_hot (start-up margin above).
+
+| attempt | change | osc_bt, eight seeds | before | after |
+|---|---|---|---|---|
+| 1 | osc_comp's pair on a 1 pF, 0.7 Mohm high-pass straight from a2; negres tail 170u, loss resistor 150u | ff_cold | seed 6 no code, the rest -4.53 to -9.87% | the high-pass loaded each side of a2 with about 0.9 uS and 0.3 pF, three seeds decayed and four gave -6.97 to -11.4%; not kept |
+| 2 | followers in front of the high-pass; negres as before (105u, 125u) | ff_cold | | seven seeds give a figure, -4.27 to -9.49% (seed 6 -8.79%) |
+| 3 | attempt 2 with negres at 170u and 150u | ff_cold, ss_hot | | ff_cold -2.22 to -6.40%, seed 5 stopped at the release of the preset with "timestep too small"; ss_hot -0.72 to -2.02% |
+| 4 | attempt 2 with negres at 200u and 160u | ff_cold, ss_hot, tt | | ff_cold -1.90 to -6.04% (-5.88% on seed 1, -6.04% on seed 6); ss_hot -0.59 to -1.92%; tt -0.74 to -2.52% |
+
+Each run is `signoff sim signoff/lpf.toml osc_bt --corner CORNER --samples 8` on the work tree or a copy of it (2026-12-25), with int3 extracted. Attempt 4 is the present circuit, and the osc_bt_mc_corners row stays on the pending list with seeds 1 and 6 at ff_cold. Halving the excess gained 3 to 4% on the worst seeds from attempt 2 to 4, and the last steps less than 1%, so what is left there is the static error of the loop under mismatch with the common-mode current. Without mismatch at ff_cold, +2 uA of common-mode current moves the loop's AC zero by -1.6% at a fixed vctrl (filter probe of the start-up margin, 329 against 324 kHz), and the loop's own static error is about -0.9%.
+
 ## Open issues
 
-With the source open the oscillation at the 0.51 MHz setting runs 4.89% slow at ff_cold, inside the 5% but with little to spare, and the excess of negative conductance over the rest of a1 there is 6.4 uS against 1.7 uS at ss_hot (start-up margin above). That excess is set by the rest of the loss on a1, which negres does not see, and an amplitude loop that trims the tail to the loss would remove it at every corner. The a2 amplitude exceeds 0.1 V at the 2.5 MHz setting (119 mV at tt with the source and 133 mV open) and at the 0.51 MHz setting at ss_hot with the source open (108 mV). Under mismatch at ff_cold the 0.51 MHz oscillation does not hold 5% (above).
+Under mismatch at ff_cold two seeds of eight still run more than 5% slow at the 0.51 MHz setting (above). The excess of negative conductance is set against the rest of the loss on a1, which negres does not see, and an amplitude loop that trims the tail to the loss would hold it at every corner. With the source open the rest of a1 falls to about 0.35 uS, so the excess and the compression are largest in that case. The osc_amplitude bench, its tail sweep and the crossings were not run on the present circuit.
