@@ -108,7 +108,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C)
 Results
 -------
 
-The extracted columns come from the sign-off run of revision f4286b0 (`signoff run` on both configurations in the work tree, 2026-12-24), in which every filter bench simulates int3 extracted at six fingers and the other blocks as schematics with estimated wire loads. The schematic column comes from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0 --schematic` on revision 2a21e61, whose circuit is the same, with int3 as its schematic too. The model column comes from the model bench at tt on 2a21e61 (`signoff sim signoff/lpf.toml model --corner tt --samples 0`), which compares the Verilog-A model with the transistor ladder, and its worst corner from the same bench at the four corners. The test-oscillation rows come from the osc, osc_bt and osc_amplitude benches (`signoff sim`, work tree with negres's held gates, 2026-12-25, int3 extracted), whose schematic column was not run on that circuit. An empty cell was not simulated in that view.
+The extracted columns come from the sign-off run of revision f4286b0 (`signoff run` on both configurations in the work tree, 2026-12-24), in which every filter bench simulates int3 extracted at six fingers and the other blocks as schematics with estimated wire loads. The schematic column comes from `signoff sim signoff/lpf.toml BENCH --corner tt --samples 0 --schematic` on revision 2a21e61, whose circuit is the same, with int3 as its schematic too. The model column comes from the model bench at tt on 2a21e61 (`signoff sim signoff/lpf.toml model --corner tt --samples 0`), which compares the Verilog-A model with the transistor ladder, and its worst corner from the same bench at the four corners. The test-oscillation rows come from the osc and osc_bt benches in the clean-clone sign-off run of revision 605fa5b (`bash .ci/run`, 2026-12-25, int3 extracted), whose schematic column was not run on that circuit. An empty cell was not simulated in that view.
 
 .. list-table::
    :header-rows: 1
@@ -166,20 +166,20 @@ The extracted columns come from the sign-off run of revision f4286b0 (`signoff r
      - +-5%
      -
      -
-     - -0.45 / -0.52%
-     - -2.65% open (ss_hot); -0.96% under mismatch
+     - -0.18 / -0.26%
+     - -2.39% open (ss_hot); -0.67% under mismatch
    * - a2 amplitude of the test oscillation, 2.5 MHz, 500 kohm / open
      -
      -
      -
-     - 119 / 133 mV
+     - 117 / 135 mV
      -
-   * - test oscillation over 0.634 fc, 0.51 MHz, 500 kohm
+   * - test oscillation over 0.634 fc, 0.51 MHz, 500 kohm, eight seeds
      - +-5%
      -
      -
-     - -2.24%
-     - -3.87% (ff_cold); -4.38% under mismatch
+     - -0.75 to -2.54%
+     - -0.59 to -1.89% (ss_hot); -1.90 to -6.04% on seven seeds (ff_cold), not met
    * - dynamic range, 2.5 MHz
      - at least 60 dB
      -

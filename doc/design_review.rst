@@ -46,7 +46,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 6
      - The test oscillator at the 0.51 MHz setting needs 0.54 to 0.8 g of negative conductance, grows from round-off for 0.4 ms, and a counter without timeout hangs the bench.
      - high
-     - negres of at least twice the worst loss, its tail from a beta multiplier over rppd so that it follows the linear loss over corners, one half enabled late as a kick, a counter with a timeout.
+     - negres of 1.6 times the worst loss or more, its tail from a beta multiplier over rppd so that it follows the linear loss over corners, one half enabled late as a kick, a counter with a timeout.
      - testcode bench; osc bench under mismatch; settle sweep outside the sign-off run
      - yes
    * - 7
@@ -94,7 +94,7 @@ The plan was reviewed before design work by readers who had only the specificati
    * - 14
      - A source of more than 500 kohm lowers the loss on a1, so the oscillation grows until the integrators compress and the code moves.
      - high
-     - The defined loss dominates the source's, and negres is tail-limited. With the source open a2 reaches 93 mV at tt and 108 mV at ss_hot at the 0.51 MHz setting (osc_amplitude bench) and 133 mV at tt at 2.5 MHz (osc bench), and the 0.51 MHz oscillation runs 4.89% slow at ff_cold (osc_amplitude bench, 2026-12-25).
+     - The defined loss dominates the source's, and negres is tail-limited. With the source open a2 reaches 135 mV at tt at 2.5 MHz and the oscillation runs 2.39% slow at ss_hot (osc bench, clean-clone sign-off run of 605fa5b, 2026-12-25). The 0.51 MHz case with the source open was not run on that circuit.
      - osc bench with 500 kohm and with 5 Mohm per side (osc_open row); osc_amplitude bench with the source open (`--at source=5meg`)
      - yes
    * - 15

@@ -13,7 +13,7 @@ novlpf is a tunable fifth-order Chebyshev current-mode low-pass filter, built as
 
 ## Results
 
-The figures below come from the sign-off run of revision f4286b0 (`signoff run` on both configurations in the work tree, 2026-12-24), with the model rows from `signoff sim signoff/lpf.toml model` on 2a21e61. The test-mode rows and the start-up row come from `signoff sim signoff/lpf.toml BENCH` runs of the osc, osc_bt, testcode and startup benches on the work tree with negres's held gates (2026-12-25), since that change moves them. The corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout (six fingers, 6.4u/2u PMOS cascodes) and the other blocks as schematics with estimated wire loads. Rows without a name in the specification are the project's own, in signoff/lpf.toml. The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
+The figures below come from the sign-off run of revision f4286b0 (`signoff run` on both configurations in the work tree, 2026-12-24), with the model rows from `signoff sim signoff/lpf.toml model` on 2a21e61. The test-mode rows (osc, osc_bt, testcode and counter benches) and the start-up row come from the clean-clone sign-off run of revision 605fa5b (`bash .ci/run`, 2026-12-25), since its comparator and negres move them. The corners are tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C) with the matching MIM and resistor corners. The filter benches simulate int3 as its extracted layout (six fingers, 6.4u/2u PMOS cascodes) and the other blocks as schematics with estimated wire loads. Rows without a name in the specification are the project's own, in signoff/lpf.toml. The datasheet (doc/datasheet.rst) has the plots and the figures of each view.
 
 | row | limit | tt | worst over corners | met |
 |---|---|---|---|---|
@@ -28,9 +28,10 @@ The figures below come from the sign-off run of revision f4286b0 (`signoff run` 
 | integ_gain_hi, int3 alone at the highest cutoff (extracted) | at least 36 dB | 61.7 dB | 61.5 dB (ss_cold) | yes |
 | gain_wcdma, int3 alone at the 2.5 MHz setting | at least 36 dB | 60.0 dB | 44.6 dB (ss_hot) | yes |
 | loaded_lo, loaded_hi, loaded_wcdma, int3 loaded as the ladder loads a3 | at least 36 dB | 45.1, 55.7, 54.1 dB | 40.4 dB (lo, ss_hot), 38.6 dB (wcdma, ss_hot) | yes |
-| osc_mc, test oscillation against 0.634 fc at 2.5 MHz, eight seeds | +-5% | | -0.96% (seed 4) | yes |
-| osc_bt_mc, the same at 0.51 MHz, eight seeds | +-5% | | -4.38% (seed 1) | yes |
-| osc_open, the 2.5 MHz oscillation with the source open | +-5% | -0.52% | -2.65% (ss_hot) | yes |
+| osc_mc, test oscillation against 0.634 fc at 2.5 MHz, eight seeds | +-5% | | -0.67% (seed 4) | yes |
+| osc_bt_mc, the same at 0.51 MHz, eight seeds | +-5% | | -2.54% (seed 3) | yes |
+| osc_bt_mc_corners, the same at ss_hot and ff_cold, eight seeds each | +-5% | | -6.04% (ff_cold, seed 6), -5.88% (seed 1), seed 4 outside the control range | no |
+| osc_open, the 2.5 MHz oscillation with the source open | +-5% | -0.26% | -2.39% (ss_hot) | yes |
 | dr_wcdma, 2.5 MHz | at least 60 dB | 53.3 dB | 50.2 dB (ss_hot) | no |
 | power_wcdma, 2.5 MHz, tt | at most 1 mW | 0.914 mW | | yes |
 | bias_pm_lo, bias_pm_hi | at least 45 deg | 128.6, 89.8 deg | 47.1 deg (hi, ss_cold) | yes |
@@ -42,7 +43,7 @@ The figures below come from the sign-off run of revision f4286b0 (`signoff run` 
 | counter_reset, unknown outputs after reset | none | 0 | | yes |
 | flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | at least 0 ns | 1.72, 1.89, 0.224, 0.121 ns | | yes |
 | flow_violations, DRC and antenna after routing | none | 0 | | yes |
-| code_bt, code_dect, code_wcdma, test code against AC cutoff | +-5% | -2.31, -1.63, -0.47% | -4.00% (bt, ff_cold), -3.14% (dect, ff_cold), -2.38% (wcdma, ss_hot) | yes |
+| code_bt, code_dect, code_wcdma, test code against AC cutoff | +-5% | -0.99, -0.82, -0.07% | -1.79% (bt, ff_cold), -1.84% (dect, ff_cold), -2.00% (wcdma, ss_hot) | yes |
 | startup, settling counted from the end of the last 10 us supply or iref ramp until a2 to a5 are within 10 mV of vref and a1, vcas, vbp and the step converter's output within 10 mV of their operating point (four cases) | at most 20 us | 6.53 us | 12.1 us (ss_hot, vctrl = 0.1 V) | yes |
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. The design notes are in doc/notes: the gain stack, the bias and tuning map, the ladder, the loops and start-up, the dynamic range with its four recorded attempts, the test-mode blocks, the counter, the operating point and the int3 layout.

@@ -254,27 +254,20 @@ The osc bench's two transients now take a 5 ns step in place of 2 ns. At tt the 
 
 ## Test oscillation on the present circuit
 
-The runs in this section were made on 2026-12-25 on the work tree with negres's held gates and the 105u tail, with int3 extracted and up to seven other simulations on the machine. At the 0.51 MHz setting they come from the osc_amplitude bench (`signoff sim benches/outside.toml osc_amplitude --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, with `--at source=5meg` for the source open, 5 Mohm a side as in the osc bench).
+The figures in this section come from the clean-clone sign-off run of revision 605fa5b (`bash .ci/run`, 2026-12-25), with the followers and high-pass in osc_comp, negres's 200u tail and 160u loss resistor, and int3 extracted.
 
-| corner, 0.51 MHz | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
-|---|---|---|---|---|
-| tt | -2.24% | 76 mV | -3.12% | 93 mV |
-| ss_cold | -1.54% | 62 mV | -2.24% | 75 mV |
-| ss_hot | -1.67% | 87 mV | -2.46% | 108 mV |
-| ff_cold | -3.87% | 61 mV | -4.89% | 73 mV |
-
-At the 2.5 MHz setting, osc bench (`signoff sim signoff/lpf.toml osc --corner tt,ss_cold,ss_hot,ff_cold --samples 0`):
+At the 2.5 MHz setting, osc bench:
 
 | corner, 2.5 MHz | error, 500 kohm | a2, 500 kohm | error, source open | a2, source open |
 |---|---|---|---|---|
-| tt | -0.45% | 119 mV | -0.52% | 133 mV |
-| ss_cold | +0.87% | 96 mV | +0.78% | 107 mV |
-| ss_hot | -2.26% | 109 mV | -2.65% | 125 mV |
-| ff_cold | -1.70% | 100 mV | -1.71% | 111 mV |
+| tt | -0.18% | 117 mV | -0.26% | 135 mV |
+| ss_cold | +1.11% | 97 mV | +1.01% | 111 mV |
+| ss_hot | -1.95% | 102 mV | -2.39% | 120 mV |
+| ff_cold | -1.28% | 100 mV | -1.29% | 114 mV |
 
-Under mismatch, eight seeds at tt, the osc bench gives -0.36 to -0.96% at 2.5 MHz (osc_mc), and the osc_bt bench -2.56 to -4.38% at 0.51 MHz (osc_bt_mc) and -1.68 to -2.75% at 0.87 MHz (`--at setting=1`). At ss_hot the eight seeds at 0.51 MHz give -1.68 to -2.78%. At ff_cold they do not hold 5%: six seeds give -4.12 to -10.1%, seed 6 oscillates with a2 centred at -59 mV, outside its swing of 56 mV, so a2 never crosses zero, and on seed 4 the search finds 0.51 MHz outside the control range (`signoff sim signoff/lpf.toml osc_bt --corner ss_hot,ff_cold --samples 8`). No row holds mismatch at ff_cold, and the case is on the pending list. It was not mended. At ff_cold the swing is the smallest of the four corners and the static error without mismatch the largest (-1.5%, margin probe), but where the extra error and a2's offset on seed 6 come from was not traced.
+Under mismatch, eight seeds at tt, the osc bench gives -0.05 to -0.67% at 2.5 MHz (osc_mc). At the 0.51 MHz setting the osc_bt bench gives -0.75 to -2.54% at tt (osc_bt_mc), -0.59 to -1.89% at ss_hot and -1.90 to -6.04% over seven seeds at ff_cold (osc_bt_mc_corners, not met, see "Test oscillation under mismatch at ff_cold" above), with a2 at 47 to 60 mV, 56 to 68 mV and 33 to 48 mV.
 
-The testcode bench gives -2.31, -1.63 and -0.47% at tt, -1.64, -0.67 and +1.01% at ss_cold, -1.79, -1.57 and -2.38% at ss_hot and -4.00, -3.14 and -1.49% at ff_cold (code_bt, code_dect, code_wcdma; `signoff sim signoff/lpf.toml testcode --corner tt,ss_cold,ss_hot,ff_cold --samples 0`). The tail sweep of `make osc-amplitude` was not run on the held gates.
+The testcode bench gives -0.99, -0.82 and -0.07% at tt, -0.38, -0.12 and +1.41% at ss_cold, -0.85, -1.17 and -2.00% at ss_hot and -1.79, -1.84 and -1.10% at ff_cold (code_bt, code_dect, code_wcdma), and the startup bench 6.53 us at tt and 12.1 us at ss_hot. The osc_amplitude bench, its tail sweep and the source-open case at 0.51 MHz were not run on this circuit.
 
 ## Scaling with int1's weight
 
@@ -328,7 +321,14 @@ The slow error at ff_cold is the compression of the oscillation by negres's exce
 | 3 | attempt 2 with negres at 170u and 150u | ff_cold, ss_hot | | ff_cold -2.22 to -6.40%, seed 5 stopped at the release of the preset with "timestep too small"; ss_hot -0.72 to -2.02% |
 | 4 | attempt 2 with negres at 200u and 160u | ff_cold, ss_hot, tt | | ff_cold -1.90 to -6.04% (-5.88% on seed 1, -6.04% on seed 6); ss_hot -0.59 to -1.92%; tt -0.74 to -2.52% |
 
-Each run is `signoff sim signoff/lpf.toml osc_bt --corner CORNER --samples 8` on the work tree or a copy of it (2026-12-25), with int3 extracted. Attempt 4 is the present circuit, and the osc_bt_mc_corners row stays on the pending list with seeds 1 and 6 at ff_cold. Halving the excess gained 3 to 4% on the worst seeds from attempt 2 to 4, and the last steps less than 1%, so what is left there is the static error of the loop under mismatch with the common-mode current. Without mismatch at ff_cold, +2 uA of common-mode current moves the loop's AC zero by -1.6% at a fixed vctrl (filter probe of the start-up margin, 329 against 324 kHz), and the loop's own static error is about -0.9%.
+Each run is `signoff sim signoff/lpf.toml osc_bt --corner CORNER --samples 8` on the work tree or a copy of it (2026-12-25), with int3 extracted. Attempt 4 is the present circuit, and the osc_bt_mc_corners row stays on the pending list with seeds 1 and 6 at ff_cold. Halving the excess gained 3 to 4% on the worst seeds from attempt 2 to 4, and the last step less than 1%. What is left follows the common-mode current at the input. With -2 uA in place of +2 uA (ports.inc changed in a copy of the work tree, the same command, 2026-12-25) the present circuit gives the following.
+
+| seed | 1 | 2 | 3 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|
+| ff_cold, +2 uA | -5.88% | -4.29% | -4.41% | -2.05% | -6.04% | -1.90% | -2.95% |
+| ff_cold, -2 uA | +3.63% | +0.88% | -0.71% | +2.37% | +4.28% | +2.56% | +1.28% |
+
+At ss_hot the eight seeds give +1.72 to +3.16% with -2 uA, against -0.59 to -1.92% with +2 uA. Every seed holds 5% with -2 uA, and the common-mode current moves the oscillation by up to 10% on seed 6 at ff_cold, against each seed's own cutoff found with the same current. Without mismatch at ff_cold, +2 uA moves the loop's AC zero by -1.6% at a fixed vctrl (filter probe of the start-up margin, 329 against 324 kHz). The path by which the common-mode current moves the test loop under mismatch (cmfb_in's trims, int1's diode and the test cross device all carry it) was not traced, and it is the next step for the osc_bt_mc_corners row.
 
 ## Open issues
 
