@@ -48,7 +48,7 @@ Ports
      - 5 uA reference current into the pin
    * - test_en
      - digital in
-     - 1 selects the test oscillator, which starts at the end of a preset of about 3 us at the 0.51 MHz setting and 1.2 us at 2.5 MHz (tt); raise it after power-up and again after each change of vctrl, because the preset takes up the offset on a1 of that moment
+     - 1 selects the test oscillator, which starts at the end of a preset of about 3 us at the 0.51 MHz setting and 1.2 us at 2.5 MHz (tt); raise it again before each code, after power-up and after each change of vctrl as well, because the preset takes up the offset on a1 of that moment and the held gates then drift with the off switches' junction leakage (at the hot corners negres stops sustaining the oscillation within tens of milliseconds)
    * - osc_out
      - digital out
      - squared test oscillation, low when test_en is 0

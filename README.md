@@ -57,7 +57,7 @@ Rows that are not met, and parts not built yet, are listed in signoff/pending wi
 | outp, outn | current out | differential output current into a virtual ground at 0.45 to 0.70 V; DC current gain -1.2, -0.75 and -0.28 dB at the 0.51, 0.87 and 2.5 MHz settings at tt (channels bench, run of f4286b0) |
 | vctrl | analog in | tuning voltage, 0.1 to 1.0 V; the cutoff falls as vctrl rises |
 | iref | current in | 5 uA reference current into the pin |
-| test_en | digital in | 1 selects the test oscillator, which starts at the end of a preset of about 3 us at the 0.51 MHz setting and 1.2 us at 2.5 MHz (tt); raise it after power-up and again after each change of vctrl, because the preset takes up the offset on a1 of that moment |
+| test_en | digital in | 1 selects the test oscillator, which starts at the end of a preset of about 3 us at the 0.51 MHz setting and 1.2 us at 2.5 MHz (tt); raise it again before each code, after power-up and after each change of vctrl as well, because the preset takes up the offset on a1 of that moment and the held gates then drift with the off switches' junction leakage (at the hot corners negres stops sustaining the oscillation within tens of milliseconds) |
 | osc_out | digital out | squared test oscillation, low when test_en is 0 |
 
 The counter (rtl/fc_counter.sv) has its own ports:
