@@ -243,11 +243,15 @@ proc osc {folder} {
     }
 }
 
-# one point of frequency against amplitude, 0.51 mhz setting, over its last eight periods
-proc osc_amplitude {folder} {
-    set fc [cutoff_found $folder]
-    lassign [record [file join $folder osc_a2.dat]] times values
-    set result [measure::oscillation $times $values 8]
+# rising edges of osc_out at half the supply
+proc osc_out_edges {out_path vdd_path} {
+    lassign [record $out_path] times values
+    lassign [record $vdd_path] supply_times supplies
+    return [measure::rising_crossings $times $values [expr {[lindex $supplies 0] / 2.0}]]
+}
+
+# figures of one 0.51 mhz point against 0.634 fc
+proc point_figures {fc result} {
     set frequency [dict get $result frequency]
     figure fc_mhz [expr {$fc / 1e6}]
     figure f_osc_khz [expr {$frequency / 1e3}]
@@ -255,30 +259,27 @@ proc osc_amplitude {folder} {
     figure amp_mv [expr {[dict get $result amplitude] * 1e3}]
 }
 
-# the 0.51 mhz setting under mismatch, timed on the rising edges of osc_out at half the supply,
-# which the counter counts, with the swing of a2 over the same periods
+# one point of frequency against amplitude, 0.51 mhz setting, over its last eight periods
+proc osc_amplitude {folder} {
+    set fc [cutoff_found $folder]
+    lassign [record [file join $folder osc_a2.dat]] times values
+    point_figures $fc [measure::oscillation $times $values 8]
+}
+
+# the 0.51 mhz setting under mismatch, timed on osc_out's edges, which the counter counts,
+# with the swing of a2 over the same periods
 proc osc_bt {folder} {
     set fc [cutoff_found $folder]
-    lassign [record [file join $folder osc_out.dat]] edge_times edges
-    lassign [record [file join $folder osc_vdd.dat]] supply_times supplies
+    set crossings [osc_out_edges [file join $folder osc_out.dat] [file join $folder osc_vdd.dat]]
     lassign [record [file join $folder osc_a2.dat]] times values
-    set crossings [measure::rising_crossings $edge_times $edges [expr {[lindex $supplies 0] / 2.0}]]
-    set result [measure::oscillation_at $crossings $times $values 8]
-    set frequency [dict get $result frequency]
-    figure fc_mhz [expr {$fc / 1e6}]
-    figure f_osc_khz [expr {$frequency / 1e3}]
-    figure err_pct [expr {($frequency / (0.634 * $fc) - 1.0) * 100.0}]
-    figure amp_mv [expr {[dict get $result amplitude] * 1e3}]
+    point_figures $fc [measure::oscillation_at $crossings $times $values 8]
 }
 
 # period of each rising edge of osc_out after test_en rises, the edges a count of eight
 # periods must ignore to read every period within 0.5% of the settled one, and the time
 # from the start of the record after which every period is within it
 proc settle {folder} {
-    lassign [record [file join $folder settle_osc_out.dat]] times values
-    lassign [record [file join $folder settle_vdd.dat]] supply_times supplies
-    set half [expr {[lindex $supplies 0] / 2.0}]
-    set crossings [measure::rising_crossings $times $values $half]
+    set crossings [osc_out_edges [file join $folder settle_osc_out.dat] [file join $folder settle_vdd.dat]]
     set periods [measure::edge_periods $crossings]
     set settled [measure::settled_period $periods 8]
     set edge 2

@@ -220,6 +220,14 @@ test osc-bt-no-edges {a2 oscillating with osc_out stuck low gives no code and fa
 
 test osc-bt-missing {a missing record fails the bench} -body {
     set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 1.0 0.0]
+    file delete [file join $folder osc_a2.dat]
+    exec tclsh [file join $root benches post.tcl] osc_bt $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] osc_bt_case]
+} -returnCodes error -match glob -result "*missing data file*"
+
+test osc-bt-edges-missing {a missing osc_out record fails the bench} -body {
+    set folder [osc_bt_folder 0.51e6 [expr {0.634 * 0.51e6}] 1.0 0.0]
     file delete [file join $folder osc_out.dat]
     exec tclsh [file join $root benches post.tcl] osc_bt $folder
 } -cleanup {
